@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+"""Bit decisions and node steps of the link bench, read from the waveforms it wrote."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BIT_NS = 0.8
+FRAME_NS = 5 * BIT_NS
+PHASE_NS = 0.1          # half-supply crossing of PH0 in the first frame
+SAMPLE_NS = 0.2         # A hold instant of segment 0 in the first frame
+START_FRAME = 4         # the pattern's first bit is taken by segment 0 in this frame
+PASSES = 2
+LIGHT_UA = 10.0         # light step of one bit against the sink
+COLUMNS = ["vin", "d0", "d1", "d2", "d3", "d4", "x0", "x1", "x2", "x3", "x4"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    """ngspice wrdata: a time column before each vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path}: unreadable ({error})") from error
+    if data.shape[0] < 10 or data.shape[1] != 2 * len(names):
+        raise BenchError(f"{path}: expected {2 * len(names)} columns, found {data.shape[1]}")
+    time = data[:, 0] * 1e9
+    if np.any(np.diff(time) < 0):
+        raise BenchError(f"{path}: time runs backwards")
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def read_pattern(path):
+    text = Path(path).read_text().split()
+    if len(text) != 1 or set(text[0]) - {"0", "1"}:
+        raise BenchError(f"{path}: expected one line of 0 and 1")
+    return [int(bit) for bit in text[0]]
+
+
+def bit_times(index):
+    """A and B hold instants, latch instant and capture instant of pattern bit index, in ns."""
+    segment = index % 5
+    frame = START_FRAME + index // 5
+    start = frame * FRAME_NS + segment * BIT_NS
+    sample_a = start + SAMPLE_NS
+    latch = start + 2 * BIT_NS + PHASE_NS
+    # D_k is captured on the falling edge of its own latch clock PH[k+2]
+    capture = start + 4.5 * BIT_NS + PHASE_NS
+    return sample_a, sample_a + BIT_NS, latch, capture
+
+
+def at(time, wave, instant):
+    if instant < time[0] or instant > time[-1]:
+        raise BenchError(f"no data at {instant:.3f} ns")
+    return float(np.interp(instant, time, wave))
+
+
+def decide(time, waves, bits, vdd):
+    """Decisions of the last pass; a level between 20% and 80% of vdd is an error."""
+    errors = []
+    first = len(bits) * (PASSES - 1)
+    for index in range(first, len(bits) * PASSES):
+        level = at(time, waves[f"d{index % 5}"], bit_times(index)[3])
+        if level > 0.8 * vdd:
+            decided = 1
+        elif level < 0.2 * vdd:
+            decided = 0
+        else:
+            decided = None
+        if decided != bits[index % len(bits)]:
+            errors.append(index - first)
+    return errors
+
+
+def signed_steps(time, waves, bits):
+    """Node step and latch-input difference of each bit of the last pass, signed so that right is positive."""
+    node = {}
+    latch = {}
+    first = len(bits) * (PASSES - 1)
+    for position in range(len(bits)):
+        index = first + position
+        sign = 1.0 if bits[position] else -1.0
+        sample_a, sample_b, fire, _ = bit_times(index)
+        node[position] = sign * (at(time, waves["vin"], sample_b) - at(time, waves["vin"], sample_a)) * 1e3
+        latch[position] = sign * at(time, waves[f"x{index % 5}"], fire) * 1e3
+    return node, latch
+
+
+def runs_of_five(bits):
+    """Start positions of the runs of exactly five equal bits."""
+    starts = []
+    position = 0
+    while position < len(bits):
+        end = position
+        while end + 1 < len(bits) and bits[end + 1] == bits[position]:
+            end += 1
+        if end - position + 1 == 5:
+            starts.append(position)
+        position = end + 1
+    return starts
+
+
+def lone_bits(bits):
+    count = len(bits)
+    return [p for p in range(count) if bits[p] != bits[p - 1] and bits[p] != bits[(p + 1) % count]]
+
+
+def figures(time, waves, bits, vdd):
+    node, latch = signed_steps(time, waves, bits)
+    runs = runs_of_five(bits)
+    lone = lone_bits(bits)
+    if not runs or not lone:
+        raise BenchError("the pattern has no 5-bit run or no lone bit")
+    after_runs = [start + 5 for start in runs if start + 5 < len(bits) and start + 5 in lone]
+    if not after_runs:
+        raise BenchError("no lone bit follows a 5-bit run")
+    lone_mean = float(np.mean([node[p] for p in lone]))
+    result = {
+        "errors": len(decide(time, waves, bits, vdd)),
+        "cin_ff": LIGHT_UA * BIT_NS / lone_mean * 1e3 if lone_mean > 0 else float("nan"),
+        "dv_lone_mv": min(node[p] for p in after_runs),
+        "dvlatch_lone_mv": min(latch[p] for p in after_runs),
+    }
+    for bit in (3, 4, 5):
+        result[f"dv_run_b{bit}_mv"] = min(node[start + bit - 1] for start in runs)
+    result["dvlatch_min_mv"] = min(latch.values())
+    return result
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    pattern = Path(argv[0]) if argv else Path("tests/cases/pattern40.txt")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        bits = read_pattern(pattern)
+        time, waves = read_wrdata(folder / "link.dat", COLUMNS)
+        result = figures(time, waves, bits, vdd)
+    except (BenchError, KeyError, ValueError, OSError) as error:
+        print(f"link_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,82 @@
+offset: input-referred offset of one segment by bisection, and the node-to-pair transfer
+.include spice/hg_segment.spice
+.include spice/hg_core.spice
+
+* segment 0 holds A near 4.2 ns and B near 5.0 ns, fires at 5.7 ns, and D is read at 7.7 ns
+.param tbit=0.8n
+.param tph=0.1n
+.param dv=0
+
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+vref vref 0 1.0
+
+xmref iref pg vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdio pg pg vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+iset pg 0 10u
+xbias vdd 0 iref vdd 0 vbn vbn_ota vrep hg_bias
+
+vp0 ps0 0 pulse(0 {vdd} {tph-25p} 50p 50p {2.5*tbit-50p} {5*tbit})
+vp1 ps1 0 pulse(0 {vdd} {tph+tbit-25p} 50p 50p {2.5*tbit-50p} {5*tbit})
+vp2 ps2 0 pulse(0 {vdd} {tph+2*tbit-25p} 50p 50p {2.5*tbit-50p} {5*tbit})
+rp0 ps0 ph0 50
+rp1 ps1 ph1 50
+rp2 ps2 ph2 50
+xclkin vdd 0 ph0 ph1 ph2 0 0 vdd phb0 phb1 phb2 phb3 phb4 hg_clkin
+cw0 phb0 0 15f
+cw1 phb1 0 15f
+cw2 phb2 0 15f
+
+* the node steps by dv between the two samples of the second frame
+vin vins 0 pwl(0 1.0 4.55n 1.0 4.65n {1.0 + dv})
+rin vins vin 100
+cpd vin 0 150f
+cwin vin 0 20f
+vg vg 0 0.84
+
+xcore vdd 0 vin phb0 phb1 phb2 vdd vbn d vref vg 0 hg_core
+xload d 0 0 vbench vbench q sky130_fd_sc_hd__buf_2
+
+.save v(vbench) v(d) v(xcore.xseg.xsample.ha) v(xcore.xseg.xsample.hb)
+
+.control
+* kept in the constant plot, across the runs below
+let lo = -32e-3
+let hold_up = 0
+let hold_down = 0
+let hi = 32e-3
+let step = 0
+while step < 8
+  let mid = (lo + hi) / 2
+  alterparam dv = $&mid
+  reset
+  tran 5p 7.8n
+  meas tran dout find v(d) at=7.7n
+  if dout > 0.5 * v(vbench)[0]
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let step = step + 1
+end
+let offset_mv = 1e3 * (lo + hi) / 2
+print offset_mv
+
+* transfer to the pair gates at the latch instant, from steps of both signs
+alterparam dv = 10e-3
+reset
+tran 5p 5.8n
+meas tran up_b find v(xcore.xseg.xsample.hb) at=5.7n
+meas tran up_a find v(xcore.xseg.xsample.ha) at=5.7n
+let hold_up = up_b - up_a
+alterparam dv = -10e-3
+reset
+tran 5p 5.8n
+meas tran down_b find v(xcore.xseg.xsample.hb) at=5.7n
+meas tran down_a find v(xcore.xseg.xsample.ha) at=5.7n
+let hold_down = down_b - down_a
+let transfer = (hold_up - hold_down) / 20e-3
+let gate_offset_mv = 1e3 * (hold_up + hold_down) / 2
+print transfer gate_offset_mv
+.endc
+.end

@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""Writes the photocurrent sources of the link and wake benches from a bit pattern."""
+import argparse
+import sys
+from pathlib import Path
+
+BIT_NS = 0.8
+EDGE_NS = 0.1
+
+
+def read_pattern(path):
+    text = Path(path).read_text().split()
+    if len(text) != 1 or not text[0] or set(text[0]) - {"0", "1"}:
+        raise ValueError(f"{path}: expected one line of 0 and 1")
+    return [int(bit) for bit in text[0]]
+
+
+def pwl_points(bits, start_ns, mean_ua, swing_ua):
+    """Corner points of the light, one level per bit, edges centred on the bit boundaries."""
+    high = mean_ua + swing_ua / 2
+    low = mean_ua - swing_ua / 2
+    points = [(0.0, mean_ua)]
+    level = mean_ua
+    for index, bit in enumerate(bits):
+        edge = start_ns + index * BIT_NS
+        target = high if bit else low
+        if target != level:
+            points.append((edge - EDGE_NS / 2, level))
+            points.append((edge + EDGE_NS / 2, target))
+            level = target
+    end = start_ns + len(bits) * BIT_NS
+    points.append((end - EDGE_NS / 2, level))
+    points.append((end + EDGE_NS / 2, mean_ua))
+    return points
+
+
+def subcircuit(name, points, cap_ff):
+    lines = [f".subckt {name} VIN VSS", f"cpd VIN VSS {cap_ff}f"]
+    body = " ".join(f"{t:.4f}n {i:.3f}u" for t, i in points)
+    lines.append(f"ipd VSS VIN pwl({body})")
+    lines.append(f".ends {name}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("pattern")
+    parser.add_argument("output")
+    parser.add_argument("--start-ns", type=float, required=True, help="start of the first bit")
+    parser.add_argument("--repeat", type=int, default=2)
+    parser.add_argument("--mean-ua", type=float, default=40.0)
+    parser.add_argument("--swing-ua", type=float, default=20.0)
+    parser.add_argument("--cap-ff", type=float, default=150.0)
+    parser.add_argument("--name", default="hg_light")
+    args = parser.parse_args(argv)
+    if args.repeat < 1 or args.start_ns <= EDGE_NS:
+        parser.error("repeat must be at least 1 and the start later than one edge")
+    bits = read_pattern(args.pattern) * args.repeat
+    points = pwl_points(bits, args.start_ns, args.mean_ua, args.swing_ua)
+    text = "* written by benches/stimulus.py from " + Path(args.pattern).name + "\n"
+    text += subcircuit(args.name, points, args.cap_ff) + "\n"
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.output).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,72 @@
+wake: release from power-down with the light on and the sequencer in co-simulation
+.include spice/hg_segment.spice
+.include spice/hg_core.spice
+.include spice/hg_rx.spice
+.include build/stim/light_wake.spice
+
+* T = 0.8 ns; phase j crosses half supply at j T + 0.1 ns; pd is released at 50 ns
+.param tbit=0.8n
+.param tph=0.1n
+
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+vref vrefs 0 1.0
+rref vrefs vref 100
+
+xmref iref pg vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdio pg pg vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+iset pg 0 10u
+
+vp0 ps0 0 pulse(0 {vdd} {tph-25p} 50p 50p {2.5*tbit-50p} {5*tbit})
+vp1 ps1 0 pulse(0 {vdd} {tph+tbit-25p} 50p 50p {2.5*tbit-50p} {5*tbit})
+vp2 ps2 0 pulse(0 {vdd} {tph+2*tbit-25p} 50p 50p {2.5*tbit-50p} {5*tbit})
+vp3 ps3 0 pulse(0 {vdd} {tph+3*tbit-25p} 50p 50p {2.5*tbit-50p} {5*tbit})
+vp4 ps4 0 pulse(0 {vdd} {tph+4*tbit-25p} 50p 50p {2.5*tbit-50p} {5*tbit})
+rp0 ps0 ph0 50
+rp1 ps1 ph1 50
+rp2 ps2 ph2 50
+rp3 ps3 ph3 50
+rp4 ps4 ph4 50
+
+* sequencer on PH0, with a power-on reset and pd released at 50 ns
+vrst rsts 0 pwl(0 0 5n 0 5.05n {vdd})
+vpd pds 0 pwl(0 {vdd} 50n {vdd} 50.05n 0)
+aadc [rsts pds ph0] [drst dpd dclk] seqin
+.model seqin adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
+aseq [drst dpd dclk] [dvalid dlen dpre dhold dpdb] seq
+.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hg_seq_cosim"] delay=1p
+adac [dpdb dhold dpre dlen dvalid] [spdb shold spre slen svalid] seqout
+.model seqout dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+
+* each sequencer output enters through its real driver
+xbpdb spdb 0 0 vbench vbench pdb sky130_fd_sc_hd__buf_2
+xbhold shold 0 0 vbench vbench hold sky130_fd_sc_hd__buf_2
+xbpre spre 0 0 vbench vbench pre sky130_fd_sc_hd__buf_2
+xblen slen 0 0 vbench vbench len sky130_fd_sc_hd__buf_2
+xbvalid svalid 0 0 vbench vbench dvalid sky130_fd_sc_hd__buf_2
+
+xrx vdd 0 vin vref iref ph0 ph1 ph2 ph3 ph4 pdb hold pre len d0 d1 d2 d3 d4 hg_rx
+xlight vin 0 hg_light
+
+xl0 d0 0 0 vbench vbench q0 sky130_fd_sc_hd__buf_2
+xl1 d1 0 0 vbench vbench q1 sky130_fd_sc_hd__buf_2
+xl2 d2 0 0 vbench vbench q2 sky130_fd_sc_hd__buf_2
+xl3 d3 0 0 vbench vbench q3 sky130_fd_sc_hd__buf_2
+xl4 d4 0 0 vbench vbench q4 sky130_fd_sc_hd__buf_2
+
+.save v(vin) v(d0) v(d1) v(d2) v(d3) v(d4) v(dvalid) v(pre) v(xrx.vc) v(xrx.vrep) v(xrx.vg)
+
+.control
+tran 10p 1100n
+meas tran vc_start find v(xrx.vc) at=50n
+meas tran t_pre_end when v(pre)=0.9 fall=1
+let t_probe = t_pre_end - 0.2e-9
+meas tran vc_pre find v(xrx.vc) at=$&t_probe
+meas tran vrep_pre find v(xrx.vrep) at=$&t_probe
+let vc_vrep_mv = (vc_pre - vrep_pre) * 1e3
+print vc_vrep_mv
+let vc_start_mv = vc_start * 1e3
+print vc_start_mv
+wrdata wake.dat v(vin) v(d0) v(d1) v(d2) v(d3) v(d4) v(dvalid)
+.endc
+.end

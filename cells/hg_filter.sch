@@ -1,0 +1,54 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -300 -400 0 0 {name=p0 lab=VIN}
+C {devices/opin.sym} -300 -380 0 0 {name=p1 lab=VF}
+C {devices/ipin.sym} -300 -360 0 0 {name=p2 lab=VREF}
+C {devices/ipin.sym} -300 -340 0 0 {name=p3 lab=HOLD}
+C {devices/iopin.sym} -300 -320 0 0 {name=p4 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=R1
+W=0.35
+L=750
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 -430 0 0 {name=l1 lab=VIN}
+C {devices/lab_pin.sym} 0 -370 0 0 {name=l2 lab=VF}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l3 lab=VSS}
+T {rf 750k, node pole near 1 MHz} 40 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 220 -400 0 0 {name=R2
+W=0.35
+L=375
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 220 -430 0 0 {name=l4 lab=VF}
+C {devices/lab_pin.sym} 220 -370 0 0 {name=l5 lab=VREF}
+C {devices/lab_pin.sym} 200 -400 0 0 {name=l6 lab=VSS}
+T {divider, k = 1/3} 260 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -400 0 0 {name=C1 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 440 -430 0 0 {name=l7 lab=VF}
+C {devices/lab_pin.sym} 440 -370 0 0 {name=l8 lab=VSS}
+T {cf, pole above 12 w_c with the poly} 480 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 -400 0 0 {name=M1
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 -430 0 1 {name=l9 lab=VF}
+C {devices/lab_pin.sym} 640 -400 0 0 {name=l10 lab=HOLD}
+C {devices/lab_pin.sym} 680 -370 0 1 {name=l11 lab=VREF}
+C {devices/lab_pin.sym} 680 -400 0 1 {name=l12 lab=VSS}
+T {clamp to vref} 700 -360 0 0 0.2 0.2 {}

@@ -1,0 +1,170 @@
+import numpy as np
+import pytest
+
+import link_post
+import wake_post
+from link_post import BenchError
+
+PATTERN = "tests/cases/pattern40.txt"
+VDD = 1.8
+
+
+def synthetic(bits, cin_ff=300.0, flip=(), shift_bits=0, end_ns=84.0, dvalid_ns=None, run_scale=None):
+    """Waveforms of an ideal channel: the node integrates the light, D_k holds its bit from the latch instant."""
+    time = np.arange(0.0, end_ns, 0.005)
+    step = np.zeros_like(time)
+    count = len(bits)
+    total = int((end_ns - 16.2) / 0.8) + 1
+    for index in range(total):
+        start = 16.2 + index * 0.8
+        light = 10e-6 if bits[index % count] else -10e-6
+        if run_scale and index % count in run_scale:
+            light *= run_scale[index % count]
+        step[(time >= start) & (time < start + 0.8)] = light
+    vin = 1.0 + np.cumsum(step) * 0.005e-9 / (cin_ff * 1e-15)
+    waves = {"vin": vin}
+    for segment in range(5):
+        waves[f"d{segment}"] = np.zeros_like(time)
+        waves[f"x{segment}"] = np.zeros_like(time)
+    for index in range(total):
+        source = index - shift_bits
+        value = bits[source % count] if source >= 0 else 0
+        if index in flip:
+            value = 1 - value
+        segment = index % 5
+        _, _, latch, _ = link_post.bit_times(index)
+        held = (time >= latch + 0.2) & (time < latch + 4.2)
+        waves[f"d{segment}"][held] = VDD * value
+        waves[f"x{segment}"][(time >= latch - 0.8) & (time < latch + 3.2)] = 0.05 * (1 if value else -1)
+    if dvalid_ns is not None:
+        waves["dvalid"] = np.where(time > dvalid_ns, VDD, 0.0)
+    return time, waves
+
+
+def write(path, time, waves, names):
+    columns = []
+    for name in names:
+        columns += [time * 1e-9, waves[name]]
+    np.savetxt(path, np.column_stack(columns))
+
+
+@pytest.fixture
+def bits():
+    return link_post.read_pattern(PATTERN)
+
+
+def test_clean_channel_has_no_errors(bits):
+    time, waves = synthetic(bits)
+    result = link_post.figures(time, waves, bits, VDD)
+    assert result["errors"] == 0
+
+
+def test_one_flipped_bit_in_the_second_pass_is_one_error(bits):
+    time, waves = synthetic(bits, flip={57})
+    assert link_post.decide(time, waves, bits, VDD) == [17]
+
+
+def test_flips_in_the_first_pass_are_not_counted(bits):
+    time, waves = synthetic(bits, flip={3, 20})
+    assert link_post.decide(time, waves, bits, VDD) == []
+
+
+def test_data_one_bit_late_fails(bits):
+    time, waves = synthetic(bits, shift_bits=1)
+    assert len(link_post.decide(time, waves, bits, VDD)) > 10
+
+
+def test_undecided_level_is_an_error(bits):
+    time, waves = synthetic(bits)
+    waves["d2"] = np.where(waves["d2"] > 0, 0.9, waves["d2"])
+    assert len(link_post.decide(time, waves, bits, VDD)) > 0
+
+
+@pytest.mark.parametrize("cin_ff", [150.0, 300.0, 600.0])
+def test_input_capacitance_from_the_lone_bits(bits, cin_ff):
+    time, waves = synthetic(bits, cin_ff=cin_ff)
+    result = link_post.figures(time, waves, bits, VDD)
+    assert result["cin_ff"] == pytest.approx(cin_ff, rel=0.02)
+    assert result["dv_lone_mv"] == pytest.approx(8000.0 / cin_ff, rel=0.02)
+
+
+def test_node_steps_are_signed_so_that_a_wrong_step_is_negative(bits):
+    time, waves = synthetic(bits)
+    waves["vin"] = 2.0 - waves["vin"]
+    result = link_post.figures(time, waves, bits, VDD)
+    assert result["dv_lone_mv"] < 0
+    assert result["dv_run_b5_mv"] < 0
+
+
+@pytest.mark.parametrize("weak, strong", [(17, 24), (24, 17)])
+def test_the_worst_fifth_bit_of_a_run_is_taken(bits, weak, strong):
+    # positions 17 and 24 are the fifth bits of the two 5-bit runs
+    time, waves = synthetic(bits, run_scale={weak: 0.5, strong: 0.9})
+    result = link_post.figures(time, waves, bits, VDD)
+    assert result["dv_run_b5_mv"] == pytest.approx(0.5 * 8000.0 / 300.0, rel=0.03)
+
+
+def test_runs_and_lone_bits_of_the_pattern(bits):
+    assert link_post.runs_of_five(bits) == [13, 20]
+    assert link_post.lone_bits(bits) == [4, 5, 10, 18, 19, 25, 26, 29]
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(BenchError):
+        link_post.read_wrdata(tmp_path / "link.dat", link_post.COLUMNS)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "link.dat"
+    path.write_text("0 1 2\nthis is not a number\n")
+    with pytest.raises(BenchError):
+        link_post.read_wrdata(path, link_post.COLUMNS)
+
+
+def test_wrong_column_count_fails(tmp_path, bits):
+    time, waves = synthetic(bits)
+    path = tmp_path / "link.dat"
+    write(path, time, waves, link_post.COLUMNS[:-1])
+    with pytest.raises(BenchError):
+        link_post.read_wrdata(path, link_post.COLUMNS)
+
+
+def test_garbled_pattern_fails(tmp_path):
+    path = tmp_path / "pattern.txt"
+    path.write_text("1100x1\n")
+    with pytest.raises(BenchError):
+        link_post.read_pattern(path)
+
+
+def test_main_prints_figures_from_files(tmp_path, bits, monkeypatch, capsys):
+    time, waves = synthetic(bits)
+    write(tmp_path / "link.dat", time, waves, link_post.COLUMNS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert link_post.main([PATTERN]) == 0
+    assert "errors = 0" in capsys.readouterr().out
+
+
+def test_main_fails_without_its_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert link_post.main([PATTERN]) == 1
+
+
+@pytest.mark.parametrize("valid_ns", [300.0, 500.0])
+def test_wake_time_follows_dvalid(bits, valid_ns):
+    time, waves = synthetic(bits, end_ns=700.0, dvalid_ns=valid_ns)
+    wake = wake_post.wake_time(time, waves, bits, VDD)
+    assert valid_ns - 50.0 < wake < valid_ns - 50.0 + 0.8
+
+
+def test_wake_time_waits_for_the_last_error(bits):
+    time, waves = synthetic(bits, end_ns=700.0, dvalid_ns=300.0, flip={500})
+    wake = wake_post.wake_time(time, waves, bits, VDD)
+    assert wake == pytest.approx(link_post.bit_times(501)[3] - 50.0)
+
+
+def test_wake_fails_when_errors_reach_the_end(bits):
+    time, waves = synthetic(bits, end_ns=700.0, dvalid_ns=300.0, shift_bits=1)
+    with pytest.raises(BenchError):
+        wake_post.wake_time(time, waves, bits, VDD)

@@ -1,0 +1,66 @@
+import pytest
+
+import op_check
+import stimulus
+
+
+def level_at(points, instant):
+    for (t0, i0), (t1, i1) in zip(points, points[1:]):
+        if t0 <= instant <= t1:
+            return i0 if t1 == t0 else i0 + (i1 - i0) * (instant - t0) / (t1 - t0)
+    # a pwl source holds its last level
+    assert instant > points[-1][0]
+    return points[-1][1]
+
+
+def test_each_bit_holds_its_level_in_its_own_slot():
+    bits = [1, 0, 0, 1, 1]
+    points = stimulus.pwl_points(bits, 10.0, 40.0, 20.0)
+    for index, bit in enumerate(bits):
+        middle = 10.0 + (index + 0.5) * stimulus.BIT_NS
+        assert level_at(points, middle) == pytest.approx(50.0 if bit else 30.0)
+    assert level_at(points, 5.0) == pytest.approx(40.0)
+    assert level_at(points, 10.0 + 5 * stimulus.BIT_NS + 1.0) == pytest.approx(40.0)
+
+
+def test_edges_are_centred_on_the_bit_boundaries():
+    points = stimulus.pwl_points([1, 0], 10.0, 40.0, 20.0)
+    assert level_at(points, 10.0 + stimulus.BIT_NS) == pytest.approx(40.0)
+
+
+def test_time_never_runs_backwards():
+    points = stimulus.pwl_points([1, 1, 0, 1, 0, 0, 0], 0.5, 40.0, 20.0)
+    times = [t for t, _ in points]
+    assert all(b > a for a, b in zip(times, times[1:]))
+
+
+def test_light_flows_into_the_node():
+    text = stimulus.subcircuit("light", [(0.0, 40.0), (1.0, 40.0)], 150.0)
+    assert "ipd VSS VIN pwl(" in text
+
+
+def test_garbled_pattern_is_refused(tmp_path):
+    path = tmp_path / "p.txt"
+    path.write_text("10102\n")
+    with pytest.raises(ValueError):
+        stimulus.read_pattern(path)
+
+
+FINISHED = "Note: Simulation executed from .control section\n"
+
+
+def test_proper_operating_point_passes():
+    assert op_check.check("Initial Transient Solution\n" + FINISHED) == 1
+
+
+def test_transient_fallback_is_caught():
+    assert op_check.check("Transient op started\n" + FINISHED) == 0
+
+
+def test_unfinished_log_fails():
+    with pytest.raises(ValueError):
+        op_check.check("Initial Transient Solution\n")
+
+
+def test_missing_log_fails(tmp_path):
+    assert op_check.main([str(tmp_path / "run.log")]) == 1
