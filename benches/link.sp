@@ -52,7 +52,7 @@ xl4 d4 0 0 vbench vbench q4 sky130_fd_sc_hd__buf_2
 .save v(xrx.xseg4.outp) v(xrx.xseg4.outn)
 
 .control
-tran 5p 84n
+tran 20p 84n
 * second pass of the pattern
 meas tran ivdd avg i(vdd) from=48.2n to=80.2n
 meas tran ivref avg i(vref) from=48.2n to=80.2n

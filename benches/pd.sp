@@ -47,7 +47,7 @@ xl4 d4 0 0 vbench vbench q4 sky130_fd_sc_hd__buf_2
 .save v(vdd) v(iref) v(d0) v(d1) v(d2) v(d3) v(d4) i(vdd) i(vref) i(vmiref) v(vin) v(xrx.vg)
 
 .control
-tran 10p 60n
+tran 20p 60n
 * whole frames after the first four
 meas tran ivdd avg i(vdd) from=20n to=60n
 meas tran ivref avg i(vref) from=20n to=60n

@@ -57,7 +57,7 @@ xl4 d4 0 0 vbench vbench q4 sky130_fd_sc_hd__buf_2
 .save v(vin) v(d0) v(d1) v(d2) v(d3) v(d4) v(dvalid) v(pre) v(xrx.vc) v(xrx.vrep) v(xrx.vg)
 
 .control
-tran 10p 1100n
+tran 20p 1100n
 meas tran vc_start find v(xrx.vc) at=50n
 meas tran t_pre_end when v(pre)=0.9 fall=1
 let t_probe = t_pre_end - 0.2e-9

@@ -17,7 +17,7 @@ C {devices/opin.sym} -300 -220 0 0 {name=p9 lab=OUTN}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MSA
 W=1.5
 L=0.35
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -32,9 +32,9 @@ C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=VIN}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=GA}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=HA}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 lab=VIN}
-T {sampler a, tau near 130 ps, well on vin} 40 -360 0 0 0.2 0.2 {}
+T {sampler a, tau near 130 ps, well on vin, two fingers so ha has half the junction} 40 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -400 0 0 {name=MDA
-W=0.75
+W=1
 L=0.35
 nf=1
 mult=1
@@ -50,12 +50,12 @@ spiceprefix=X
 C {devices/lab_pin.sym} 240 -430 0 1 {name=l5 lab=HA}
 C {devices/lab_pin.sym} 200 -400 0 0 {name=l6 lab=GAB}
 C {devices/lab_pin.sym} 240 -370 0 1 {name=l7 lab=HA}
-C {devices/lab_pin.sym} 240 -400 0 1 {name=l8 lab=VIN}
-T {half-size dummy} 260 -360 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 240 -400 0 1 {name=l8 lab=VDD}
+T {dummy in its own well on vdd so its channel does not couple ha to vin, 1 um for the body effect} 260 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 -400 0 0 {name=MSB
 W=1.5
 L=0.35
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 460 -370 0 1 {name=l11 lab=HB}
 C {devices/lab_pin.sym} 460 -400 0 1 {name=l12 lab=VIN}
 T {sampler b, same as a} 480 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -400 0 0 {name=MDB
-W=0.75
+W=1
 L=0.35
 nf=1
 mult=1
@@ -88,8 +88,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 680 -430 0 1 {name=l13 lab=HB}
 C {devices/lab_pin.sym} 640 -400 0 0 {name=l14 lab=GBB}
 C {devices/lab_pin.sym} 680 -370 0 1 {name=l15 lab=HB}
-C {devices/lab_pin.sym} 680 -400 0 1 {name=l16 lab=VIN}
-T {half-size dummy} 700 -360 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 680 -400 0 1 {name=l16 lab=VDD}
+T {dummy, same as on ha} 700 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -400 0 0 {name=MPA
 W=4
 L=0.5
@@ -104,7 +104,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 900 -430 0 1 {name=l17 lab=OUTP}
+C {devices/lab_pin.sym} 900 -430 0 1 {name=l17 lab=XA}
 C {devices/lab_pin.sym} 860 -400 0 0 {name=l18 lab=HA}
 C {devices/lab_pin.sym} 900 -370 0 1 {name=l19 lab=CS}
 C {devices/lab_pin.sym} 900 -400 0 1 {name=l20 lab=VSS}
@@ -123,7 +123,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 -430 0 1 {name=l21 lab=OUTN}
+C {devices/lab_pin.sym} 1120 -430 0 1 {name=l21 lab=XB}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l22 lab=HB}
 C {devices/lab_pin.sym} 1120 -370 0 1 {name=l23 lab=CS}
 C {devices/lab_pin.sym} 1120 -400 0 1 {name=l24 lab=VSS}
@@ -170,3 +170,40 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -200 0 0 {name=CS model=cap_mim_m3_1 W=22 
 C {devices/lab_pin.sym} 660 -230 0 0 {name=l35 lab=CS}
 C {devices/lab_pin.sym} 660 -170 0 0 {name=l36 lab=VSS}
 T {1 pF keeps the common source still while one side tracks} 700 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 -200 0 0 {name=MCA
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 900 -230 0 1 {name=l37 lab=OUTP}
+C {devices/lab_pin.sym} 860 -200 0 0 {name=l38 lab=VDD}
+C {devices/lab_pin.sym} 900 -170 0 1 {name=l39 lab=XA}
+C {devices/lab_pin.sym} 900 -200 0 1 {name=l40 lab=VSS}
+T {cascode, gate on vdd, keeps the outputs and the latch kick off the held gates} 920 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -200 0 0 {name=MCB
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 -230 0 1 {name=l41 lab=OUTN}
+C {devices/lab_pin.sym} 1080 -200 0 0 {name=l42 lab=VDD}
+C {devices/lab_pin.sym} 1120 -170 0 1 {name=l43 lab=XB}
+C {devices/lab_pin.sym} 1120 -200 0 1 {name=l44 lab=VSS}

@@ -88,8 +88,8 @@ C {devices/lab_pin.sym} 680 -430 0 1 {name=l13 lab=a1}
 C {devices/lab_pin.sym} 640 -400 0 0 {name=l14 lab=PHB}
 C {devices/lab_pin.sym} 680 -370 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 680 -400 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 880 -400 0 0 {name=MPA2
-W=1.3
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 880 -400 0 0 {name=MPA2
+W=1.95
 L=0.15
 nf=1
 mult=1
@@ -99,13 +99,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 900 -430 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 860 -400 0 0 {name=l18 lab=a1}
 C {devices/lab_pin.sym} 900 -370 0 1 {name=l19 lab=a2}
 C {devices/lab_pin.sym} 900 -400 0 1 {name=l20 lab=VDD}
+T {high vt: off in power-down} 920 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -400 0 0 {name=MNA2
 W=0.65
 L=0.15
@@ -160,8 +161,8 @@ C {devices/lab_pin.sym} 240 -230 0 1 {name=l29 lab=a3}
 C {devices/lab_pin.sym} 200 -200 0 0 {name=l30 lab=a2}
 C {devices/lab_pin.sym} 240 -170 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 240 -200 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 440 -200 0 0 {name=MPA4
-W=1.3
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 440 -200 0 0 {name=MPA4
+W=1.95
 L=0.15
 nf=1
 mult=1
@@ -171,7 +172,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 460 -230 0 1 {name=l33 lab=VDD}
@@ -210,11 +211,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 900 -230 0 1 {name=l41 lab=VDD}
-C {devices/lab_pin.sym} 860 -200 0 0 {name=l42 lab=GA}
+C {devices/lab_pin.sym} 900 -230 0 1 {name=l41 lab=a3}
+C {devices/lab_pin.sym} 860 -200 0 0 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} 900 -170 0 1 {name=l43 lab=GAB}
 C {devices/lab_pin.sym} 900 -200 0 1 {name=l44 lab=VDD}
-T {dummy drive one gate after ga} 920 -160 0 0 0.2 0.2 {}
+T {pass gate from a3, so gab falls as ga rises and the held node sees no spike} 920 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -200 0 0 {name=MNA5
 W=0.65
 L=0.15
@@ -230,8 +231,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1120 -230 0 1 {name=l45 lab=GAB}
-C {devices/lab_pin.sym} 1080 -200 0 0 {name=l46 lab=GA}
-C {devices/lab_pin.sym} 1120 -170 0 1 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 1080 -200 0 0 {name=l46 lab=VDD}
+C {devices/lab_pin.sym} 1120 -170 0 1 {name=l47 lab=a3}
 C {devices/lab_pin.sym} 1120 -200 0 1 {name=l48 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPNBA
 W=2.6
@@ -306,8 +307,8 @@ C {devices/lab_pin.sym} 680 -30 0 1 {name=l61 lab=b1}
 C {devices/lab_pin.sym} 640 0 0 0 {name=l62 lab=PHB}
 C {devices/lab_pin.sym} 680 30 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 680 0 0 1 {name=l64 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 880 0 0 0 {name=MPB2
-W=1.3
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 880 0 0 0 {name=MPB2
+W=1.95
 L=0.15
 nf=1
 mult=1
@@ -317,7 +318,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l65 lab=VDD}
@@ -378,8 +379,8 @@ C {devices/lab_pin.sym} 240 170 0 1 {name=l77 lab=b3}
 C {devices/lab_pin.sym} 200 200 0 0 {name=l78 lab=b2}
 C {devices/lab_pin.sym} 240 230 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 240 200 0 1 {name=l80 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 440 200 0 0 {name=MPB4
-W=1.3
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 440 200 0 0 {name=MPB4
+W=1.95
 L=0.15
 nf=1
 mult=1
@@ -389,7 +390,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 460 170 0 1 {name=l81 lab=VDD}
@@ -428,8 +429,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 900 170 0 1 {name=l89 lab=VDD}
-C {devices/lab_pin.sym} 860 200 0 0 {name=l90 lab=GB}
+C {devices/lab_pin.sym} 900 170 0 1 {name=l89 lab=b3}
+C {devices/lab_pin.sym} 860 200 0 0 {name=l90 lab=VSS}
 C {devices/lab_pin.sym} 900 230 0 1 {name=l91 lab=GBB}
 C {devices/lab_pin.sym} 900 200 0 1 {name=l92 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=MNB5
@@ -447,8 +448,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1120 170 0 1 {name=l93 lab=GBB}
-C {devices/lab_pin.sym} 1080 200 0 0 {name=l94 lab=GB}
-C {devices/lab_pin.sym} 1120 230 0 1 {name=l95 lab=VSS}
+C {devices/lab_pin.sym} 1080 200 0 0 {name=l94 lab=VDD}
+C {devices/lab_pin.sym} 1120 230 0 1 {name=l95 lab=b3}
 C {devices/lab_pin.sym} 1120 200 0 1 {name=l96 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPNLA
 W=1.3
@@ -523,8 +524,8 @@ C {devices/lab_pin.sym} 680 370 0 1 {name=l109 lab=nl_m}
 C {devices/lab_pin.sym} 640 400 0 0 {name=l110 lab=PHL}
 C {devices/lab_pin.sym} 680 430 0 1 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 680 400 0 1 {name=l112 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 880 400 0 0 {name=MPL2
-W=3.9
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 880 400 0 0 {name=MPL2
+W=5.85
 L=0.15
 nf=1
 mult=1
@@ -534,14 +535,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 900 370 0 1 {name=l113 lab=VDD}
 C {devices/lab_pin.sym} 860 400 0 0 {name=l114 lab=l1}
 C {devices/lab_pin.sym} 900 430 0 1 {name=l115 lab=LCK}
 C {devices/lab_pin.sym} 900 400 0 1 {name=l116 lab=VDD}
-T {drives the latch clock} 920 440 0 0 0.2 0.2 {}
+T {drives the latch clock, high vt} 920 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=MNL2
 W=1.95
 L=0.15
