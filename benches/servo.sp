@@ -15,8 +15,8 @@ iph 0 vin 40u
 cpd vin 0 150f
 cnode vin 0 350f
 
-xnode vin vref vg_sink hold 0 hg_node
-xfilter vin vf vref hold 0 hg_filter
+xnode vdd vin vref vg_sink hold 0 hg_node
+xfilter vdd vin vf vref hold 0 hg_filter
 xota vdd 0 vf vref vg vbn pdb hg_ota
 xcomp vdd vg vc vrep pre pdb 0 hg_comp
 xbias vdd 0 iref pdb pre vbn_pair vbn vrep hg_bias

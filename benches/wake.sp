@@ -28,14 +28,27 @@ rp2 ps2 ph2 50
 rp3 ps3 ph3 50
 rp4 ps4 ph4 50
 
-* sequencer on PH0, with a power-on reset and pd released at 50 ns
-vrst rsts 0 pwl(0 0 5n 0 5.05n {vdd})
-vpd pds 0 pwl(0 {vdd} 50n {vdd} 50.05n 0)
-aadc [rsts pds ph0] [drst dpd dclk] seqin
+* sequencer on PH0, reset at 1 ns, pd raised at 1 ns and released at 50 ns
+vrst rsts 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 5n 0 5.05n {vdd})
+vpd pds 0 pwl(0 0 1n 0 1.05n {vdd} 50n {vdd} 50.05n 0)
+aadc [rsts pds ph0 pors] [drst dpd dclk dpor] seqin
 .model seqin adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
 aseq [drst dpd dclk] [dvalid dlen dpre dhold dpdb] seq
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hg_seq_cosim"] delay=1p
-adac [dpdb dhold dpre dlen dvalid] [spdb shold spre slen svalid] seqout
+
+* d_cosim reports nothing at the operating point, so a power-on pulse holds its
+* outputs in the power-down state until 10 ns
+vpor pors 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
+aporn dpor dporn porinv
+.model porinv d_inverter(rise_delay=1p fall_delay=1p)
+ahold [dhold dpor] dhold_o poror
+.model poror d_or(rise_delay=1p fall_delay=1p)
+apdb [dpdb dporn] dpdb_o porand
+apre [dpre dporn] dpre_o porand
+alen [dlen dporn] dlen_o porand
+avalid [dvalid dporn] dvalid_o porand
+.model porand d_and(rise_delay=1p fall_delay=1p)
+adac [dpdb_o dhold_o dpre_o dlen_o dvalid_o] [spdb shold spre slen svalid] seqout
 .model seqout dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
 * each sequencer output enters through its real driver

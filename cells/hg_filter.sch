@@ -4,11 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -300 -400 0 0 {name=p0 lab=VIN}
-C {devices/opin.sym} -300 -380 0 0 {name=p1 lab=VF}
-C {devices/ipin.sym} -300 -360 0 0 {name=p2 lab=VREF}
-C {devices/ipin.sym} -300 -340 0 0 {name=p3 lab=HOLD}
-C {devices/iopin.sym} -300 -320 0 0 {name=p4 lab=VSS}
+C {devices/iopin.sym} -300 -400 0 0 {name=p0 lab=VDD}
+C {devices/iopin.sym} -300 -380 0 0 {name=p1 lab=VIN}
+C {devices/opin.sym} -300 -360 0 0 {name=p2 lab=VF}
+C {devices/ipin.sym} -300 -340 0 0 {name=p3 lab=VREF}
+C {devices/ipin.sym} -300 -320 0 0 {name=p4 lab=HOLD}
+C {devices/iopin.sym} -300 -300 0 0 {name=p5 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=R1
 W=0.35
 L=750
@@ -52,3 +53,58 @@ C {devices/lab_pin.sym} 640 -400 0 0 {name=l10 lab=HOLD}
 C {devices/lab_pin.sym} 680 -370 0 1 {name=l11 lab=VREF}
 C {devices/lab_pin.sym} 680 -400 0 1 {name=l12 lab=VSS}
 T {clamp to vref} 700 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -400 0 0 {name=M2
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 900 -430 0 1 {name=l13 lab=VREF}
+C {devices/lab_pin.sym} 860 -400 0 0 {name=l14 lab=HOLD_B}
+C {devices/lab_pin.sym} 900 -370 0 1 {name=l15 lab=VF}
+C {devices/lab_pin.sym} 900 -400 0 1 {name=l16 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -400 0 0 {name=M3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 -430 0 1 {name=l17 lab=HOLD_B}
+C {devices/lab_pin.sym} 1080 -400 0 0 {name=l18 lab=HOLD}
+C {devices/lab_pin.sym} 1120 -370 0 1 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 1120 -400 0 1 {name=l20 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -200 0 0 {name=M4
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l21 lab=VDD}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l22 lab=HOLD}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l23 lab=HOLD_B}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l24 lab=VDD}
+T {high vt: off in power-down} 40 -160 0 0 0.2 0.2 {}

@@ -12,7 +12,7 @@ xseg3 VDD VSS VIN phb3 phb4 phb0 LEN vbn_pair D3 hg_segment
 xseg4 VDD VSS VIN phb4 phb0 phb1 LEN vbn_pair D4 hg_segment
 
 * servo
-xfilter VIN vf VREF HOLD VSS hg_filter
+xfilter VDD VIN vf VREF HOLD VSS hg_filter
 xota VDD VSS vf VREF vg vbn_ota PDB hg_ota
 xcomp VDD vg vc vrep PRE PDB VSS hg_comp
 
