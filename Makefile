@@ -9,7 +9,7 @@ COSIM := build/rtl/hg_seq_cosim
 STIMULI := build/stim/light_link.spice build/stim/light_wake.spice
 PATTERN := tests/cases/pattern40.txt
 
-.PHONY: all netlist rtl stim link test unit signoff pending clean
+.PHONY: all netlist rtl stim link test unit signoff pending plots clean
 
 all: link
 
@@ -54,6 +54,10 @@ test: netlist rtl stim
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
+
+# datasheet plots from the last whole run
+plots:
+	$(PYTHON) doc/plots.py build/signoff/hourglass
 
 clean:
 	rm -rf build

@@ -68,5 +68,6 @@ meas ac phase_c find loop_phase at=fc_hz
 let fc_mhz = fc_hz/1e6
 let pm_deg = 180 + phase_c
 print fc_mhz pm_deg
+wrdata servo_loop.dat loop_mag loop_phase
 .endc
 .end

@@ -33,7 +33,7 @@ vrst rsts 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 5n 0 5.05n {vdd})
 vpd pds 0 pwl(0 0 1n 0 1.05n {vdd} 50n {vdd} 50.05n 0)
 aadc [rsts pds ph0 pors] [drst dpd dclk dpor] seqin
 .model seqin adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
-aseq [drst dpd dclk] [dvalid dlen dpre dhold dpdb] seq
+aseq [drst dpd dclk] [dval dlen dpre dhold dpdb] seq
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hg_seq_cosim"] delay=1p
 
 * d_cosim reports nothing at the operating point, so a power-on pulse holds its
@@ -46,9 +46,9 @@ ahold [dhold dpor] dhold_o poror
 apdb [dpdb dporn] dpdb_o porand
 apre [dpre dporn] dpre_o porand
 alen [dlen dporn] dlen_o porand
-avalid [dvalid dporn] dvalid_o porand
+avalid [dval dporn] dval_o porand
 .model porand d_and(rise_delay=1p fall_delay=1p)
-adac [dpdb_o dhold_o dpre_o dlen_o dvalid_o] [spdb shold spre slen svalid] seqout
+adac [dpdb_o dhold_o dpre_o dlen_o dval_o] [spdb shold spre slen svalid] seqout
 .model seqout dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
 * each sequencer output enters through its real driver

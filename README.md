@@ -1,0 +1,44 @@
+# hourglass-receiver
+
+hourglass-receiver is an optical receiver front-end macro for SKY130, built from 1.8 V devices. A photodiode current integrates on the input node, and five time-interleaved segments sample that node at the start and end of their bit, so one channel turns 1.25 Gb/s of light into five demultiplexed bits without a transimpedance amplifier. A servo sinks the average photocurrent and holds the node near 1.0 V, a mirror bank biases every block from one 10 uA reference, and a sequencer brings the channel out of power-down with a defined data-valid time. The technique follows the integrating and double-sampling front end of Roth et al., "An Optical Interconnect Transceiver at 1550 nm Using Low-Voltage Electroabsorption Modulators Directly Integrated to CMOS", section III-C.
+
+```
+ IREF ->-+------------------+ VBN_PAIR, VBN_OTA, VREP      PH0..PH4 (250 MHz, 0.8 ns apart)
+         | hg_bias          |---------------------+        |
+         +------------------+                     |   +----v-----+
+                                                  |   | hg_clkin |<-- PDB
+ photodiode                                       |   +----+-----+
+ Iph, 150 fF                                      |        | PHB0..PHB4
+   |      +---------------------------------------v--------v-------+
+ VIN -----+ hg_segment x5: hg_segclk -> hg_sample -> hg_latch      +--> D0..D4
+   |      |  (segment 0 and hg_node form the core, hg_core)        |
+   |      +--------------------------------------------------------+
+   +-- hg_node (sink, clamp to VREF) <-- VG <-- hg_comp (Rz, Co, preset to VREP)
+   |                                              ^
+   +-- hg_filter (Rf, Cf, divider, clamp) -- VF --> hg_ota --+
+                                                    ^
+ VREF (1.0 V) ---------------------------------------+
+ hg_seq (SystemVerilog): clk = PH0, pd -> pdb, hold, pre, len, dvalid
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+`make` netlists the cells and runs the link bench at tt. `make test` runs what CI runs: it builds every netlist, the sequencer and the stimuli from source, runs the unit tests of the project's measurements, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
+
+The project needs `signoff`, the sign-off command installed on the design machines, together with the SKY130 kit under `$PDK_ROOT`, xschem, ngspice, Icarus Verilog and Python 3 with numpy and pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not met yet and every part not built yet.
+
+## Layout of the project
+
+| folder | content |
+|---|---|
+| cells/ | leaf schematics (xschem) |
+| spice/ | hg_segment, hg_core and hg_rx as SPICE |
+| rtl/ | hg_seq and its co-simulation wrapper |
+| benches/ | ngspice decks and the scripts that read their waveforms |
+| signoff/ | sign-off configuration, the specification's limits, the pending list |
+| tests/ | unit tests, test inputs (cases/) and planted faults (faults/) |
+| doc/ | datasheet, design review, design notes |
