@@ -37,3 +37,11 @@ Each entry is a failure met while the channel was designed, with its cause and i
 ## Benches
 
 **Measure results lost between runs.** In the offset bench each transient makes a new plot, and a measure's result lives in that plot, so the transfer was computed from vectors that were no longer visible. Fix: every value carried across runs is created in the constant plot before the first run.
+
+**Sequencer outputs missing at the operating point.** d_cosim reports no output value at the operating point, so the wake bench started with HOLD low and 40 uA of light charged the node to about 45 V, from which it never recovered. Fix: a power-on pulse in the bench holds the sequencer's outputs in the power-down state until 10 ns, and the sequencer's reset and pd get real edges after time zero.
+
+**Digital and analog node with one name.** The d_cosim output vector and the analog output of the dvalid driver were both called dvalid, and the control timing of the wake bench came out wrong. Fix: the digital node is called dval.
+
+**Sequencer counting too fast in co-simulation.** With the whole channel around it, hg_seq reached PRE at cycle 10 instead of 14, and a ring oscillator beside the bare sequencer did the same. When ngspice rejects a time step after an input event, d_cosim sees PH0 fall back and rise again within the step, which is an extra clock edge for the Verilog. Fix: the co-simulation wrapper drops input changes closer than 0.3 ns to the last accepted one; the sequencer RTL is unchanged.
+
+**Clamp off at the node's voltage.** An nfet clamp of 4/0.15 with its gate at VDD and its source at VREF carried 40 uA of light only with the node at 3.6 V at tt, because the body effect at 1 V of source voltage leaves almost no overdrive. Fix: transmission gates in hg_node (pfet 16/0.15 in two fingers) and hg_filter, each with a local inverter, so both cells take VDD as their first port. The node then sits 89 mV above VREF with 40 uA at ss_cold.
