@@ -25,9 +25,9 @@ T {co 5.4 pf, sets the slew time} 330 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -230 0 1 {name=l11 lab=VC}
 C {devices/lab_pin.sym} 300 -170 0 1 {name=l12 lab=VSS}
-T {preset, low on-resistance} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1
-W=2
+T {preset, lvt so it conducts at 0.9 V and 1.62 V} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=M1
+W=8
 L=0.15
 nf=1
 mult=1
@@ -37,7 +37,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 70 0 1 {name=l13 lab=VC}
@@ -45,9 +45,9 @@ C {devices/lab_pin.sym} -20 100 0 0 {name=l14 lab=PRE}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l15 lab=VREP}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l16 lab=VSS}
 T {preset, pmos half of the gate} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=M2
-W=4
-L=0.15
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 100 0 0 {name=M2
+W=16
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -56,7 +56,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 70 0 1 {name=l17 lab=VREP}

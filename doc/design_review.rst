@@ -20,7 +20,7 @@ First review
    * - R1
      - While A is held and B tracks, A's floating gate follows the pair's common source, and A and B see different hold loads, so injection leaves a systematic offset larger than a bit.
      - blocking
-     - Superseded by S1. The pair now runs all the time, so A and B have the same hold load at their hold instants, and a 1 pF capacitor on the common source keeps a held gate from following it while the other side tracks. Cascodes on the pair drains keep the latch's precharge kick and the Miller charge off the held gates, and the dummies sit in their own well on VDD and switch with the samplers' own edge.
+     - Superseded by S1. The pair now runs all the time, so A and B have the same hold load at their hold instants, and a 1 pF capacitor on the common source slows it, so a held gate follows it only a little while the other side tracks. Cascodes on the pair drains keep the latch's precharge kick and the Miller charge off the held gates, and the dummies sit in their own well on VDD and switch with the samplers' own edge.
      - ``offset`` bench without mismatch at all five corners: figures ``offset_mv`` and ``transfer``, held by the rows ``offset_systematic`` and ``transfer``; then ``errors_tt``.
    * - R2
      - Six of ten samplers tracked at once with their pair gates on the node, so the input capacitance reached about 400 fF.
@@ -35,7 +35,7 @@ First review
    * - R4
      - At re-track each side exchanged about 31 fF with the node, a step of 0.3 to 0.5 of a bit after a 5-bit run.
      - erodes
-     - Small pair gate, pair drains cascoded, samplers with the hold node on a shared middle drain; C_x is the hold capacitance, about 18 fF per side.
+     - Small pair gate, pair drains cascoded, samplers with the hold node on a shared middle drain. C_x is the hold capacitance, about 18 fF per side, which is over the 11 fF budget: the fifth bit of a 5-bit run moves the node by 0.73 to 0.78 of a lone bit on the link bench.
      - ``link`` bench prints ``dv_lone_mv`` and ``dv_run_b3_mv`` to ``dv_run_b5_mv``.
    * - R5
      - Power-down leaves Co at 0 V, and charging only VG at PRE leaves the node railed for about 10 us.
@@ -46,7 +46,7 @@ First review
      - The planned OTA input device had an f_T a tenth of the crossover, and the placement rule gave under 50 degrees.
      - blocking
      - nfet_01v8_lvt pair and pfet mirror in weak inversion, divider k = 1/3, Rf 750 kOhm so the node pole sits near 1 MHz, zero near f_c / 5.
-     - ``servo`` bench (Tian probe at VG, real sink) at all five corners.
+     - ``servo`` bench (Tian probe at VG, real sink) at all five corners. The link bench with a 2 uA step of average photocurrent at ff_cold is listed in signoff/pending.
    * - R7
      - The sequencer's flops clock at 250 MHz in power-down.
      - blocking for the delivered macro

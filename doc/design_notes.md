@@ -45,3 +45,5 @@ Each entry is a failure met while the channel was designed, with its cause and i
 **Sequencer counting too fast in co-simulation.** With the whole channel around it, hg_seq reached PRE at cycle 10 instead of 14, and a ring oscillator beside the bare sequencer did the same. When ngspice rejects a time step after an input event, d_cosim sees PH0 fall back and rise again within the step, which is an extra clock edge for the Verilog. Fix: the co-simulation wrapper drops input changes closer than 0.3 ns to the last accepted one; the sequencer RTL is unchanged.
 
 **Clamp off at the node's voltage.** An nfet clamp of 4/0.15 with its gate at VDD and its source at VREF carried 40 uA of light only with the node at 3.6 V at tt, because the body effect at 1 V of source voltage leaves almost no overdrive. Fix: transmission gates in hg_node (pfet 16/0.15 in two fingers) and hg_filter, each with a local inverter, so both cells take VDD as their first port. The node then sits 89 mV above VREF with 40 uA at ss_cold.
+
+**Preset switch off at the slow corner.** At ss_cold the preset transmission gate in hg_comp (nfet 2/0.15, pfet 4/0.15) had almost no overdrive at 0.9 V, so Co ended PRE 116 mV below VREP and the wake bench found no settled data within 1.1 us. Fix: lvt devices, nfet 8/0.15 and pfet 16/0.35; V(VC) - VREP at the end of PRE is then -0.4 mV at ss_cold.
