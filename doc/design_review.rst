@@ -31,11 +31,11 @@ First review
      - Offset sigma from the kit's matching constants is 4.5 to 5 mV with an lvt pair.
      - blocking
      - Pair and StrongArm inputs in nfet_01v8. The pair is 2 um2 rather than 6 um2, because S1 and R4 leave no room for a larger gate; the offset is carried by the ``offset_sigma`` row.
-     - ``offset_sigma`` with 30 samples at tt.
+     - ``offset_sigma`` with 30 samples at tt, and the split by device group at tt with one group's mismatch at a time (pair 5.5 mV, dummies 4.7 mV, samplers 2.9 mV, latch cross-coupled nfets 1.7 mV, the rest under 1 mV each).
    * - R4
      - At re-track each side exchanged about 31 fF with the node, a step of 0.3 to 0.5 of a bit after a 5-bit run.
      - erodes
-     - Small pair gate, pair drains cascoded, samplers with the hold node on a shared middle drain. C_x is the hold capacitance, about 18 fF per side, which is over the 11 fF budget: the fifth bit of a 5-bit run moves the node by 0.73 to 0.78 of a lone bit on the link bench.
+     - Small pair gate, pair drains cascoded, samplers with the hold node on a shared middle drain. C_x is the hold capacitance, about 18 fF per side, which is over the 11 fF budget: the fifth bit of a 5-bit run moves the node by 0.68 to 0.81 of a lone bit on the link bench over the corners.
      - ``link`` bench prints ``dv_lone_mv`` and ``dv_run_b3_mv`` to ``dv_run_b5_mv``.
    * - R5
      - Power-down leaves Co at 0 V, and charging only VG at PRE leaves the node railed for about 10 us.

@@ -23,7 +23,26 @@ hourglass-receiver is an optical receiver front-end macro for SKY130, built from
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), from the whole `make test` run of 2026-12-19 on commit 7264530. The worst corner is given; the datasheet has each corner.
+
+| row of the specification | limit | figure | where | status |
+|---|---|---|---|---|
+| bit errors, 40-bit pattern, typical | 0 | 0 | tt | met |
+| bit errors, 40-bit pattern, every corner | 0 | 0 | all five corners | met |
+| bit errors, every mismatch sample at 1.62 V slow, 0 C and 100 C | 0 | 5 | ss_cold and ss_hot, sample 4 (6 of 10 samples fail) | missed, pending |
+| offset sigma of one segment | 4 mV | 8.3 mV | tt, 30 samples | missed, pending |
+| power-down release to the first correct bit with dvalid high | 1000 ns | 638.5 ns | all five corners | met |
+| power-down current | 2 uA | 0.34 uA | ff_hot | met |
+| active power | 3.5 mW | 1.49 mW | tt | met |
+| servo phase margin | 50 deg | 71.5 deg | ss_cold | met |
+| swing for BER 1e-12 (model) | 18 uA | | | model not built, pending |
+| bathtub opening (model, stretch) | 0.25 UI | | | model not built |
+| model agreement on the latch-input dv | 10 % | | | model not built, pending |
+| sequencer bench, reset test, flow and slack | | | | not built, pending |
+
+The project adds two rows of its own on the offset bench. The node-to-pair transfer is 0.84 to 0.85 at every corner against 0.9 to 1.1, and the systematic offset is -2.6 mV at ff_hot (-0.4 mV at tt) against 1 mV; both are pending.
+
+CPU time of each bench in that run, read from its run folders (each ngspice run is single-threaded): link 19.6 min for 25 runs, offset 7.8 min for 35 runs, wake 69.3 min for 5 runs (about 14 min each), pd 0.3 min, servo under 0.1 min. The whole run took 19.5 minutes on 8 cores.
 
 ## Use
 

@@ -51,4 +51,37 @@ When pd rises, dvalid and len fall at once and pdb, hold and pre follow at the n
 
 ## Results
 
-DATASHEET_TABLE
+Every figure is from the schematic with estimated wire loads, from the whole `make test` run of 2026-12-19 on commit 7264530, without mismatch unless a row says otherwise.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| bit errors, 40-bit pattern (link) | 0 | 0 | 0 | 0 | 0 |
+| active power (link), mW | 1.49 | 1.20 | 1.24 | 1.79 | 1.87 |
+| C_in from the lone bits (link), fF | 268 | 265 | 264 | 269 | 264 |
+| node step of the lone bit after a 5-bit run (link), mV | 29.2 | 29.9 | 30.3 | 28.7 | 29.6 |
+| node step of the fifth bit of a 5-bit run, worst (link), mV | 22.3 | 21.2 | 20.5 | 23.3 | 22.6 |
+| smallest latch-input difference at the latch instant (link), mV | 13.8 | 9.3 | 4.9 | 13.5 | 10.0 |
+| systematic input-referred offset (offset), mV | -0.4 | +1.1 | -0.6 | -1.6 | -2.6 |
+| node-to-pair transfer (offset) | 0.84 | 0.84 | 0.85 | 0.84 | 0.85 |
+| wake time, release to the first correct bit with dvalid high (wake), ns | 638.5 | 638.5 | 638.5 | 638.5 | 638.5 |
+| V(VC) - VREP at the end of PRE (wake), mV | -0.05 | -0.37 | -0.11 | -0.01 | -0.00 |
+| servo phase margin (servo), deg | 75.3 | 71.5 | 78.2 | 75.5 | 79.7 |
+| servo crossover (servo), MHz | 3.62 | 3.84 | 2.75 | 4.03 | 2.77 |
+| residual-current recovery estimate (servo), us per uA | 0.070 | 0.083 | 0.098 | 0.053 | 0.064 |
+
+The wake time is the same at every corner because the first correct bit with dvalid high comes with dvalid itself, at cycle 160; the data is already correct when dvalid rises. The node starts the wake bench with V(Co) under 0.03 mV.
+
+| power-down figure (pd, ff_hot, no light, phases running) | value |
+|---|---|
+| current, VDD plus the IREF and VREF pins | 0.34 uA |
+| V(IREF), from a PMOS mirror on its own bench supply | 1.98 V |
+| highest V(D0..D4) | 0.4 uV |
+| the operating point | a proper one, not a transient fallback |
+
+With the kit's mismatch on, the offset bench gives an input-referred offset sigma of 8.3 mV over 30 samples at tt, and 6 of 10 link samples at ss_cold and ss_hot make 1 to 5 errors. The servo bench stands in 350 fF for the segments' hold capacitances.
+
+![link bench at tt](link_tt.png)
+
+![servo loop gain](servo_loop.png)
+
+The plots are made by doc/plots.py (`make plots`) from the waveforms of the run above: the node and the decisions (filled: one, open: zero, red: error) on the second pass of the pattern at tt, and the servo loop gain at the five corners.

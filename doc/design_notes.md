@@ -16,6 +16,8 @@ Each entry is a failure met while the channel was designed, with its cause and i
 
 **Slow sampler.** A 0.84 um sampler tracked with a 228 ps time constant. Fix: 1.5 um in two fingers with the hold node on the shared middle drain, 133 ps, and half the hold node's junction to the node's well.
 
+**Offset sigma twice the limit.** The offset bench reads 8.3 mV over 30 mismatch samples at tt against 4 mV, and 6 of 10 mismatch samples of the link bench make errors at ss_cold and ss_hot. Shifting one device at a time by the kit's own mismatch term, and running the kit's mismatch on one group at a time, splits it into the pair (5.5 mV), the dummies (4.7 mV), the samplers (2.9 mV) and the latch's cross-coupled nfets (1.7 mV); the rest adds under 1 mV. The dummies are lvt devices of 0.35 um2, and their injected charge lands on about 18 fF. Not fixed yet: standard-Vt dummies cut their share to 1.6 mV but move the systematic offset to +6.4 mV, and a 4x pair reaches about 4.5 mV only with 34 fF more C_x per side and a transfer of 0.69.
+
 ## Latch and clocks
 
 **Latch hysteresis.** With the comparator driving the NAND latch directly, the NAND's gate and Miller load depended on the stored state and favoured the previous decision by 1 to 2 mV at tt. Fix: two inverters per side between the comparator and the latch, whose state is the same before every decision.
