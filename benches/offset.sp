@@ -1,6 +1,7 @@
 offset: input-referred offset of one segment by bisection, and the node-to-pair transfer
 .include spice/hg_segment.spice
 .include spice/hg_core.spice
+.include benches/fixture.spice
 
 * segment 0 holds A near 4.2 ns and B near 5.0 ns, fires at 5.7 ns, and D is read at 7.7 ns
 .param tbit=0.8n
@@ -11,17 +12,10 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 vref vref 0 1.0
 
-xmref iref pg vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdio pg pg vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-iset pg 0 10u
+xiref iref vbench bench_iref
 xbias vdd 0 iref vdd 0 vbn vbn_ota vrep hg_bias
 
-vp0 ps0 0 pulse(0 {vdd} {tph-25p} 50p 50p {2.5*tbit-50p} {5*tbit})
-vp1 ps1 0 pulse(0 {vdd} {tph+tbit-25p} 50p 50p {2.5*tbit-50p} {5*tbit})
-vp2 ps2 0 pulse(0 {vdd} {tph+2*tbit-25p} 50p 50p {2.5*tbit-50p} {5*tbit})
-rp0 ps0 ph0 50
-rp1 ps1 ph1 50
-rp2 ps2 ph2 50
+xphases ph0 ph1 ph2 ph3 ph4 bench_phases
 xclkin vdd 0 ph0 ph1 ph2 0 0 vdd phb0 phb1 phb2 phb3 phb4 hg_clkin
 cw0 phb0 0 15f
 cw1 phb1 0 15f

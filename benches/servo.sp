@@ -1,11 +1,10 @@
 servo loop gain, tian probe at vg
+.include benches/fixture.spice
 
 vdd vdd 0 {vdd}
 vref vref 0 1.0
 vbench vbench 0 {vdd}
-xmref iref pg vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdio pg pg vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-iset pg 0 10u
+xiref iref vbench bench_iref
 vpdb pdb 0 {vdd}
 vpre pre 0 0
 vhold hold 0 0

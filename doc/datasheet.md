@@ -34,6 +34,27 @@ The photodiode current charges the input node VIN, and an NMOS sink removes the 
 
 D_k changes shortly after (k + 2)T, when its latch fires on the rising edge of PH[k + 2], and holds for 5T. It is captured on the falling edge of PH[k + 2] at (k + 4.5)T, which lies 2.5T from either change. No single edge captures all five outputs of one frame.
 
+## Blocks
+
+Leaves are xschem schematics in cells/, and the levels above are SPICE in spice/. Segment k takes PHA = PHB[k], PHB = PHB[k+1] and PHL = PHB[k+2], with indices modulo 5.
+
+| block | ports | content |
+|---|---|---|
+| hg_sample | VDD VSS VIN GA GB GAB GBB VBN OUTP OUTN | two pfet_01v8_lvt samplers (1.5/0.35, two fingers) in one n-well on VIN, a dummy on each hold node in its own n-well on VDD, an nfet_01v8 pair (4/0.5) with cascodes, res_high_po loads of 13 kOhm, a 34 uA tail with 1 pF on the common source |
+| hg_latch | VDD VSS INP INN LCK LEN D | StrongArm with 6 um2 nfet_01v8 inputs, isolation inverters, NAND SR latch forced to D = 0 while LEN is low, output NAND |
+| hg_segclk | VDD VSS PHA PHB PHL LEN GA GB GAB GBB LCK | GA = PHA or PHB, GB = PHB through matched gates, GAB and GBB from the stage before, LCK = LEN and PHL |
+| hg_node | VDD VIN VREF VG HOLD VSS | sink nfet_01v8 4/1, transmission-gate clamp from VIN to VREF while HOLD |
+| hg_filter | VDD VIN VF VREF HOLD VSS | Rf 750 kOhm, divider 375 kOhm to VREF (k = 1/3), Cf, transmission-gate clamp from VF to VREF while HOLD |
+| hg_ota | VDD VSS INP INN OUT VBN PDB | five-transistor OTA, nfet_01v8_lvt pair and pfet mirror in weak inversion, about 0.3 uA of tail, output and mirror off in power-down |
+| hg_comp | VDD VG VC VREP PRE PDB VSS | Rz 40 kOhm from VG to VC, Co 5.45 pF, lvt preset gate from VC to VREP while PRE, VG pulled low in power-down |
+| hg_bias | VDD VSS IREF PDB PRE VBN_PAIR VBN_OTA VREP | mirror bank from IREF, four copies of the sink fed with 16 x IREF only while PRE, everything off and IREF open in power-down |
+| hg_clkin | VDD VSS PH0 PH1 PH2 PH3 PH4 PDB PHB0 PHB1 PHB2 PHB3 PHB4 | one NAND-gated buffer per phase, high-Vt pull-ups |
+| hg_segment | VDD VSS VIN PHA PHB PHL LEN VBN D | hg_segclk, hg_sample, hg_latch and 3 fF on each pair output |
+| hg_core | VDD VSS VIN PHA PHB PHL LEN VBN D VREF VG HOLD | hg_node and segment 0 |
+| hg_rx | VDD VSS VIN VREF IREF PH0 PH1 PH2 PH3 PH4 PDB HOLD PRE LEN D0 D1 D2 D3 D4 | the channel, with 20 fF on VIN, 15 fF on each phase line and 10 fF on VG |
+
+The pair's tail is not switched, so hg_sample and hg_segclk have no TAIL port. hg_node, hg_filter and hg_comp take VDD because their clamps and pull-downs need a local inverter.
+
 ## Power-down and wake-up
 
 In power-down the bias is off and IREF is open, the pair tails and the OTA are off, VIN and VF are clamped to VREF, VG is pulled low, every phase buffer output is low so the samplers track, and D0 to D4 are 0. The sequencer hg_seq counts cycles of PH0 after pd falls and drives the controls.
