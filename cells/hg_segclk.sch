@@ -107,6 +107,7 @@ C {devices/lab_pin.sym} 860 -400 0 0 {name=l18 lab=a1}
 C {devices/lab_pin.sym} 900 -370 0 1 {name=l19 lab=a2}
 C {devices/lab_pin.sym} 900 -400 0 1 {name=l20 lab=VDD}
 T {high vt: off in power-down} 920 -360 0 0 0.2 0.2 {}
+T {unit inverters 0.65/1.3, one size in both paths} 1140 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -400 0 0 {name=MNA2
 W=0.65
 L=0.15
@@ -125,6 +126,7 @@ C {devices/lab_pin.sym} 1120 -430 0 1 {name=l21 lab=a2}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l22 lab=a1}
 C {devices/lab_pin.sym} 1120 -370 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1120 -400 0 1 {name=l24 lab=VSS}
+T {a and b paths carry equal loads} 40 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPA3
 W=1.3
 L=0.15
@@ -325,6 +327,7 @@ C {devices/lab_pin.sym} 900 -30 0 1 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 860 0 0 0 {name=l66 lab=b1}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l67 lab=b2}
 C {devices/lab_pin.sym} 900 0 0 1 {name=l68 lab=VDD}
+T {same as the a path} 1140 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MNB2
 W=0.65
 L=0.15
@@ -488,6 +491,7 @@ C {devices/lab_pin.sym} 240 370 0 1 {name=l101 lab=VDD}
 C {devices/lab_pin.sym} 200 400 0 0 {name=l102 lab=PHL}
 C {devices/lab_pin.sym} 240 430 0 1 {name=l103 lab=l1}
 C {devices/lab_pin.sym} 240 400 0 1 {name=l104 lab=VDD}
+T {nand stacks 1.3, enough for the lck driver} 480 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 400 0 0 {name=MNNLA
 W=1.3
 L=0.15
