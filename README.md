@@ -42,7 +42,7 @@ Every figure below is from the schematic (no layout is drawn yet), from the whol
 
 The project adds two rows of its own on the offset bench. The node-to-pair transfer is 0.84 to 0.85 at every corner against 0.9 to 1.1, and the systematic offset is -2.6 mV at ff_hot (-0.4 mV at tt) against 1 mV; both are pending.
 
-CPU time of each bench in that run, read from its run folders (each ngspice run is single-threaded): link 19.6 min for 25 runs, offset 7.8 min for 35 runs, wake 69.3 min for 5 runs (about 14 min each), pd 0.3 min, servo under 0.1 min. The whole run took 19.5 minutes on 8 cores.
+CPU time of each bench in that run, read from its run folders (each ngspice run is single-threaded): link 19.6 min for 25 runs, offset 7.8 min for 35 runs, wake 69.3 min for 5 runs (about 14 min each), pd 0.3 min, servo under 0.1 min. The whole run took 19.5 minutes on 8 cores. A later run of .ci/run in a clean clone, on sources that differ only in bench layout and notes and give the same figures, took 27.5 minutes, with the wake bench at 104 CPU-minutes (about 21 minutes a corner), so the wake bench's time varies with the machine's load.
 
 ## Use
 
