@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan of hourglass-receiver was reviewed before design work, and a second review of the plan followed the first cut.
-Each finding below was worked through from the plan's numbers and then checked on the bench that the last column names.
+Each finding below was worked through from the plan's numbers and then checked on the bench that the last column names. Figures in the table are from the schematic, from the whole ``make test`` run of 2026-12-19 on commit 7264530 unless the text names a design run.
 Severity is *blocking* (a row of the specification cannot be met), *erodes* (a row loses margin) or *risk* (a figure would be misread).
 
 First review

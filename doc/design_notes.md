@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while the channel was designed, with its cause and its fix. Figures are from the schematic, at the corner named.
+Each entry is a failure met while the channel was designed, with its cause and its fix. Figures are from the schematic, from design runs of the project's benches or of block testbenches that are not part of the project, at the corner named (tt where none is).
 
 ## Segment front end
 
