@@ -62,18 +62,21 @@ def at(time, wave, instant):
     return float(np.interp(instant, time, wave))
 
 
+def level(value, vdd):
+    """Logic level of an output; between 20% and 80% of vdd it is undecided."""
+    if value > 0.8 * vdd:
+        return 1
+    if value < 0.2 * vdd:
+        return 0
+    return None
+
+
 def decide(time, waves, bits, vdd):
-    """Decisions of the last pass; a level between 20% and 80% of vdd is an error."""
+    """Decisions of the last pass; an undecided level is an error."""
     errors = []
     first = len(bits) * (PASSES - 1)
     for index in range(first, len(bits) * PASSES):
-        level = at(time, waves[f"d{index % 5}"], bit_times(index)[3])
-        if level > 0.8 * vdd:
-            decided = 1
-        elif level < 0.2 * vdd:
-            decided = 0
-        else:
-            decided = None
+        decided = level(at(time, waves[f"d{index % 5}"], bit_times(index)[3]), vdd)
         if decided != bits[index % len(bits)]:
             errors.append(index - first)
     return errors

@@ -4,19 +4,11 @@ import os
 import sys
 from pathlib import Path
 
-from link_post import BenchError, at, bit_times, read_pattern, read_wrdata
+from link_post import BenchError, at, bit_times, level, read_pattern, read_wrdata
 
 RELEASE_NS = 50.0
 PROOF_BITS = 40         # correct bits that must follow the first one in the run
 COLUMNS = ["vin", "d0", "d1", "d2", "d3", "d4", "dvalid"]
-
-
-def level(value, vdd):
-    if value > 0.8 * vdd:
-        return 1
-    if value < 0.2 * vdd:
-        return 0
-    return None
 
 
 def wake_time(time, waves, bits, vdd):
