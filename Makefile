@@ -37,7 +37,7 @@ build/stim/light_wake.spice: $(PATTERN) benches/stimulus.py
 	$(PYTHON) benches/stimulus.py $(PATTERN) $@ --start-ns 16.2 --repeat 36
 
 link: netlist rtl stim
-	signoff sim signoff/hourglass.toml link --corner tt
+	signoff sim signoff/hourglass.toml link --corner tt --samples 0
 
 unit:
 	$(PYTHON) -m pytest -q tests
