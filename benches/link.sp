@@ -33,6 +33,9 @@ xloads d0 d1 d2 d3 d4 vbench bench_loads
 .save v(xrx.xcore.xseg.outp) v(xrx.xcore.xseg.outn) v(xrx.xseg1.outp) v(xrx.xseg1.outn)
 .save v(xrx.xseg2.outp) v(xrx.xseg2.outn) v(xrx.xseg3.outp) v(xrx.xseg3.outn)
 .save v(xrx.xseg4.outp) v(xrx.xseg4.outn)
+.save v(xrx.xcore.xseg.xsample.ha) v(xrx.xcore.xseg.xsample.hb) v(xrx.xseg1.xsample.ha) v(xrx.xseg1.xsample.hb)
+.save v(xrx.xseg2.xsample.ha) v(xrx.xseg2.xsample.hb) v(xrx.xseg3.xsample.ha) v(xrx.xseg3.xsample.hb)
+.save v(xrx.xseg4.xsample.ha) v(xrx.xseg4.xsample.hb)
 
 .control
 tran 20p 84n
@@ -45,6 +48,8 @@ let power_mw = (-ivdd * v(vdd)[0] + abs(ivref) * 1.0 + 10e-6 * viref) * 1e3
 print power_mw
 meas tran vg_end find v(xrx.vg) at=80n
 meas tran vin_mean avg v(vin) from=48.2n to=80.2n
-wrdata link.dat v(vin) v(d0) v(d1) v(d2) v(d3) v(d4) v(xrx.xcore.xseg.outp)-v(xrx.xcore.xseg.outn) v(xrx.xseg1.outp)-v(xrx.xseg1.outn) v(xrx.xseg2.outp)-v(xrx.xseg2.outn) v(xrx.xseg3.outp)-v(xrx.xseg3.outn) v(xrx.xseg4.outp)-v(xrx.xseg4.outn)
+let vin_dev_mv = 1e3 * abs(vin_mean - 1.0)
+print vin_dev_mv
+wrdata link.dat v(vin) v(d0) v(d1) v(d2) v(d3) v(d4) v(xrx.xcore.xseg.outp)-v(xrx.xcore.xseg.outn) v(xrx.xseg1.outp)-v(xrx.xseg1.outn) v(xrx.xseg2.outp)-v(xrx.xseg2.outn) v(xrx.xseg3.outp)-v(xrx.xseg3.outn) v(xrx.xseg4.outp)-v(xrx.xseg4.outn) v(xrx.xcore.xseg.xsample.hb)-v(xrx.xcore.xseg.xsample.ha) v(xrx.xseg1.xsample.hb)-v(xrx.xseg1.xsample.ha) v(xrx.xseg2.xsample.hb)-v(xrx.xseg2.xsample.ha) v(xrx.xseg3.xsample.hb)-v(xrx.xseg3.xsample.ha) v(xrx.xseg4.xsample.hb)-v(xrx.xseg4.xsample.ha)
 .endc
 .end

@@ -13,7 +13,8 @@ SAMPLE_NS = 0.2         # A hold instant of segment 0 in the first frame
 START_FRAME = 4         # the pattern's first bit is taken by segment 0 in this frame
 PASSES = 2
 LIGHT_UA = 10.0         # light step of one bit against the sink
-COLUMNS = ["vin", "d0", "d1", "d2", "d3", "d4", "x0", "x1", "x2", "x3", "x4"]
+MAX_RUN = 5
+COLUMNS = ["vin", "d0", "d1", "d2", "d3", "d4", "x0", "x1", "x2", "x3", "x4", "g0", "g1", "g2", "g3", "g4"]
 
 
 class BenchError(Exception):
@@ -38,10 +39,34 @@ def read_wrdata(path, names):
 
 
 def read_pattern(path):
+    """A DC-balanced pattern of 0 and 1 whose runs, taken cyclically, are at most MAX_RUN long."""
     text = Path(path).read_text().split()
     if len(text) != 1 or set(text[0]) - {"0", "1"}:
         raise BenchError(f"{path}: expected one line of 0 and 1")
-    return [int(bit) for bit in text[0]]
+    bits = [int(bit) for bit in text[0]]
+    if 2 * sum(bits) != len(bits):
+        raise BenchError(f"{path}: the pattern is not DC-balanced")
+    if max(run_lengths(bits)) > MAX_RUN:
+        raise BenchError(f"{path}: a run is longer than {MAX_RUN} bits")
+    return bits
+
+
+def run_lengths(bits):
+    """Lengths of the runs of the repeated pattern, starting at a change of level."""
+    count = len(bits)
+    first = next((p for p in range(count) if bits[p] != bits[p - 1]), None)
+    if first is None:
+        return [count * 2]
+    lengths = []
+    length = 0
+    for offset in range(count):
+        position = (first + offset) % count
+        if offset and bits[position] != bits[position - 1]:
+            lengths.append(length)
+            length = 0
+        length += 1
+    lengths.append(length)
+    return lengths
 
 
 def bit_times(index):
@@ -83,8 +108,10 @@ def decide(time, waves, bits, vdd):
 
 
 def signed_steps(time, waves, bits):
-    """Node step and latch-input difference of each bit of the last pass, signed so that right is positive."""
+    """Node step, held gate difference and latch-input difference of each bit of the last pass,
+    signed so that right is positive."""
     node = {}
+    gate = {}
     latch = {}
     first = len(bits) * (PASSES - 1)
     for position in range(len(bits)):
@@ -92,8 +119,20 @@ def signed_steps(time, waves, bits):
         sign = 1.0 if bits[position] else -1.0
         sample_a, sample_b, fire, _ = bit_times(index)
         node[position] = sign * (at(time, waves["vin"], sample_b) - at(time, waves["vin"], sample_a)) * 1e3
+        gate[position] = sign * at(time, waves[f"g{index % 5}"], fire) * 1e3
         latch[position] = sign * at(time, waves[f"x{index % 5}"], fire) * 1e3
-    return node, latch
+    return node, gate, latch
+
+
+def worst_transfer(node, gate):
+    """Smallest held gate difference at the latch instant over its own node step, and its bit."""
+    ratios = {}
+    for position, step in node.items():
+        if step == 0:
+            raise BenchError(f"bit {position}: the node did not step")
+        ratios[position] = gate[position] / abs(step)
+    position = min(ratios, key=ratios.get)
+    return ratios[position], position
 
 
 def runs_of_five(bits):
@@ -116,24 +155,31 @@ def lone_bits(bits):
 
 
 def figures(time, waves, bits, vdd):
-    node, latch = signed_steps(time, waves, bits)
-    runs = runs_of_five(bits)
-    lone = lone_bits(bits)
-    if not runs or not lone:
-        raise BenchError("the pattern has no 5-bit run or no lone bit")
-    after_runs = [start + 5 for start in runs if start + 5 < len(bits) and start + 5 in lone]
-    if not after_runs:
-        raise BenchError("no lone bit follows a 5-bit run")
-    lone_mean = float(np.mean([node[p] for p in lone]))
+    """Errors and latch-input margins for any pattern; node-step figures where the pattern has the bits they need."""
+    node, gate, latch = signed_steps(time, waves, bits)
+    transfer, transfer_bit = worst_transfer(node, gate)
+    ones = [latch[p] for p in latch if bits[p]]
+    zeros = [latch[p] for p in latch if not bits[p]]
     result = {
         "errors": len(decide(time, waves, bits, vdd)),
-        "cin_ff": LIGHT_UA * BIT_NS / lone_mean * 1e3 if lone_mean > 0 else float("nan"),
-        "dv_lone_mv": min(node[p] for p in after_runs),
-        "dvlatch_lone_mv": min(latch[p] for p in after_runs),
+        "dvlatch_min_mv": min(latch.values()),
+        "dvlatch_one_mv": min(ones),
+        "dvlatch_zero_mv": min(zeros),
+        "transfer_worst": transfer,
+        "transfer_worst_bit": transfer_bit,
     }
-    for bit in (3, 4, 5):
-        result[f"dv_run_b{bit}_mv"] = min(node[start + bit - 1] for start in runs)
-    result["dvlatch_min_mv"] = min(latch.values())
+    lone = lone_bits(bits)
+    if lone:
+        lone_mean = float(np.mean([node[p] for p in lone]))
+        result["cin_ff"] = LIGHT_UA * BIT_NS / lone_mean * 1e3
+    runs = runs_of_five(bits)
+    after_runs = [start + 5 for start in runs if start + 5 < len(bits) and start + 5 in lone]
+    if after_runs:
+        result["dv_lone_mv"] = min(node[p] for p in after_runs)
+        result["dvlatch_lone_mv"] = min(latch[p] for p in after_runs)
+    if runs:
+        for bit in (3, 4, 5):
+            result[f"dv_run_b{bit}_mv"] = min(node[start + bit - 1] for start in runs)
     return result
 
 

@@ -35,11 +35,28 @@ xload d 0 0 vbench vbench q sky130_fd_sc_hd__buf_2
 
 .control
 * kept in the constant plot, across the runs below
-let lo = -32e-3
+let bound = 32e-3
+let lo = -bound
+let bracket_lo = 0
+let bracket_hi = 0
+let mid = 0
 let hold_up = 0
 let hold_down = 0
-let hi = 32e-3
+let hi = bound
 let step = 0
+
+* a search pinned to a bound gives no figure, so the bounds must give both decisions
+alterparam dv = $&lo
+reset
+tran 5p 7.8n
+meas tran dout find v(d) at=7.7n
+let bracket_lo = dout lt 0.5 * v(vbench)[0]
+alterparam dv = $&hi
+reset
+tran 5p 7.8n
+meas tran dout find v(d) at=7.7n
+let bracket_hi = dout gt 0.5 * v(vbench)[0]
+
 while step < 8
   let mid = (lo + hi) / 2
   alterparam dv = $&mid
@@ -54,7 +71,11 @@ while step < 8
   let step = step + 1
 end
 let offset_mv = 1e3 * (lo + hi) / 2
-print offset_mv
+if bracket_lo and bracket_hi
+  print offset_mv
+else
+  echo offset search out of bounds: no decision flip within 32 mV
+end
 
 * transfer to the pair gates at the latch instant, from steps of both signs
 alterparam dv = 10e-3

@@ -9,7 +9,8 @@ PATTERN = "tests/cases/pattern40.txt"
 VDD = 1.8
 
 
-def synthetic(bits, cin_ff=300.0, flip=(), shift_bits=0, end_ns=84.0, dvalid_ns=None, run_scale=None):
+def synthetic(bits, cin_ff=300.0, flip=(), shift_bits=0, end_ns=84.0, dvalid_ns=None, run_scale=None,
+              transfer=0.9, gate_scale=None, latch_scale=None):
     """Waveforms of an ideal channel: the node integrates the light, D_k holds its bit from the latch instant."""
     time = np.arange(0.0, end_ns, 0.005)
     step = np.zeros_like(time)
@@ -26,6 +27,7 @@ def synthetic(bits, cin_ff=300.0, flip=(), shift_bits=0, end_ns=84.0, dvalid_ns=
     for segment in range(5):
         waves[f"d{segment}"] = np.zeros_like(time)
         waves[f"x{segment}"] = np.zeros_like(time)
+        waves[f"g{segment}"] = np.zeros_like(time)
     for index in range(total):
         source = index - shift_bits
         value = bits[source % count] if source >= 0 else 0
@@ -35,7 +37,16 @@ def synthetic(bits, cin_ff=300.0, flip=(), shift_bits=0, end_ns=84.0, dvalid_ns=
         _, _, latch, _ = link_post.bit_times(index)
         held = (time >= latch + 0.2) & (time < latch + 4.2)
         waves[f"d{segment}"][held] = VDD * value
-        waves[f"x{segment}"][(time >= latch - 0.8) & (time < latch + 3.2)] = 0.05 * (1 if value else -1)
+        window = (time >= latch - 0.8) & (time < latch + 3.2)
+        latch_value = 0.05 * (1 if value else -1)
+        if latch_scale and index % count in latch_scale:
+            latch_value *= latch_scale[index % count]
+        waves[f"x{segment}"][window] = latch_value
+        sample_a, sample_b, _, _ = link_post.bit_times(index)
+        held = transfer * (np.interp(sample_b, time, vin) - np.interp(sample_a, time, vin))
+        if gate_scale and index % count in gate_scale:
+            held *= gate_scale[index % count]
+        waves[f"g{segment}"][window] = held
     if dvalid_ns is not None:
         waves["dvalid"] = np.where(time > dvalid_ns, VDD, 0.0)
     return time, waves
@@ -168,3 +179,71 @@ def test_wake_fails_when_errors_reach_the_end(bits):
     time, waves = synthetic(bits, end_ns=700.0, dvalid_ns=300.0, shift_bits=1)
     with pytest.raises(BenchError):
         wake_post.wake_time(time, waves, bits, VDD)
+
+
+def write_pattern(tmp_path, text):
+    path = tmp_path / "pattern.txt"
+    path.write_text(text + "\n")
+    return path
+
+
+def test_pattern_without_a_five_bit_run_is_decided(tmp_path):
+    bits = link_post.read_pattern(write_pattern(tmp_path, "1111010000101100111100001101001011110000"))
+    assert link_post.runs_of_five(bits) == []
+    time, waves = synthetic(bits, flip={45})
+    result = link_post.figures(time, waves, bits, VDD)
+    assert result["errors"] == 1
+    assert "dv_run_b5_mv" not in result and "dv_lone_mv" not in result
+    assert result["cin_ff"] == pytest.approx(300.0, rel=0.02)
+
+
+def test_pattern_without_a_lone_bit_has_no_capacitance_figure(tmp_path):
+    bits = link_post.read_pattern(write_pattern(tmp_path, "1100111000110011100011000111001100011100"))
+    assert link_post.lone_bits(bits) == []
+    time, waves = synthetic(bits)
+    result = link_post.figures(time, waves, bits, VDD)
+    assert result["errors"] == 0
+    assert "cin_ff" not in result
+
+
+@pytest.mark.parametrize("text", ["1111010011011000001011111010010000111001", "1111110000"])
+def test_unbalanced_pattern_or_long_run_fails(tmp_path, text):
+    with pytest.raises(BenchError):
+        link_post.read_pattern(write_pattern(tmp_path, text))
+
+
+def test_run_that_wraps_round_the_pattern_counts_whole(tmp_path):
+    with pytest.raises(BenchError):
+        link_post.read_pattern(write_pattern(tmp_path, "11100010000111"))
+
+
+@pytest.mark.parametrize("transfer", [0.45, 0.9])
+def test_gate_transfer_known_answer(bits, transfer):
+    time, waves = synthetic(bits, transfer=transfer)
+    result = link_post.figures(time, waves, bits, VDD)
+    assert result["transfer_worst"] == pytest.approx(transfer, rel=0.02)
+
+
+@pytest.mark.parametrize("weak, strong", [(17, 4), (4, 17)])
+def test_the_worst_gate_transfer_is_taken(bits, weak, strong):
+    time, waves = synthetic(bits, gate_scale={weak: 0.5, strong: 0.8})
+    result = link_post.figures(time, waves, bits, VDD)
+    assert result["transfer_worst"] == pytest.approx(0.45, rel=0.02)
+    assert result["transfer_worst_bit"] == weak
+
+
+def test_a_wrong_gate_sign_gives_a_negative_transfer(bits):
+    time, waves = synthetic(bits, gate_scale={17: -1.0})
+    result = link_post.figures(time, waves, bits, VDD)
+    assert result["transfer_worst"] == pytest.approx(-0.9, rel=0.02)
+
+
+@pytest.mark.parametrize("one, zero", [(0, 17), (17, 0)])
+def test_latch_margin_for_each_polarity(bits, one, zero):
+    # bit 0 is a one and bit 17 a zero, whichever is scaled down
+    scale = {one: 0.2, zero: 0.6} if bits[one] else {one: 0.6, zero: 0.2}
+    time, waves = synthetic(bits, latch_scale=scale)
+    result = link_post.figures(time, waves, bits, VDD)
+    assert result["dvlatch_one_mv"] == pytest.approx(50.0 * scale[0], rel=0.01)
+    assert result["dvlatch_zero_mv"] == pytest.approx(50.0 * scale[17], rel=0.01)
+    assert result["dvlatch_min_mv"] == pytest.approx(10.0, rel=0.01)
