@@ -13,7 +13,13 @@ PATTERN := tests/cases/pattern40.txt
 
 all: link
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/hg_core_full.spice
+
+# hg_core with every subcircuit below it, for the core's own configuration; the
+# estimated well junction stays out, because the drawn well replaces it
+CORE_LEAVES := hg_node hg_segclk hg_sample hg_latch
+build/netlist/hg_core_full.spice: spice/hg_core.spice spice/hg_segment.spice $(CORE_LEAVES:%=build/netlist/%.spice)
+	cat $^ | grep -v '^dwell ' > $@
 
 # xschem wants its own folder in HOME before the first run
 build/netlist/%.spice: cells/%.sch
