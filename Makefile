@@ -9,7 +9,7 @@ COSIM := build/rtl/hg_seq_cosim
 STIMULI := build/stim/light_link.spice build/stim/light_wake.spice
 PATTERN := tests/cases/pattern40.txt
 
-.PHONY: all netlist rtl stim link test unit signoff pending plots clean
+.PHONY: all netlist rtl stim link test unit signoff pending plots crossed crossed-runs clean FORCE
 
 all: link
 
@@ -64,6 +64,44 @@ test: netlist rtl stim
 # datasheet plots from the last whole run
 plots:
 	$(PYTHON) doc/plots.py build/signoff/hourglass
+
+# crossed corners, outside CI: one run of each short bench at each corner of
+# corners/crossed.toml, and of the wake bench at the few that stress the bias and
+# the preset most, written to doc/crossed_corners.md
+CROSSED_CONFIG := corners/crossed.toml
+CROSSED_CORNERS := ff_lv_hot ss_hv_hot ss_rclow_cold ss_rclow_hot ff_rchigh_cold ff_rchigh_hot sf_cold sf_hot fs_cold fs_hot
+CROSSED_BENCHES := link offset servo pd
+WAKE_CORNERS := sf_cold fs_cold ss_hv_hot
+CROSSED_RUNS := build/crossed
+CROSSED_DOC := doc/crossed_corners.md
+CROSSED_JOBS := 2
+
+# wake first, because its runs are the longest
+CROSSED_TIMES := $(WAKE_CORNERS:%=$(CROSSED_RUNS)/wake/%.cpu) \
+	$(foreach bench,$(CROSSED_BENCHES),$(CROSSED_CORNERS:%=$(CROSSED_RUNS)/$(bench)/%.cpu))
+
+# the first line of the document repeats the settings that change its figures
+CROSSED_SETTINGS := $(foreach name,CROSSED_CORNERS CROSSED_BENCHES WAKE_CORNERS,\
+	$(if $(filter command line,$(origin $(name))),$(name)="$(strip $($(name)))"))
+CROSSED_COMMAND := $(strip make crossed $(CROSSED_SETTINGS))
+
+crossed: netlist rtl stim
+	$(MAKE) --no-print-directory -j $(CROSSED_JOBS) crossed-runs
+	$(PYTHON) doc/crossed.py --config $(CROSSED_CONFIG) --runs $(CROSSED_RUNS) \
+		--corners "$(CROSSED_CORNERS)" --benches "$(CROSSED_BENCHES)" --wake-corners "$(WAKE_CORNERS)" \
+		--command '$(CROSSED_COMMAND)' --commit "$$(git describe --always --dirty)" --out $(CROSSED_DOC)
+
+crossed-runs: $(CROSSED_TIMES)
+
+# signoff sim exits 1 on a missed row, so its status is ignored here; doc/crossed.py
+# fails on any run that printed no figures
+$(CROSSED_RUNS)/%.cpu: FORCE
+	@mkdir -p $(@D)
+	-/usr/bin/time -f '%U %S %e' -o $@.part signoff sim $(CROSSED_CONFIG) $(notdir $(@D)) \
+		--corner $(notdir $*) --samples 0 --out $(CROSSED_RUNS)/$* -j 1 > $(CROSSED_RUNS)/$*.log 2>&1
+	@mv $@.part $@
+
+FORCE:
 
 clean:
 	rm -rf build
