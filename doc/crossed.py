@@ -10,7 +10,7 @@ from pathlib import Path
 
 FIGURES = {
     "link": [
-        ("errors", "bit errors, 40-bit pattern", "bits"),
+        ("errors", "bit errors on the 40-bit pattern", "bits"),
         ("power_mw", "active power", "mW"),
         ("dvlatch_min_mv", "smallest latch-input difference at the latch instant", "mV"),
         ("vin_dev_mv", "mean node offset from VREF", "mV"),
@@ -172,7 +172,8 @@ def misses(specs, results, corners):
                         value = by_corner[corner][0][name]
                         if ("min" in row and value < row["min"]) or ("max" in row and value > row["max"]):
                             found[kind].append(
-                                f"At {corner}, the {label} ({bench}) is {number(value)}{' ' + unit if unit else ''}, "
+                                f"At {corner}, the {bench} bench gives {number(value)}{' ' + unit if unit else ''} "
+                                f"for the {label}, "
                                 f"outside the {row['source']}'s row {row['name']} ({limit_text(row, unit)}"
                                 + (f", named at {', '.join(row['corners'])})." if kind else ")."))
     return found
