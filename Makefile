@@ -9,7 +9,7 @@ COSIM := build/rtl/hg_seq_cosim
 STIMULI := build/stim/light_link.spice build/stim/light_wake.spice
 PATTERN := tests/cases/pattern40.txt
 
-.PHONY: all netlist rtl stim link test unit signoff pending plots crossed crossed-runs clean FORCE
+.PHONY: all netlist rtl stim link test unit signoff pending plots crossed crossed-runs crossed-doc clean FORCE
 
 all: link
 
@@ -86,10 +86,16 @@ CROSSED_SETTINGS := $(foreach name,CROSSED_CORNERS CROSSED_BENCHES WAKE_CORNERS,
 CROSSED_COMMAND := $(strip make crossed $(CROSSED_SETTINGS))
 
 crossed: netlist rtl stim
+	@mkdir -p $(CROSSED_RUNS)
+	git describe --always --dirty > $(CROSSED_RUNS)/commit
 	$(MAKE) --no-print-directory -j $(CROSSED_JOBS) crossed-runs
+	$(MAKE) --no-print-directory crossed-doc
+
+# the document alone, from the runs already in CROSSED_RUNS
+crossed-doc:
 	$(PYTHON) doc/crossed.py --config $(CROSSED_CONFIG) --runs $(CROSSED_RUNS) \
 		--corners "$(CROSSED_CORNERS)" --benches "$(CROSSED_BENCHES)" --wake-corners "$(WAKE_CORNERS)" \
-		--command '$(CROSSED_COMMAND)' --commit "$$(git describe --always --dirty)" --out $(CROSSED_DOC)
+		--command '$(CROSSED_COMMAND)' --commit "$$(cat $(CROSSED_RUNS)/commit)" --out $(CROSSED_DOC)
 
 crossed-runs: $(CROSSED_TIMES)
 

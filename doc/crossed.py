@@ -179,6 +179,18 @@ def misses(specs, results, corners):
     return found
 
 
+def wrong_sign(results, corners):
+    """Link runs with no error whose smallest latch-input difference has the wrong sign."""
+    found = []
+    for corner in corners:
+        run = results.get("link", {}).get(corner)
+        if run and run[0]["errors"] == 0 and run[0]["dvlatch_min_mv"] <= 0:
+            found.append(f"At {corner}, the smallest latch-input difference is {number(run[0]['dvlatch_min_mv'])} mV. "
+                         "A bit reached the latch with the wrong sign and was decided right only through "
+                         "the latch's own offset.")
+    return found
+
+
 def number(value):
     return f"{value:.4g}"
 
@@ -236,6 +248,8 @@ def render(config, results, cpu, netlists, corners, benches, wake_corners, comma
         lines += [f"- {text}" for text in binding]
     else:
         lines.append("No figure misses a row of the specification or of the project that holds at every corner.")
+    for text in wrong_sign(results, columns):
+        lines += ["", text]
     if reference:
         lines += ["", "The rows below are named at fewer corners, so these figures are for reference and bind nothing.", ""]
         lines += [f"- {text}" for text in reference]
@@ -279,6 +293,8 @@ def main(argv=None):
     wake_corners = args.wake_corners.split()
 
     try:
+        if not args.commit.strip():
+            raise RunError("the commit of the runs is not known")
         config = load_config(args.config, ".")
         known = [corner["name"] for corner in config["corner"]]
         for name in corners + wake_corners:

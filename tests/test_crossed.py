@@ -142,10 +142,10 @@ def write_runs(runs, corners, changes=None):
             write_run(runs, bench, corner, run_figures, post_figures)
 
 
-def generate(root, corners="slow_lv fast_hv"):
+def generate(root, corners="slow_lv fast_hv", commit="abc1234"):
     return crossed.main(["--config", "crossed.toml", "--runs", "runs", "--corners", corners,
                          "--benches", "link offset servo pd", "--command", "make crossed",
-                         "--commit", "abc1234", "--out", "out.md"])
+                         "--commit", commit, "--out", "out.md"])
 
 
 @pytest.fixture
@@ -222,3 +222,17 @@ def test_garbled_run_fails(project, damage):
 def test_unknown_corner_fails(project):
     write_runs(project / "runs", ["slow_lv", "fast_hv"])
     assert generate(project, corners="slow_lv fast_hot") == 1
+
+
+def test_unknown_commit_fails(project):
+    write_runs(project / "runs", ["slow_lv", "fast_hv"])
+    assert generate(project, commit="") == 1
+
+
+@pytest.mark.parametrize("corner", ["slow_lv", "fast_hv"])
+def test_wrong_sign_at_the_latch_is_stated(project, corner):
+    write_runs(project / "runs", ["slow_lv", "fast_hv"], {(corner, "dvlatch_min_mv"): -3.801})
+    assert generate(project) == 0
+    text = (project / "out.md").read_text()
+    assert f"At {corner}, the smallest latch-input difference is -3.801 mV." in text
+    assert text.count("the smallest latch-input difference is") == 1
