@@ -35,15 +35,14 @@ FIGURES = {
 
 # why a corner earns a wake run, which costs 15 to 20 CPU-minutes
 WAKE_REASONS = {
-    "sf_cold": "The pMOS side of the bias and the preset is slow at 1.62 V and 0 C. The PB diodes, "
-               "the 16 x IREF feed of the replica, its series switch and the pMOS half of the preset gate "
-               "all have their least overdrive here, while the fast nMOS replica sets VREP low.",
+    "sf_cold": "The pMOS side of the bias and the preset is slow at 1.62 V and 0 C. The PB diode and its "
+               "mirrors, the 16 x IREF feed of the replica with its series switch, and the pMOS half of the "
+               "preset gate have their least overdrive here.",
     "fs_cold": "The nMOS side is slow at 1.62 V and 0 C. The mirror bank, the replica diode and the sink "
                "need their highest gate voltage, which leaves the feed the least headroom, and the nMOS half "
                "of the preset gate conducts least at VC near VREP.",
-    "ss_hv_hot": "Both types are slow and hot with high resistors and capacitors. The weak-inversion OTA has "
-                 "its lowest transconductance and Co and Cf are at their largest, so the servo takes up what "
-                 "the preset leaves over most slowly after release.",
+    "ss_hv_hot": "Both types are slow and hot, and Co and Cf are at their largest, so the servo takes up "
+                 "what the preset leaves over most slowly after release.",
 }
 
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -215,7 +214,7 @@ def render(config, results, cpu, netlists, corners, benches, wake_corners, comma
     columns = list(dict.fromkeys(columns))
     not_run = [name for name in crossed if name not in columns]
     kinds = " and ".join(sorted(netlists))
-    lines = [f"Written by `{command}` on commit {commit}. Rerun it rather than editing this file.", "",
+    lines = [f"Written by `{command}` from runs on commit {commit}. Rerun it rather than editing this file.", "",
              "# Crossed corners", "",
              "The locked corners pair slow transistors with 1.62 V and high resistors and capacitors, and fast "
              "transistors with 1.98 V and low ones. Before the corners count as closed, each block's shortest "
@@ -255,15 +254,17 @@ def render(config, results, cpu, netlists, corners, benches, wake_corners, comma
         lines += [f"- {text}" for text in reference]
 
     lines += ["", "## Wake corners", "",
-              "The wake bench takes 15 to 20 CPU-minutes a run, so it is run only where the bias and the preset "
-              "are stressed most (WAKE_CORNERS of make crossed)."]
+              "The wake bench takes 15 to 20 CPU-minutes a run, so make crossed runs it only at the corners "
+              "that stress the bias and the preset most (WAKE_CORNERS). By default these are:", ""]
+    lines += [f"- {corner}: {reason}" for corner, reason in WAKE_REASONS.items()]
+    lines.append("")
     if wake_corners:
-        lines += [""]
-        for corner in wake_corners:
-            reason = WAKE_REASONS.get(corner, "Chosen on the command line, with no reason recorded here.")
-            lines.append(f"- {corner}: {reason}")
+        lines.append(f"The wake bench was run for this file at {', '.join(wake_corners)}.")
+        chosen = [corner for corner in wake_corners if corner not in WAKE_REASONS]
+        if chosen:
+            lines.append(f"Of these, {', '.join(chosen)} were chosen on the command line, with no reason recorded here.")
     else:
-        lines += ["", "The wake bench was not run for this file."]
+        lines.append("The wake bench was not run for this file.")
 
     lines += ["", "## CPU time", "",
               "CPU minutes of each run (user and system time of `signoff sim` and its ngspice), on a loaded machine.", "",

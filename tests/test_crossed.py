@@ -159,7 +159,7 @@ def test_known_answer(project):
     write_runs(project / "runs", ["slow_lv", "fast_hv"], {("fast_hv", "transfer"): 0.8611})
     assert generate(project) == 0
     text = (project / "out.md").read_text()
-    assert text.splitlines()[0].startswith("Written by `make crossed` on commit abc1234.")
+    assert text.splitlines()[0].startswith("Written by `make crossed` from runs on commit abc1234.")
     assert "| slow_lv | ss | 1.62 | 100 | low |" in text
     assert "| fast_hv | ff | 1.98 | 0 | high |" in text
     assert "| active power | link | mW | 1.253 | 1.253 |" in text
@@ -167,6 +167,7 @@ def test_known_answer(project):
     assert "| node-to-pair transfer | offset |  | 0.95 | 0.8611 |" in text
     assert "from the schematic" in text
     assert "Not run for this file: skew." in text
+    assert "The wake bench was not run for this file." in text
 
     missed = [line for line in text.splitlines() if line.startswith("- At ")]
     assert missed == ["- At fast_hv, the offset bench gives 0.8611 for the node-to-pair transfer, outside the project's row "
