@@ -35,12 +35,13 @@ $(COSIM): rtl/hg_seq.sv rtl/hg_seq_cosim.sv
 
 stim: $(STIMULI)
 
-# the pattern's first bit meets segment 0's first sample in the fifth frame
+# the pattern's first bit meets segment 0's first sample in the fifth frame; the decks
+# move the light by tlight to their measured sampling instants
 build/stim/light_link.spice: $(PATTERN) benches/stimulus.py
-	$(PYTHON) benches/stimulus.py $(PATTERN) $@ --start-ns 16.2 --repeat 2
+	$(PYTHON) benches/stimulus.py $(PATTERN) $@ --start-ns 16.2 --repeat 2 --delay-param tlight
 
 build/stim/light_wake.spice: $(PATTERN) benches/stimulus.py
-	$(PYTHON) benches/stimulus.py $(PATTERN) $@ --start-ns 16.2 --repeat 36
+	$(PYTHON) benches/stimulus.py $(PATTERN) $@ --start-ns 16.2 --repeat 36 --delay-param tlight
 
 link: netlist rtl stim
 	signoff sim signoff/hourglass.toml link --corner tt --samples 0

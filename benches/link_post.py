@@ -14,7 +14,10 @@ START_FRAME = 4         # the pattern's first bit is taken by segment 0 in this 
 PASSES = 2
 LIGHT_UA = 10.0         # light step of one bit against the sink
 MAX_RUN = 5
-COLUMNS = ["vin", "d0", "d1", "d2", "d3", "d4", "x0", "x1", "x2", "x3", "x4", "g0", "g1", "g2", "g3", "g4"]
+COLUMNS = ["vin", "ga0", "lck0", "d0", "d1", "d2", "d3", "d4", "x0", "x1", "x2", "x3", "x4",
+           "g0", "g1", "g2", "g3", "g4"]
+HOLD_DELAY_NS = SAMPLE_NS - PHASE_NS     # phase crossing to A's hold, where nothing is measured
+LCK_PHASE_NS = 2 * BIT_NS + PHASE_NS     # rising crossing of segment 0's latch clock in the first frame
 
 
 class BenchError(Exception):
@@ -69,16 +72,38 @@ def run_lengths(bits):
     return lengths
 
 
-def bit_times(index):
-    """A and B hold instants, latch instant and capture instant of pattern bit index, in ns."""
+def bit_times(index, hold_delay=HOLD_DELAY_NS, latch_delay=0.0):
+    """A and B hold instants, latch instant and capture instant of pattern bit index, in ns;
+    the delays run from the phase crossings to GA and to LCK crossing half supply."""
     segment = index % 5
     frame = START_FRAME + index // 5
     start = frame * FRAME_NS + segment * BIT_NS
-    sample_a = start + SAMPLE_NS
-    latch = start + 2 * BIT_NS + PHASE_NS
+    sample_a = start + PHASE_NS + hold_delay
+    latch = start + 2 * BIT_NS + PHASE_NS + latch_delay
     # D_k is captured on the falling edge of its own latch clock PH[k+2]
     capture = start + 4.5 * BIT_NS + PHASE_NS
     return sample_a, sample_a + BIT_NS, latch, capture
+
+
+def rising_delay(time, wave, vdd, phase_ns):
+    """Median delay of the rising half-supply crossings of a once-a-frame clock after its
+    phase crossing at phase_ns plus a whole number of frames; the first frame is skipped."""
+    above = wave > 0.5 * vdd
+    edges = np.nonzero(~above[:-1] & above[1:])[0]
+    delays = []
+    for edge in edges:
+        t0, t1 = time[edge], time[edge + 1]
+        v0, v1 = wave[edge], wave[edge + 1]
+        crossing = t0 + (0.5 * vdd - v0) * (t1 - t0) / (v1 - v0)
+        if crossing < FRAME_NS:
+            continue
+        delays.append((crossing - phase_ns) % FRAME_NS)
+    if len(delays) < 3:
+        raise BenchError("too few clock edges to measure a delay")
+    delays = np.array(delays)
+    if np.ptp(delays) > BIT_NS:
+        raise BenchError("clock edges do not repeat once a frame")
+    return float(np.median(delays))
 
 
 def at(time, wave, instant):
@@ -107,9 +132,9 @@ def decide(time, waves, bits, vdd):
     return errors
 
 
-def signed_steps(time, waves, bits):
-    """Node step, held gate difference and latch-input difference of each bit of the last pass,
-    signed so that right is positive."""
+def signed_steps(time, waves, bits, hold_delay=HOLD_DELAY_NS, latch_delay=0.0):
+    """Node step between the hold instants, held gate difference and latch-input difference at
+    the latch instant, of each bit of the last pass, signed so that right is positive."""
     node = {}
     gate = {}
     latch = {}
@@ -117,7 +142,7 @@ def signed_steps(time, waves, bits):
     for position in range(len(bits)):
         index = first + position
         sign = 1.0 if bits[position] else -1.0
-        sample_a, sample_b, fire, _ = bit_times(index)
+        sample_a, sample_b, fire, _ = bit_times(index, hold_delay, latch_delay)
         node[position] = sign * (at(time, waves["vin"], sample_b) - at(time, waves["vin"], sample_a)) * 1e3
         gate[position] = sign * at(time, waves[f"g{index % 5}"], fire) * 1e3
         latch[position] = sign * at(time, waves[f"x{index % 5}"], fire) * 1e3
@@ -156,7 +181,9 @@ def lone_bits(bits):
 
 def figures(time, waves, bits, vdd):
     """Errors and latch-input margins for any pattern; node-step figures where the pattern has the bits they need."""
-    node, gate, latch = signed_steps(time, waves, bits)
+    hold_delay = rising_delay(time, waves["ga0"], vdd, PHASE_NS)
+    latch_delay = rising_delay(time, waves["lck0"], vdd, LCK_PHASE_NS)
+    node, gate, latch = signed_steps(time, waves, bits, hold_delay, latch_delay)
     transfer, transfer_bit = worst_transfer(node, gate)
     ones = [latch[p] for p in latch if bits[p]]
     zeros = [latch[p] for p in latch if not bits[p]]
@@ -167,6 +194,8 @@ def figures(time, waves, bits, vdd):
         "dvlatch_zero_mv": min(zeros),
         "transfer_worst": transfer,
         "transfer_worst_bit": transfer_bit,
+        "hold_ps": hold_delay * 1e3,
+        "latch_ps": latch_delay * 1e3,
     }
     lone = lone_bits(bits)
     if lone:

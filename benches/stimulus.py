@@ -34,9 +34,15 @@ def pwl_points(bits, start_ns, mean_ua, swing_ua):
     return points
 
 
-def subcircuit(name, points, cap_ff):
+def subcircuit(name, points, cap_ff, delay_param=None):
+    """The photodiode; with delay_param, every corner point after the first moves by that
+    parameter, so a deck can align the light to its measured sampling instants."""
     lines = [f".subckt {name} VIN VSS", f"cpd VIN VSS {cap_ff}f"]
-    body = " ".join(f"{t:.4f}n {i:.3f}u" for t, i in points)
+    if delay_param:
+        times = ["0"] + [f"{{{t:.4f}e-9+{delay_param}}}" for t, _ in points[1:]]
+    else:
+        times = [f"{t:.4f}n" for t, _ in points]
+    body = " ".join(f"{time} {i:.3f}u" for time, (_, i) in zip(times, points))
     lines.append(f"ipd VSS VIN pwl({body})")
     lines.append(f".ends {name}")
     return "\n".join(lines)
@@ -52,13 +58,14 @@ def main(argv=None):
     parser.add_argument("--swing-ua", type=float, default=20.0)
     parser.add_argument("--cap-ff", type=float, default=150.0)
     parser.add_argument("--name", default="hg_light")
+    parser.add_argument("--delay-param", help="deck parameter that delays the light, in seconds")
     args = parser.parse_args(argv)
     if args.repeat < 1 or args.start_ns <= EDGE_NS:
         parser.error("repeat must be at least 1 and the start later than one edge")
     bits = read_pattern(args.pattern) * args.repeat
     points = pwl_points(bits, args.start_ns, args.mean_ua, args.swing_ua)
     text = "* written by benches/stimulus.py from " + Path(args.pattern).name + "\n"
-    text += subcircuit(args.name, points, args.cap_ff) + "\n"
+    text += subcircuit(args.name, points, args.cap_ff, args.delay_param) + "\n"
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
     return 0

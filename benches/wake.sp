@@ -8,6 +8,7 @@ wake: release from power-down with the light on and the sequencer in co-simulati
 * T = 0.8 ns; phase j crosses half supply at j T + 0.1 ns; pd is released at 50 ns
 .param tbit=0.8n
 .param tph=0.1n
+.param tlight=0
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}

@@ -14,9 +14,9 @@ C {devices/ipin.sym} -300 -280 0 0 {name=p6 lab=GBB}
 C {devices/ipin.sym} -300 -260 0 0 {name=p7 lab=VBN}
 C {devices/opin.sym} -300 -240 0 0 {name=p8 lab=OUTP}
 C {devices/opin.sym} -300 -220 0 0 {name=p9 lab=OUTN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MSA
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MSA
 W=1.5
-L=0.35
+L=0.15
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -25,17 +25,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=VIN}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=GA}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=HA}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 lab=VIN}
-T {sampler a, tau near 130 ps, well on vin, two fingers so ha has half the junction} 40 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -400 0 0 {name=MDA
-W=1
-L=0.35
+T {sampler a, standard vt for a fifth of the lvt charge mismatch, well on vin, two fingers so ha has half the junction} 40 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -400 0 0 {name=MDA
+W=0.75
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -44,17 +44,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 240 -430 0 1 {name=l5 lab=HA}
 C {devices/lab_pin.sym} 200 -400 0 0 {name=l6 lab=GAB}
 C {devices/lab_pin.sym} 240 -370 0 1 {name=l7 lab=HA}
 C {devices/lab_pin.sym} 240 -400 0 1 {name=l8 lab=VDD}
-T {dummy in its own well on vdd so its channel does not couple ha to vin, 1 um for the body effect} 260 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 -400 0 0 {name=MSB
+T {dummy, half the sampler's channel, in its own well on vdd so its junctions do not couple ha to vin} 260 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 440 -400 0 0 {name=MSB
 W=1.5
-L=0.35
+L=0.15
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -63,7 +63,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 460 -430 0 1 {name=l9 lab=VIN}
@@ -71,9 +71,9 @@ C {devices/lab_pin.sym} 420 -400 0 0 {name=l10 lab=GB}
 C {devices/lab_pin.sym} 460 -370 0 1 {name=l11 lab=HB}
 C {devices/lab_pin.sym} 460 -400 0 1 {name=l12 lab=VIN}
 T {sampler b, same as a} 480 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -400 0 0 {name=MDB
-W=1
-L=0.35
+C {sky130_fd_pr/pfet_01v8.sym} 660 -400 0 0 {name=MDB
+W=0.75
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -82,7 +82,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 680 -430 0 1 {name=l13 lab=HB}
@@ -148,9 +148,9 @@ C {devices/lab_pin.sym} 220 -230 0 0 {name=l28 lab=VDD}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l29 lab=OUTN}
 C {devices/lab_pin.sym} 200 -200 0 0 {name=l30 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 440 -200 0 0 {name=MT
-W=27
+W=54
 L=1
-nf=3
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 460 -230 0 1 {name=l31 lab=CS}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l32 lab=VBN}
 C {devices/lab_pin.sym} 460 -170 0 1 {name=l33 lab=VSS}
 C {devices/lab_pin.sym} 460 -200 0 1 {name=l34 lab=VSS}
-T {34 uA, low overdrive for headroom at ss_cold} 480 -160 0 0 0.2 0.2 {}
+T {68 uA, gain near 3 at ss_hot so the latch's offset counts less} 480 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -200 0 0 {name=CS model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 -230 0 0 {name=l35 lab=CS}
 C {devices/lab_pin.sym} 660 -170 0 0 {name=l36 lab=VSS}

@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=PHA}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=na_m}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDD}
-T {a path: or of pha and phb, then three inverters} 40 -360 0 0 0.2 0.2 {}
+T {a path: pha through a nor with one input low, then three inverters} 40 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 220 -400 0 0 {name=MPNAB
 W=2.6
 L=0.15
@@ -49,7 +49,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 240 -430 0 1 {name=l5 lab=na_m}
-C {devices/lab_pin.sym} 200 -400 0 0 {name=l6 lab=PHB}
+C {devices/lab_pin.sym} 200 -400 0 0 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 240 -370 0 1 {name=l7 lab=a1}
 C {devices/lab_pin.sym} 240 -400 0 1 {name=l8 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 440 -400 0 0 {name=MNNAA
@@ -85,7 +85,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 680 -430 0 1 {name=l13 lab=a1}
-C {devices/lab_pin.sym} 640 -400 0 0 {name=l14 lab=PHB}
+C {devices/lab_pin.sym} 640 -400 0 0 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 680 -370 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 680 -400 0 1 {name=l16 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 880 -400 0 0 {name=MPA2
@@ -237,7 +237,7 @@ C {devices/lab_pin.sym} 1080 -200 0 0 {name=l46 lab=VDD}
 C {devices/lab_pin.sym} 1120 -170 0 1 {name=l47 lab=a3}
 C {devices/lab_pin.sym} 1120 -200 0 1 {name=l48 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPNBA
-W=2.6
+W=1.3
 L=0.15
 nf=1
 mult=1
@@ -251,12 +251,12 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l49 lab=VDD}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l50 lab=VSS}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l51 lab=nb_m}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l50 lab=PHA}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l51 lab=b1}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l52 lab=VDD}
-T {b path: one nor input tied low to match a} 40 40 0 0 0.2 0.2 {}
+T {b path: nand of pha and phb, so both samplers re-track when pha falls; series nfets twice as wide as a's} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 220 0 0 0 {name=MPNBB
-W=2.6
+W=1.3
 L=0.15
 nf=1
 mult=1
@@ -269,12 +269,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 240 -30 0 1 {name=l53 lab=nb_m}
+C {devices/lab_pin.sym} 240 -30 0 1 {name=l53 lab=VDD}
 C {devices/lab_pin.sym} 200 0 0 0 {name=l54 lab=PHB}
 C {devices/lab_pin.sym} 240 30 0 1 {name=l55 lab=b1}
 C {devices/lab_pin.sym} 240 0 0 1 {name=l56 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 440 0 0 0 {name=MNNBA
-W=0.65
+W=1.3
 L=0.15
 nf=1
 mult=1
@@ -288,11 +288,11 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 460 -30 0 1 {name=l57 lab=b1}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l58 lab=VSS}
-C {devices/lab_pin.sym} 460 30 0 1 {name=l59 lab=VSS}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l58 lab=PHA}
+C {devices/lab_pin.sym} 460 30 0 1 {name=l59 lab=nbn}
 C {devices/lab_pin.sym} 460 0 0 1 {name=l60 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=MNNBB
-W=0.65
+W=1.3
 L=0.15
 nf=1
 mult=1
@@ -305,7 +305,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 680 -30 0 1 {name=l61 lab=b1}
+C {devices/lab_pin.sym} 680 -30 0 1 {name=l61 lab=nbn}
 C {devices/lab_pin.sym} 640 0 0 0 {name=l62 lab=PHB}
 C {devices/lab_pin.sym} 680 30 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 680 0 0 1 {name=l64 lab=VSS}

@@ -9,21 +9,33 @@ PATTERN = "tests/cases/pattern40.txt"
 VDD = 1.8
 
 
+def clock(time, first_ns, high_ns):
+    """A once-a-frame clock, rising at first_ns plus whole frames, 50 ps edges."""
+    phase = np.mod(time - first_ns, link_post.FRAME_NS)
+    rise = np.clip(phase / 0.05 + 0.5, 0.0, 1.0)
+    fall = np.clip((high_ns - phase) / 0.05 + 0.5, 0.0, 1.0)
+    return VDD * np.minimum(rise, fall)
+
+
 def synthetic(bits, cin_ff=300.0, flip=(), shift_bits=0, end_ns=84.0, dvalid_ns=None, run_scale=None,
-              transfer=0.9, gate_scale=None, latch_scale=None):
-    """Waveforms of an ideal channel: the node integrates the light, D_k holds its bit from the latch instant."""
+              transfer=0.9, gate_scale=None, latch_scale=None, hold_delay=0.1, latch_delay=0.0):
+    """Waveforms of an ideal channel: the node integrates the light, aligned to the hold instants,
+    and D_k holds its bit from the latch instant."""
     time = np.arange(0.0, end_ns, 0.005)
     step = np.zeros_like(time)
     count = len(bits)
-    total = int((end_ns - 16.2) / 0.8) + 1
+    light_start = 16.0 + link_post.PHASE_NS + hold_delay
+    total = int((end_ns - light_start) / 0.8) + 1
     for index in range(total):
-        start = 16.2 + index * 0.8
+        start = light_start + index * 0.8
         light = 10e-6 if bits[index % count] else -10e-6
         if run_scale and index % count in run_scale:
             light *= run_scale[index % count]
         step[(time >= start) & (time < start + 0.8)] = light
     vin = 1.0 + np.cumsum(step) * 0.005e-9 / (cin_ff * 1e-15)
-    waves = {"vin": vin}
+    waves = {"vin": vin,
+             "ga0": clock(time, link_post.PHASE_NS + hold_delay, 2.0),
+             "lck0": clock(time, link_post.LCK_PHASE_NS + latch_delay, 2.0)}
     for segment in range(5):
         waves[f"d{segment}"] = np.zeros_like(time)
         waves[f"x{segment}"] = np.zeros_like(time)
@@ -34,7 +46,7 @@ def synthetic(bits, cin_ff=300.0, flip=(), shift_bits=0, end_ns=84.0, dvalid_ns=
         if index in flip:
             value = 1 - value
         segment = index % 5
-        _, _, latch, _ = link_post.bit_times(index)
+        _, _, latch, _ = link_post.bit_times(index, hold_delay, latch_delay)
         held = (time >= latch + 0.2) & (time < latch + 4.2)
         waves[f"d{segment}"][held] = VDD * value
         window = (time >= latch - 0.8) & (time < latch + 3.2)
@@ -42,7 +54,7 @@ def synthetic(bits, cin_ff=300.0, flip=(), shift_bits=0, end_ns=84.0, dvalid_ns=
         if latch_scale and index % count in latch_scale:
             latch_value *= latch_scale[index % count]
         waves[f"x{segment}"][window] = latch_value
-        sample_a, sample_b, _, _ = link_post.bit_times(index)
+        sample_a, sample_b, _, _ = link_post.bit_times(index, hold_delay, latch_delay)
         held = transfer * (np.interp(sample_b, time, vin) - np.interp(sample_a, time, vin))
         if gate_scale and index % count in gate_scale:
             held *= gate_scale[index % count]
@@ -247,3 +259,29 @@ def test_latch_margin_for_each_polarity(bits, one, zero):
     assert result["dvlatch_one_mv"] == pytest.approx(50.0 * scale[0], rel=0.01)
     assert result["dvlatch_zero_mv"] == pytest.approx(50.0 * scale[17], rel=0.01)
     assert result["dvlatch_min_mv"] == pytest.approx(10.0, rel=0.01)
+
+
+@pytest.mark.parametrize("hold_delay, latch_delay", [(0.35, 0.2), (0.2, 0.35)])
+def test_hold_and_latch_delays_are_measured(bits, hold_delay, latch_delay):
+    time, waves = synthetic(bits, hold_delay=hold_delay, latch_delay=latch_delay)
+    result = link_post.figures(time, waves, bits, VDD)
+    assert result["hold_ps"] == pytest.approx(hold_delay * 1e3, abs=3)
+    assert result["latch_ps"] == pytest.approx(latch_delay * 1e3, abs=3)
+    assert result["cin_ff"] == pytest.approx(300.0, rel=0.02)
+    assert result["transfer_worst"] == pytest.approx(0.9, rel=0.02)
+
+
+def test_light_read_at_the_wrong_instants_is_seen(bits):
+    # the light follows a 0.35 ns hold, but the clock says 0.1 ns: bits smear into their neighbours
+    time, waves = synthetic(bits, hold_delay=0.35)
+    waves["ga0"] = clock(time, link_post.PHASE_NS + 0.1, 2.0)
+    result = link_post.figures(time, waves, bits, VDD)
+    assert result["hold_ps"] == pytest.approx(100.0, abs=3)
+    assert result["cin_ff"] > 600.0
+
+
+def test_a_clock_that_never_runs_fails(bits):
+    time, waves = synthetic(bits)
+    waves["ga0"] = np.zeros_like(time)
+    with pytest.raises(BenchError):
+        link_post.figures(time, waves, bits, VDD)

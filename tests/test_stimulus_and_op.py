@@ -34,6 +34,16 @@ def test_time_never_runs_backwards():
     assert all(b > a for a, b in zip(times, times[1:]))
 
 
+def test_delay_parameter_moves_every_point_but_the_first():
+    text = stimulus.subcircuit("light", [(0.0, 40.0), (16.15, 40.0), (16.25, 50.0)], 150.0, "tlight")
+    assert "pwl(0 40.000u {16.1500e-9+tlight} 40.000u {16.2500e-9+tlight} 50.000u)" in text
+
+
+def test_without_a_delay_parameter_times_are_plain():
+    text = stimulus.subcircuit("light", [(0.0, 40.0), (16.15, 40.0)], 150.0)
+    assert "pwl(0.0000n 40.000u 16.1500n 40.000u)" in text
+
+
 def test_light_flows_into_the_node():
     text = stimulus.subcircuit("light", [(0.0, 40.0), (1.0, 40.0)], 150.0)
     assert "ipd VSS VIN pwl(" in text

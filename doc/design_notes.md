@@ -16,7 +16,37 @@ Each entry is a failure met while the channel was designed, with its cause and i
 
 **Slow sampler.** A 0.84 um sampler tracked with a 228 ps time constant. Fix: 1.5 um in two fingers with the hold node on the shared middle drain, 133 ps, and half the hold node's junction to the node's well.
 
-**Offset sigma twice the limit.** The offset bench reads 8.3 mV over 30 mismatch samples at tt against 4 mV, and 6 of 10 mismatch samples of the link bench make errors at ss_cold and ss_hot. Shifting one device at a time by the kit's own mismatch term, and running the kit's mismatch on one group at a time, splits it into the pair (5.5 mV), the dummies (4.7 mV), the samplers (2.9 mV) and the latch's cross-coupled nfets (1.7 mV); the rest adds under 1 mV. The dummies are lvt devices of 0.35 um2, and their injected charge lands on about 18 fF. Not fixed yet: standard-Vt dummies cut their share to 1.6 mV but move the systematic offset to +6.4 mV, and a 4x pair reaches about 4.5 mV only with 34 fF more C_x per side and a transfer of 0.69.
+**Offset sigma twice the limit.** The offset bench read 8.3 mV over 30 mismatch samples at tt against 4 mV, and 6 of 10 mismatch samples of the link bench made errors at ss_cold and ss_hot. Shifting one device at a time by the kit's own mismatch term, and running the kit's mismatch on one group at a time, split it into the pair (5.5 mV), the dummies (4.7 mV), the samplers (2.9 mV) and the latch's cross-coupled nfets (1.7 mV); the rest added under 1 mV. The dummies and samplers were lvt devices, whose threshold slope (13.9 mV um) is more than twice that of pfet_01v8 (5.9 mV um). Fix, in part: samplers and dummies in pfet_01v8 at L = 0.15 um, which cuts the injected-charge mismatch to about a quarter. The pair's own threshold mismatch is left, and the records below show why a larger pair does not help here.
+
+**Run-end bits decided on a fraction of their signal.** On the link bench at ss_hot the held gate difference of the last bit of a run was 0.25 to 0.3 of its node step, and the smallest latch-input difference was 6.8 mV against 30 to 40 mV for a lone bit. Two causes were found. First, the light's edges sat 0.1 ns after the phase crossings while GA crosses half supply 0.33 to 0.44 ns after them, so about 0.3 of each bit's charge fell into the window of the bit before, which costs a bit that ends a run 0.6 of its step. Second, each re-track at (k + 3.5)T handed C_x times about six bits of history back to the node, inside another bit's window, against the run. A static check shows that the tail's headroom is not a cause: the segment's gain at 0.9 V and 1.1 V of node is within 4 to 7% of its gain at 1.0 V at ss_hot (range bench). Fix: the link and wake benches measure when GA of segment 0 crosses half supply and move the light's edges there, and both samplers re-track at (k + 2.5)T when PHA falls, which leaves about four bits of history. The latch fires at (k + 2)T as before and resolves 0.16 to 0.24 ns before the samples are released at ss_cold.
+
+**Budget of the changed segment.** The table is the basis on which the change was chosen and reviewed; every figure is from the schematic, from design runs of the project's benches with the light aligned as above, at ss_hot unless the row names another corner.
+
+| quantity | first cut | changed segment | basis |
+|---|---|---|---|
+| offset sigma, node-referred (tt, 30 samples) | 8.3 mV | 4.55 mV | offset bench; split estimated from the group runs of the first cut and the kit's slopes: pair about 4.2 mV, latch 1.2, dummies 0.9, samplers 0.8 |
+| systematic offset (offset bench) | -0.4 mV at tt, -2.6 to +1.1 over the corners | +1.6 mV at tt, +2.1 at ss_cold, -0.4 at ff_hot | offset bench |
+| transfer (offset bench) | 0.84 to 0.85 | 0.84 to 0.87 | offset bench |
+| C_x per side | about 18 fF | about 17 fF | pair gate about 11 fF, sampler drain and overlap, dummy |
+| C_in from the lone bits | 301 fF (with the well junction) | 322 fF | about six samplers track at once instead of four |
+| lone-bit node step | 26.4 mV | 23.1 mV | link bench |
+| fifth bit of a run, node step between the hold instants | 18.8 mV | 21.4 mV | link bench |
+| worst bit's gate transfer | 0.34 | 0.52 | link bench |
+| smallest latch-input difference (one, zero) | 16.5 mV (36.1, 16.5) | 49.1 mV (49.1, 57.9) | link bench |
+| latch input of a lone bit | 40.1 mV | 76.8 mV | link bench; the tail runs at 68 uA instead of 34 uA |
+| active power | 1.24 mW | 1.44 mW | link bench |
+
+Referred to the node, the worst bit's margin is the smallest latch-input difference over the latch input of a lone bit, times the lone bit's node step: 6.9 mV for the first cut with the light aligned and 14.8 mV for the changed segment, against an offset sigma of 8.3 and 4.55 mV.
+
+**Attempts at the offset row.** Three segments were built and measured against the specification's 4 mV on the offset bench at tt with 30 mismatch samples (schematic).
+
+| attempt | segment | offset sigma | other effects |
+|---|---|---|---|
+| 1 | first cut: lvt samplers 1.5/0.35 and lvt dummies 1.0/0.35 in a well on VDD, pair 4/0.5, tail 34 uA, re-track at (k + 3.5)T | 8.3 mV | systematic -2.6 to +1.1 mV over the corners |
+| 2 | samplers pfet_01v8 1.5/0.15, dummies pfet_01v8 0.75/0.15 in the samplers' well on VIN, re-track at (k + 2.5)T | 5.54 mV | transfer falls to 0.78 to 0.83, because the dummies' junctions couple the held gates to VIN |
+| 3 | as 2, with the dummies in their own well on VDD and the tail at 68 uA | 4.55 mV | chosen; systematic +2.1 mV at ss_cold |
+
+Side runs that were not kept: lvt samplers with the dummies off gave 5.6 mV with a systematic offset of +7.6 mV, standard-Vt samplers with the dummies off 5.05 mV with +5.6 mV, and a 4 um2 or 6 um2 pair raised C_in to 349 to 376 fF and dropped the worst bit to 0.26 of a lone bit. What is left is the pair's threshold mismatch (about 4.2 mV for 2 um2 of nfet_01v8). Its gate is the hold capacitance, so a larger pair brings more re-track charge and C_in, and the worst-bit margin falls faster than the offset. Meeting 4 mV needs an offset that does not pass through the pair's threshold, for example storing the pair's output offset while both samplers track (output offset storage on series capacitors or on current-storing loads). A first try of series capacitors showed the StrongArm's kickback moving the floating latch inputs and, through the capacitors, the pair outputs by up to 1 V at each clock edge, so that change needs its own design and review.
 
 ## Latch and clocks
 
