@@ -100,3 +100,68 @@ Second review
      - erodes
      - The model is not built yet. The rule (each sample's swing from its signed offset for the polarity that the systematic offset makes worse) is in its entry in signoff/pending.
      - ``swing_ber`` once the model exists.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed case by case from its own runs, and the planned change of the segment that followed was reviewed before it was built by a reviewer who had only the specification, this document, the segment's timing and the change with its budget (T11 to T16). Figures are from the schematic, from design runs with ``signoff sim`` at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - T1
+     - At ss_hot the last zero of the five-zero run reached the latch with 4.9 mV, while a lone bit reached it with 38.7 mV; its held gate difference was 0.29 of its node step. Other balanced patterns gave 2.9 to 3.6 mV, always on the last zero of a run.
+     - blocking
+     - Two causes were found (design notes, run-end bits). The light's edges sat 0.23 to 0.34 ns before the measured hold instants, so each bit shared its window with the next one; the link and wake benches now move the light to the instant at which GA of segment 0 crosses half supply. The re-track charge is cut from about six bits of history to about four by re-tracking both samplers when PHA falls. The gain from node to latch input at 0.9 V and 1.1 V of node is within 4 to 7% of its value at 1.0 V at ss_hot, so the tail's headroom is not a cause. The smallest latch-input difference is now 32.9 to 49.7 mV over the five corners, with the latch input of a lone bit at 70.7 to 86.5 mV.
+     - ``link`` prints ``dvlatch_one_mv``, ``dvlatch_zero_mv`` and ``transfer_worst`` at every corner; row ``latch_margin`` (11 mV, three sigmas of the latch's own offset and noise); ``range`` bench and row ``gain_range`` at ss_cold and ss_hot.
+   * - T2
+     - The node's mean over the second pass spread from 0.938 to 1.082 V over 10 mismatch samples at ss_hot, because the OTA's 1 um2 input pair and mirror, multiplied by 1/k = 3, set the node's DC point.
+     - blocking
+     - SERVO_T2
+     - Row ``node_dc`` on ``link.vin_dev_mv``: every mismatch sample within 50 mV of VREF at ss_cold and ss_hot.
+   * - T3
+     - The offset sigma of one segment was 8.3 mV against 4 mV (pair 5.5, dummies 4.7, samplers 2.9, latch 1.7).
+     - blocking
+     - Samplers and dummies in pfet_01v8, whose threshold slope is less than half that of the lvt device, re-track when PHA falls, and a 68 uA tail: 4.55 mV over 30 samples at tt. The pair's own threshold mismatch (about 4.2 mV) is left, and a larger pair loses more worst-bit margin than offset; three attempts are recorded in the design notes and the row stays in signoff/pending with its best figure.
+     - ``offset_sigma`` (30 samples at tt) and ``errors_mismatch`` (10 samples at ss_cold and ss_hot).
+   * - T4
+     - The servo bench loaded the node with 350 fF for the segments, against a measured C_in of 264 to 269 fF, so its crossover was 2.7 to 4.0 MHz instead of 4.7 to 7.1 MHz and its phase margin read high.
+     - erodes
+     - SERVO_T4
+     - ``servo`` at all five corners; the step of average photocurrent by ``make servo-step`` at ff_cold and ss_hot.
+   * - T5
+     - The offset bisection searched within 32 mV each way and printed the bound's neighbour for an offset beyond it.
+     - risk
+     - The bench first checks that the two bounds give opposite decisions, and prints no figure when they do not, so the row fails.
+     - ``offset`` bench; a run with the bound set to 4 mV printed no ``offset_mv``, and the row was reported as not measured.
+   * - T6
+     - link_post.py refused a pattern without a five-bit run and decided nothing.
+     - risk
+     - Errors and latch margins are decided for any DC-balanced pattern with cyclic runs of at most five bits; the figures that need a run or a lone bit are printed only where the pattern has them, and an unbalanced pattern or a longer run fails.
+     - tests/test_link_post.py, with patterns without a five-bit run and without a lone bit.
+   * - T7
+     - wake_ns was 638.5 ns at every corner because the first correct bit with dvalid high came with dvalid itself; the data was correct from 236 ns at ss_hot.
+     - risk
+     - SEQ_T7
+     - ``wake`` prints ``data_ns`` and ``wake_ns`` at every corner.
+   * - T8
+     - pd falling at 20 ns and rising at 25 ns, with PH0 low, in the second cycle after a release: the clock gate made an edge that PH0 never made, the pdb, hold and pre flop loaded pdb = 1, and with PH0 stopped pdb stayed high for as long as pd was high.
+     - blocking
+     - SEQ_T8
+     - SEQ_T8_TEST
+   * - T9
+     - The samplers' n-well on VIN had no junction to the substrate in the schematic, about 5 to 7 fF per segment.
+     - erodes
+     - Each segment carries the kit's substrate to n-well diode on VIN, area 12 um2 and edge 14 um for a well about 3.5 by 3.4 um around both samplers and a tap; C_in rose from 268 to 301 fF at tt. The core's own configuration leaves the diode out of the layout-versus-schematic reference, because the drawn well will replace it.
+     - ``link`` prints ``cin_ff``.
+   * - T10
+     - The last clean run took 19.5 to 27.5 minutes on 8 cores, of which the wake bench took 69 to 104 CPU-minutes.
+     - risk
+     - The wake bench stops 40 bits after dvalid, which rises at cycle 100, instead of running to 1100 ns. The README's CPU-time table is renewed from the whole run.
+     - README, CPU time of each bench.

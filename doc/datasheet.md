@@ -32,6 +32,20 @@ The photodiode current charges the input node VIN, and an NMOS sink removes the 
 | LEN | input | low: latch clocks stopped, D0 to D4 forced low |
 | D0 to D4 | output | demultiplexed bits; D_k carries bit 5m + k of the stream |
 
+## Timing
+
+Segment k holds VIN on its A sampler at kT and on its B sampler at (k + 1)T, so it decides the light that arrives between those two instants. Its latch fires at (k + 2)T, and both samplers track again from (k + 2.5)T, when PH[k] falls, until the next hold. The hold instant is the rising edge of the phase delayed through hg_clkin and hg_segclk, and the light must be aligned to it, as a clock recovery loop would align the phases. The benches measure it on segment 0 and move the light there.
+
+| corner | delay from the phase crossing to GA at half supply (link, schematic) |
+|---|---|
+| tt | 242 ps |
+| ss_cold | 343 ps |
+| ss_hot | 353 ps |
+| ff_cold | 183 ps |
+| ff_hot | 206 ps |
+
+These delays are from design runs of the link bench on the schematic at commit 267aabb.
+
 D_k changes shortly after (k + 2)T, when its latch fires on the rising edge of PH[k + 2], and holds for 5T. It is captured on the falling edge of PH[k + 2] at (k + 4.5)T, which lies 2.5T from either change. No single edge captures all five outputs of one frame.
 
 ## Blocks
@@ -40,9 +54,9 @@ Leaves are xschem schematics in cells/, and the levels above are SPICE in spice/
 
 | block | ports | content |
 |---|---|---|
-| hg_sample | VDD VSS VIN GA GB GAB GBB VBN OUTP OUTN | two pfet_01v8_lvt samplers (1.5/0.35, two fingers) in one n-well on VIN, a dummy on each hold node in its own n-well on VDD, an nfet_01v8 pair (4/0.5) with cascodes, res_high_po loads of 13 kOhm, a 34 uA tail with 1 pF on the common source |
+| hg_sample | VDD VSS VIN GA GB GAB GBB VBN OUTP OUTN | two pfet_01v8 samplers (1.5/0.15, two fingers) in one n-well on VIN, a pfet_01v8 dummy (0.75/0.15) on each hold node in its own n-well on VDD, an nfet_01v8 pair (4/0.5) with cascodes, res_high_po loads of 13 kOhm, a 68 uA tail with 1 pF on the common source |
 | hg_latch | VDD VSS INP INN LCK LEN D | StrongArm with 6 um2 nfet_01v8 inputs, isolation inverters, NAND SR latch forced to D = 0 while LEN is low, output NAND |
-| hg_segclk | VDD VSS PHA PHB PHL LEN GA GB GAB GBB LCK | GA = PHA or PHB, GB = PHB through matched gates, GAB and GBB from the stage before, LCK = LEN and PHL |
+| hg_segclk | VDD VSS PHA PHB PHL LEN GA GB GAB GBB LCK | GA = PHA, GB = PHA and PHB through matched gates, GAB and GBB from the stage before, LCK = LEN and PHL |
 | hg_node | VDD VIN VREF VG HOLD VSS | sink nfet_01v8 4/1, transmission-gate clamp from VIN to VREF while HOLD |
 | hg_filter | VDD VIN VF VREF HOLD VSS | Rf 750 kOhm, divider 375 kOhm to VREF (k = 1/3), Cf, transmission-gate clamp from VF to VREF while HOLD |
 | hg_ota | VDD VSS INP INN OUT VBN PDB | five-transistor OTA, nfet_01v8_lvt pair and pfet mirror in weak inversion, about 0.3 uA of tail, output and mirror off in power-down |
