@@ -9,10 +9,13 @@ vpdb pdb 0 {vdd}
 vpre pre 0 0
 vhold hold 0 0
 
-* photodiode, and 350 fF standing in for the segments
+* the segments and the wiring: C_in of the link bench (264 to 269 fF) less the photodiode
+* and less the 35 to 48 fF that hg_node and hg_filter put on the node here (ac at 100 MHz)
+.param csegments = {266f - 150f - 42f}
+
 iph 0 vin 40u
 cpd vin 0 150f
-cnode vin 0 350f
+cnode vin 0 {csegments}
 
 xnode vdd vin vref vg_sink hold 0 hg_node
 xfilter vdd vin vf vref hold 0 hg_filter
