@@ -35,10 +35,10 @@ op
 let vin_v = v(vin)
 let vg_v = v(vg)
 let itail_ua = 1e6*@m.xota.xm5.msky130_fd_pr__nfet_01v8[id]
-let gota_us = 1e6*@m.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gota_us = 1e6*@m.xota.xm2.msky130_fd_pr__nfet_01v8[gm]
 let gms_us = 1e6*@m.xnode.xm1.msky130_fd_pr__nfet_01v8[gm]
 let gds_us = 1e6*@m.xnode.xm1.msky130_fd_pr__nfet_01v8[gds]
-let ft_pair_mhz = @m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]/(2*pi*@m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[cgg])/1e6
+let ft_pair_mhz = @m.xota.xm1.msky130_fd_pr__nfet_01v8[gm]/(2*pi*@m.xota.xm1.msky130_fd_pr__nfet_01v8[cgg])/1e6
 
 * slew time per uA of residual sink error, co / (g_ms i_tail)
 let slew_us_per_ua = @c.xcomp.xc1.c1[capacitance]/(gms_us*itail_ua*1e-12)

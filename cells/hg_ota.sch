@@ -11,10 +11,10 @@ C {devices/ipin.sym} -300 -340 0 0 {name=p4 lab=INN}
 C {devices/opin.sym} -300 -320 0 0 {name=p5 lab=OUT}
 C {devices/ipin.sym} -300 -300 0 0 {name=p6 lab=VBN}
 C {devices/ipin.sym} -300 -280 0 0 {name=p7 lab=PDB}
-T {lvt pair, weak inversion} 40 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=M1
-W=2
-L=0.5
+T {pair 1.6 um2 in weak inversion, f_t 20 f_c at ss_hot} 40 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M1
+W=1.6
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -23,17 +23,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l8 lab=MIRROR}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l9 lab=INP}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l10 lab=TAIL}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l11 lab=VSS}
-T {lvt pair, weak inversion} 340 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -200 0 0 {name=M2
-W=2
-L=0.5
+T {pair 1.6 um2 in weak inversion, f_t 20 f_c at ss_hot} 340 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=M2
+W=1.6
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -42,17 +42,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l12 lab=OUT}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l13 lab=INN}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l14 lab=TAIL}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l15 lab=VSS}
-T {mirror pole near 50 MHz} 40 -460 0 0 0.2 0.2 {}
+T {mirror 4.5 um2, long for matching, pole near 30 MHz} 40 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M3
-W=2
-L=0.5
+W=1.5
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -68,10 +68,10 @@ C {devices/lab_pin.sym} 20 -430 0 1 {name=l16 lab=HEAD}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l17 lab=MIRROR}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l18 lab=MIRROR}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l19 lab=VDD}
-T {mirror pole near 50 MHz} 340 -460 0 0 0.2 0.2 {}
+T {mirror 4.5 um2, long for matching, pole near 30 MHz} 340 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=M4
-W=2
-L=0.5
+W=1.5
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
