@@ -34,6 +34,22 @@ def pwl_points(bits, start_ns, mean_ua, swing_ua):
     return points
 
 
+def add_step(points, step_ns, step_ua):
+    """The light plus a step of average photocurrent, its edge centred on step_ns."""
+    ramp = [(step_ns - EDGE_NS / 2, 0.0), (step_ns + EDGE_NS / 2, step_ua)]
+    times = sorted({t for t, _ in points} | {t for t, _ in ramp})
+
+    def value(pairs, instant):
+        if instant <= pairs[0][0]:
+            return pairs[0][1]
+        for (t0, i0), (t1, i1) in zip(pairs, pairs[1:]):
+            if t0 <= instant <= t1:
+                return i0 + (i1 - i0) * (instant - t0) / (t1 - t0)
+        return pairs[-1][1]
+
+    return [(t, value(points, t) + value(ramp, t)) for t in times]
+
+
 def subcircuit(name, points, cap_ff):
     lines = [f".subckt {name} VIN VSS", f"cpd VIN VSS {cap_ff}f"]
     body = " ".join(f"{t:.4f}n {i:.3f}u" for t, i in points)
@@ -52,11 +68,17 @@ def main(argv=None):
     parser.add_argument("--swing-ua", type=float, default=20.0)
     parser.add_argument("--cap-ff", type=float, default=150.0)
     parser.add_argument("--name", default="hg_light")
+    parser.add_argument("--step-ua", type=float, default=0.0, help="step of average photocurrent")
+    parser.add_argument("--step-ns", type=float, help="centre of the step's edge")
     args = parser.parse_args(argv)
     if args.repeat < 1 or args.start_ns <= EDGE_NS:
         parser.error("repeat must be at least 1 and the start later than one edge")
+    if args.step_ua and (args.step_ns is None or args.step_ns <= EDGE_NS):
+        parser.error("a step needs --step-ns later than one edge")
     bits = read_pattern(args.pattern) * args.repeat
     points = pwl_points(bits, args.start_ns, args.mean_ua, args.swing_ua)
+    if args.step_ua:
+        points = add_step(points, args.step_ns, args.step_ua)
     text = "* written by benches/stimulus.py from " + Path(args.pattern).name + "\n"
     text += subcircuit(args.name, points, args.cap_ff) + "\n"
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)

@@ -64,3 +64,31 @@ def test_unfinished_log_fails():
 
 def test_missing_log_fails(tmp_path):
     assert op_check.main([str(tmp_path / "run.log")]) == 1
+
+
+def test_step_adds_to_the_pattern_after_its_edge_only():
+    bits = [1, 0, 0, 1, 1, 0]
+    base = stimulus.pwl_points(bits, 10.0, 40.0, 20.0)
+    step_ns = 10.0 + 2.25 * stimulus.BIT_NS
+    points = stimulus.add_step(base, step_ns, 2.0)
+    for index in range(len(bits)):
+        middle = 10.0 + (index + 0.5) * stimulus.BIT_NS
+        shift = 2.0 if middle > step_ns else 0.0
+        assert level_at(points, middle) == pytest.approx(level_at(base, middle) + shift)
+    assert level_at(points, 100.0) == pytest.approx(42.0)
+    assert level_at(points, step_ns) == pytest.approx(level_at(base, step_ns) + 1.0)
+
+
+def test_step_on_a_bit_edge_keeps_time_increasing():
+    base = stimulus.pwl_points([1, 0, 1, 0], 10.0, 40.0, 20.0)
+    points = stimulus.add_step(base, 10.0 + stimulus.BIT_NS, -2.0)
+    times = [t for t, _ in points]
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert level_at(points, 100.0) == pytest.approx(38.0)
+
+
+def test_step_without_its_time_is_refused(tmp_path):
+    pattern = tmp_path / "p.txt"
+    pattern.write_text("1010\n")
+    with pytest.raises(SystemExit):
+        stimulus.main([str(pattern), str(tmp_path / "out.spice"), "--start-ns", "5", "--step-ua", "2"])
