@@ -9,10 +9,13 @@ vpdb pdb 0 {vdd}
 vpre pre 0 0
 vhold hold 0 0
 
-* photodiode, and 350 fF standing in for the segments
+* the segments and the wiring: C_in of the link bench (264 to 269 fF) less the photodiode
+* and less the 35 to 48 fF that hg_node and hg_filter put on the node here (ac at 100 MHz)
+.param csegments = {266f - 150f - 42f}
+
 iph 0 vin 40u
 cpd vin 0 150f
-cnode vin 0 350f
+cnode vin 0 {csegments}
 
 xnode vdd vin vref vg_sink hold 0 hg_node
 xfilter vdd vin vf vref hold 0 hg_filter
@@ -32,10 +35,10 @@ op
 let vin_v = v(vin)
 let vg_v = v(vg)
 let itail_ua = 1e6*@m.xota.xm5.msky130_fd_pr__nfet_01v8[id]
-let gota_us = 1e6*@m.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gota_us = 1e6*@m.xota.xm2.msky130_fd_pr__nfet_01v8[gm]
 let gms_us = 1e6*@m.xnode.xm1.msky130_fd_pr__nfet_01v8[gm]
 let gds_us = 1e6*@m.xnode.xm1.msky130_fd_pr__nfet_01v8[gds]
-let ft_pair_mhz = @m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]/(2*pi*@m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[cgg])/1e6
+let ft_pair_mhz = @m.xota.xm1.msky130_fd_pr__nfet_01v8[gm]/(2*pi*@m.xota.xm1.msky130_fd_pr__nfet_01v8[cgg])/1e6
 
 * slew time per uA of residual sink error, co / (g_ms i_tail)
 let slew_us_per_ua = @c.xcomp.xc1.c1[capacitance]/(gms_us*itail_ua*1e-12)
