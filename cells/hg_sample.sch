@@ -15,9 +15,9 @@ C {devices/ipin.sym} -300 -260 0 0 {name=p7 lab=VBN}
 C {devices/opin.sym} -300 -240 0 0 {name=p8 lab=OUTP}
 C {devices/opin.sym} -300 -220 0 0 {name=p9 lab=OUTN}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MSA
-W=1.5
+W=3.0
 L=0.15
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -32,9 +32,9 @@ C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=VIN}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=GA}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=HA}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 lab=VIN}
-T {sampler a, standard vt for a fifth of the lvt charge mismatch, well on vin, two fingers so ha has half the junction} 40 -360 0 0 0.2 0.2 {}
+T {sampler a, standard vt for a fifth of the lvt charge mismatch, 3 um so it still tracks at 0.9 V and ss_cold, well on vin} 40 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 220 -400 0 0 {name=MDA
-W=0.75
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -53,9 +53,9 @@ C {devices/lab_pin.sym} 240 -370 0 1 {name=l7 lab=HA}
 C {devices/lab_pin.sym} 240 -400 0 1 {name=l8 lab=VDD}
 T {dummy, half the sampler's channel, in its own well on vdd so its junctions do not couple ha to vin} 260 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 440 -400 0 0 {name=MSB
-W=1.5
+W=3.0
 L=0.15
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 460 -370 0 1 {name=l11 lab=HB}
 C {devices/lab_pin.sym} 460 -400 0 1 {name=l12 lab=VIN}
 T {sampler b, same as a} 480 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 660 -400 0 0 {name=MDB
-W=0.75
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -91,9 +91,9 @@ C {devices/lab_pin.sym} 680 -370 0 1 {name=l15 lab=HB}
 C {devices/lab_pin.sym} 680 -400 0 1 {name=l16 lab=VDD}
 T {dummy, same as on ha} 700 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -400 0 0 {name=MPA
-W=4
+W=8
 L=0.5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -110,9 +110,9 @@ C {devices/lab_pin.sym} 900 -370 0 1 {name=l19 lab=CS}
 C {devices/lab_pin.sym} 900 -400 0 1 {name=l20 lab=VSS}
 T {pair, always on so the hold and decision loads are equal} 920 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -400 0 0 {name=MPB
-W=4
+W=8
 L=0.5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 1120 -430 0 1 {name=l21 lab=XB}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l22 lab=HB}
 C {devices/lab_pin.sym} 1120 -370 0 1 {name=l23 lab=CS}
 C {devices/lab_pin.sym} 1120 -400 0 1 {name=l24 lab=VSS}
-T {small gate keeps c_x near 11 fF} 1140 -360 0 0 0.2 0.2 {}
+T {4 um2, offset traded against the re-track charge of its gate} 1140 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RA
 W=0.69
 L=30
