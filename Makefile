@@ -2,6 +2,7 @@ CELLS := hg_sample hg_latch hg_segclk hg_node hg_filter hg_ota hg_comp hg_bias h
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -9,7 +10,7 @@ COSIM := build/rtl/hg_seq_cosim
 STIMULI := build/stim/light_link.spice build/stim/light_wake.spice
 PATTERN := tests/cases/pattern40.txt
 
-.PHONY: all netlist rtl stim link test unit signoff pending plots crossed crossed-runs crossed-doc clean FORCE
+.PHONY: all netlist rtl stim layout layout-png link test unit signoff pending plots crossed crossed-runs crossed-doc clean FORCE
 
 all: link
 
@@ -26,6 +27,22 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+LAYOUTS := build/layout/hg_sample.gds
+
+layout: $(LAYOUTS)
+
+# stdin is closed so that an error in the script ends magic instead of leaving it at its prompt
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
+
+layout-png: doc/hg_sample.png
+
+doc/hg_sample.png: build/layout/hg_sample.gds doc/layout_png.py
+	klayout -zz -r doc/layout_png.py -rd gds=$< -rd png=$@
 
 rtl: $(COSIM)
 
