@@ -28,7 +28,7 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
-LAYOUTS := build/layout/hg_sample.gds
+LAYOUTS := build/layout/hg_sample.gds build/layout/hg_latch.gds
 
 layout: $(LAYOUTS)
 
@@ -39,9 +39,9 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
 
-layout-png: doc/hg_sample.png
+layout-png: $(LAYOUTS:build/layout/%.gds=doc/%.png)
 
-doc/hg_sample.png: build/layout/hg_sample.gds doc/layout_png.py
+doc/hg_%.png: build/layout/hg_%.gds doc/layout_png.py
 	klayout -zz -r doc/layout_png.py -rd gds=$< -rd png=$@
 
 rtl: $(COSIM)

@@ -8,6 +8,8 @@ view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/te
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
 view.zoom_fit()
-view.save_image(png, 900, 1200)
+
+box = view.active_cellview().layout().top_cell().dbbox()
+width = 900
+view.save_image(png, width, round(width * box.height() / box.width()))

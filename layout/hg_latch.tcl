@@ -1,0 +1,146 @@
+source layout/common.tcl
+
+load hg_latch -silent
+units internal
+snap internal
+
+# n diffusions end at y = 0 with gate contacts above, p diffusions start at y = 5.6
+# with gate contacts below; gates meet m2 tracks in the channel between the rows,
+# sources and drains meet tracks above and below, and m3 links join the channels
+set ptop 5.6
+set rail(VSS) {-9.4 -8.9}
+set rail(VDD) {10.4 11}
+array set track {
+    gate,INP 1.5 gate,AM 1.5 gate,Q 1.5
+    gate,INN 2.1 gate,AP 2.1 gate,QB 2.1
+    gate,LCK 2.7 gate,RB 2.7
+    gate,OUTM 3.3 gate,LEN 3.3
+    gate,OUTP 3.9
+    gate,SB 4.5
+    n,TAIL -7.3 n,SB -7.3 n,OUTP -7.3 n,AP -7.3 n,Q -7.3 n,mb1 -7.3 n,D -7.3
+    n,XM -7.9 n,AM -7.9 n,RB -7.9 n,ma1 -7.9 n,mb2 -7.9 n,dn -7.9
+    n,XP -8.5 n,OUTM -8.5 n,QB -8.5
+    p,XM 9.3 p,XP 9.3 p,AM 9.3 p,AP 9.3 p,Q 9.3 p,D 9.3
+    p,OUTM 9.9 p,OUTP 9.9 p,SB 9.9 p,RB 9.9 p,QB 9.9
+}
+array set link {
+    XM -3.6 XP 3.6 OUTM -7 OUTP 7 AM -8.4 AP 8.4 SB -9.6 RB 9.6 Q 10.8 QB 12 D 16.8
+}
+
+# m1 from y1 to the track or rail of net, with a via1 on a track
+proc jumper {row net x y1} {
+    global track rail span
+    if {[info exists rail($net)]} {
+        lassign $rail($net) low high
+        set y2 [expr {$y1 < $low ? $high : $low}]
+    } else {
+        set y2 $track($row,$net)
+        via1 $x $y2
+        lappend span($row,$net) $x
+    }
+    rect m1 [expr {$x - 0.115}] [expr {min($y1, $y2)}] [expr {$x + 0.115}] [expr {max($y1, $y2)}]
+}
+
+proc nmos {name w l x left gate right} {
+    set stripe [expr {$l / 2 + 0.145}]
+    device $name nfet_01v8 $x [expr {0.155 - $w / 2.0}] "w $w l $l nf 1 guard 0 topc 1 botc 0"
+    jumper n $left [expr {$x - $stripe}] [expr {-$w / 2.0}]
+    jumper n $right [expr {$x + $stripe}] [expr {-$w / 2.0}]
+    jumper gate $gate $x 0.16
+}
+
+proc pmos {name type w x left gate right} {
+    global ptop
+    device $name $type $x [expr {$ptop + $w / 2.0 - 0.18}] "w $w l 0.15 nf 1 guard 0 topc 0 botc 1"
+    jumper p $left [expr {$x - 0.22}] [expr {$ptop + $w / 2.0}]
+    jumper p $right [expr {$x + 0.22}] [expr {$ptop + $w / 2.0}]
+    jumper gate $gate $x [expr {$ptop - 0.205}]
+}
+
+# strongarm, mirrored about x = 0; input halves as d a b b a d
+nmos MD1 6 0.5 -4 VSS VSS VSS
+nmos MD2 6 0.5 4 VSS VSS VSS
+foreach x {-4 4} { rect m1 [expr {$x - 0.51}] -6.155 [expr {$x + 0.51}] 0.39 }
+nmos M1A 6 0.5 -2.4 TAIL INP XM
+nmos M2A 6 0.5 -0.8 XP INN TAIL
+nmos M2B 6 0.5 0.8 TAIL INN XP
+nmos M1B 6 0.5 2.4 XM INP TAIL
+nmos M11A 4 0.15 -5.4 VSS LCK TAIL
+nmos M11B 4 0.15 5.4 TAIL LCK VSS
+nmos M3 2 0.15 -6.6 OUTM OUTP XM
+nmos M4 2 0.15 6.6 XP OUTM OUTP
+pmos M9 pfet_01v8 0.5 -3 XM LCK VDD
+pmos M7 pfet_01v8 0.5 -1.8 OUTM LCK VDD
+pmos M5 pfet_01v8 1.5 -0.6 VDD OUTP OUTM
+pmos M6 pfet_01v8 1.5 0.6 OUTP OUTM VDD
+pmos M8 pfet_01v8 0.5 1.8 VDD LCK OUTP
+pmos M10 pfet_01v8 0.5 3 VDD LCK XP
+
+# isolation inverters beside their own side of the strongarm
+nmos MIMN 0.42 0.15 -7.8 VSS OUTM AM
+nmos MJMN 1 0.15 -9 VSS AM SB
+nmos MIPN 0.42 0.15 7.8 AP OUTP VSS
+nmos MJPN 1 0.15 9 RB AP VSS
+pmos MIMP pfet_01v8_hvt 2 -7.8 VDD OUTM AM
+pmos MJMP pfet_01v8 1 -9 VDD AM SB
+pmos MIPP pfet_01v8_hvt 2 7.8 AP OUTP VDD
+pmos MJPP pfet_01v8 1 9 RB AP VDD
+
+# sr latch and output nand
+nmos MAN0 1.5 0.15 10.2 Q QB ma1
+nmos MAN1 1.5 0.15 11.4 ma1 SB VSS
+nmos MBN0 1.5 0.15 12.6 QB Q mb1
+nmos MBN1 1.5 0.15 13.8 mb1 LEN mb2
+nmos MBN2 1.5 0.15 15 mb2 RB VSS
+nmos MON0 1.5 0.15 16.2 D QB dn
+nmos MON1 1.5 0.15 17.4 dn SB VSS
+pmos MAP0 pfet_01v8_hvt 2.5 10.2 Q QB VDD
+pmos MAP1 pfet_01v8_hvt 2.5 11.4 Q SB VDD
+pmos MBP0 pfet_01v8 2.5 12.6 QB Q VDD
+pmos MBP1 pfet_01v8 2.5 13.8 QB LEN VDD
+pmos MBP2 pfet_01v8 2.5 15 QB RB VDD
+pmos MOP0 pfet_01v8_hvt 1.5 16.2 D QB VDD
+pmos MOP1 pfet_01v8_hvt 1.5 17.4 D SB VDD
+
+# links between the channels
+foreach net [array names link] {
+    set x $link($net)
+    set ys {}
+    foreach row {n gate p} {
+        if {[info exists track($row,$net)]} {
+            contact via2 $x $track($row,$net) 0.28
+            lappend span($row,$net) $x
+            lappend ys $track($row,$net)
+        }
+    }
+    rect m3 [expr {$x - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.15}] [tcl::mathfunc::max {*}$ys]
+}
+
+lappend span(gate,LEN) 19
+foreach key [array names span] {
+    set y $track($key)
+    rect m2 [tcl::mathfunc::min {*}$span($key)] [expr {$y - 0.15}] [tcl::mathfunc::max {*}$span($key)] [expr {$y + 0.15}]
+}
+
+# substrate ring and n-well ring, tied where the m11 sources and m9, m10 sources cross them
+box -10.2um -6.8um 18.2um 0.9um
+sky130::subconn_guard_draw
+box -10.2um 4.7um 18.2um 8.8um
+sky130::nwell_draw
+foreach x {-5.62 5.62} { contact mcon $x -6.8 0.17 }
+foreach x {-2.78 2.78} { contact mcon $x 8.8 0.17 }
+
+rect m1 -10.4 -9.4 18.4 -8.9
+rect m1 -10.4 10.4 18.4 11
+
+port_label VDD m1 -10.4 10.4 18.4 11
+port_label VSS m1 -10.4 -9.4 18.4 -8.9
+port_label INP m2 -0.4 1.35 0.4 1.65
+port_label INN m2 -0.4 1.95 0.4 2.25
+port_label LCK m2 -0.4 2.55 0.4 2.85
+port_label LEN m2 18.6 3.15 19 3.45
+port_label D m2 16.9 9.15 17.18 9.45
+
+select top cell
+gds write build/layout/hg_latch.gds
+quit -noprompt
