@@ -11,5 +11,5 @@ view.set_config("grid-visible", "false")
 view.zoom_fit()
 
 box = view.active_cellview().layout().top_cell().dbbox()
-width = 900
+width = 600
 view.save_image(png, width, round(width * box.height() / box.width()))

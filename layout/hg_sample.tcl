@@ -14,7 +14,8 @@ contact mcon 0 41.6 0.17
 via1 0 41.6
 
 foreach side {-1 1} {
-    # join the two fingers' gates over the shared drain
+    # the generator contacts the two fingers at opposite ends: join the gates over the
+    # shared drain, and pad the unused bottom contact to the minimum m1 area
     rect poly [expr {$side * 1.6 - 0.405}] 40.505 [expr {$side * 1.6 + 0.405}] 40.86
     rect m1 [expr {$side * 1.36 - 0.145}] 39.12 [expr {$side * 1.36 + 0.145}] 39.42
     foreach x {1.12 2.08} { via1 [expr {$side * $x}] 40.25 }
@@ -72,7 +73,7 @@ sky130::subconn_guard_draw
 
 foreach side {-1 1} {
     foreach x {0.405 2.795} { via1 [expr {$side * $x}] 34 }
-    foreach {x y} {1.195 32.1 2.005 32.65} {
+    foreach {x y} {1.195 34.55 2.005 33.45} {
         set x [expr {$side * $x}]
         rect m1 [expr {$x - 0.115}] 31.9 [expr {$x + 0.115}] 32.9
         via1 $x $y
@@ -92,10 +93,12 @@ foreach side {-1 1} {
     contact mcon [expr {$side * 5.2}] 30.95 0.17
 }
 rect m2 -2.795 33.85 2.795 34.15
-rect m2 -1.195 31.97 1.195 32.23
-rect m2 -2.005 32.52 2.005 32.78
-rect m2 -2.445 31.25 14.415 31.55
-rect m2 -0.755 30.35 15.585 30.65
+
+# xa and xb straps of equal length on either side of the common source
+rect m2 -2.005 33.3 2.005 33.6
+rect m2 -2.005 34.4 2.005 34.7
+rect m2 -3.8 31.25 15.75 31.55
+rect m2 -3.8 30.35 15.75 30.65
 
 # ha on m2 to the a gates, hb on m1 to the b gates
 foreach x {-2.4 2.4} {
@@ -123,12 +126,12 @@ foreach x {-3.87 -1.29 1.29 3.87} { rect m1 [expr {$x - 0.115}] 16 [expr {$x + 0
 rect m1 -6.65 16 3.985 16.3
 contact mcon -5.2 16.15 0.17
 
-# common source on m3 across the cascode straps, then m4 to the top plate
-contact via2 1.29 34 0.28
-contact via2 1.29 24 0.28
-rect m3 1.14 15.04 1.44 34
-contact via3 1.29 15.2 0.32
-rect m4 1.13 13 1.45 15.36
+# common source on m3 down the axis, across the cascode straps, then m4 to the top plate
+contact via2 0 34 0.28
+contact via2 0 24 0.28
+rect m3 -0.15 15.04 0.15 34
+contact via3 0 15.2 0.32
+rect m4 -0.16 13 0.16 15.36
 
 # 1 pF on the common source, bottom plate on vss
 device CS cap_mim_m3_1 0 2.4 {w 22 l 22}
