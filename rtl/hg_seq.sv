@@ -22,24 +22,31 @@ module hg_seq #(
     localparam int WIDTH = $clog2(VALID_CYCLE);
 
     logic stop;
-    logic busy;
-    logic run;
+    logic halt;
     logic gclk;
     logic sync_first;
     logic sync_held;
+    logic counting;
     logic [WIDTH-1:0] count;
     logic [WIDTH-1:0] count_next;
 
     assign stop = pd | ~rst_n;
 
     // clock gate
-    // An OR gate is the first gate on clk: enable moves only after a rising edge or
-    // asynchronously on release, and neither can cut a pulse into an extra edge.
-    assign busy = pdb | ~hold | pre;
-    assign run = ~stop | busy;
-    assign gclk = clk | ~run;
+    // PH0 meets this OR gate first. halt rises only on a rising edge of gclk, while PH0 is
+    // high, so a stop never cuts an edge. It falls at once on release, which at most lets
+    // gclk fall to a low PH0; the first edge after that may be a runt, and only the
+    // synchroniser's first flop can take it.
+    assign gclk = clk | halt;
 
-    // release synchroniser, set at once by pd
+    always_ff @(posedge gclk or negedge stop) begin
+        if (!stop)
+            halt <= 1'b0;
+        else
+            halt <= 1'b1;
+    end
+
+    // release synchroniser
     always_ff @(posedge gclk or posedge stop) begin
         if (stop) begin
             sync_first <= 1'b1;
@@ -51,41 +58,34 @@ module hg_seq #(
     end
 
     // cycle counter
+    assign counting = ~sync_held;
     assign count_next = (count == WIDTH'(VALID_CYCLE - OFFSET)) ? count : count + 1'b1;
 
-    always_ff @(posedge gclk or posedge sync_held) begin
-        if (sync_held)
+    always_ff @(posedge gclk or posedge stop) begin
+        if (stop)
+            count <= '0;
+        else if (!counting)
             count <= '0;
         else
             count <= count_next;
     end
 
-    // analog controls follow a stop by one cycle
-    always_ff @(posedge gclk or negedge rst_n) begin
-        if (!rst_n) begin
+    // every output takes the power-down state as soon as pd or reset is asserted, and
+    // holds it with gclk stopped
+    always_ff @(posedge gclk or posedge stop) begin
+        if (stop) begin
             pdb <= 1'b0;
             hold <= 1'b1;
             pre <= 1'b0;
-        end else if (sync_first) begin
-            pdb <= 1'b0;
-            hold <= 1'b1;
-            pre <= 1'b0;
-        end else begin
-            pdb <= 1'b1;
-            hold <= !sync_held && count_next >= WIDTH'(RELEASE_CYCLE - OFFSET) ? 1'b0 : 1'b1;
-            pre <= !sync_held && count_next >= WIDTH'(PRE_CYCLE - OFFSET)
-                   && count_next < WIDTH'(RELEASE_CYCLE - OFFSET);
-        end
-    end
-
-    // data path controls fall at once with a stop
-    always_ff @(posedge gclk or posedge sync_held) begin
-        if (sync_held) begin
             len <= 1'b0;
             dvalid <= 1'b0;
         end else begin
-            len <= count_next >= WIDTH'(LEN_CYCLE - OFFSET);
-            dvalid <= count_next >= WIDTH'(VALID_CYCLE - OFFSET);
+            pdb <= !sync_first;
+            hold <= !(counting && count_next >= WIDTH'(RELEASE_CYCLE - OFFSET));
+            pre <= counting && count_next >= WIDTH'(PRE_CYCLE - OFFSET)
+                   && count_next < WIDTH'(RELEASE_CYCLE - OFFSET);
+            len <= counting && count_next >= WIDTH'(LEN_CYCLE - OFFSET);
+            dvalid <= counting && count_next >= WIDTH'(VALID_CYCLE - OFFSET);
         end
     end
 
