@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Wake time of the wake bench: release to the first correct bit with dvalid high, all later bits correct."""
+"""Wake time and data time of the wake bench, from the release to the start of the last unbroken stretch of correct bits."""
 import os
 import sys
 from pathlib import Path
@@ -11,8 +11,8 @@ PROOF_BITS = 40         # correct bits that must follow the first one in the run
 COLUMNS = ["vin", "d0", "d1", "d2", "d3", "d4", "dvalid"]
 
 
-def wake_time(time, waves, bits, vdd):
-    """Capture instant of the first bit that starts an unbroken correct stretch with dvalid high, less the release."""
+def captures(time, waves, bits, vdd):
+    """Capture instant, correct decision and dvalid level of every bit captured after the release."""
     results = []
     index = 0
     while True:
@@ -22,16 +22,30 @@ def wake_time(time, waves, bits, vdd):
         if capture > RELEASE_NS:
             decided = level(at(time, waves[f"d{index % 5}"], capture), vdd)
             valid = level(at(time, waves["dvalid"], capture), vdd)
-            results.append((capture, valid == 1 and decided == bits[index % len(bits)]))
+            results.append((capture, decided == bits[index % len(bits)], valid == 1))
         index += 1
+    return results
+
+
+def stretch_start(results, need_valid, what):
+    """Capture instant, less the release, of the first bit of the unbroken stretch that reaches the end of the run."""
     first = None
     for position in range(len(results) - 1, -1, -1):
-        if not results[position][1]:
+        _, correct, valid = results[position]
+        if not correct or (need_valid and not valid):
             break
         first = position
     if first is None or len(results) - first < PROOF_BITS:
-        raise BenchError("no stretch of correct bits with dvalid high reaches the end of the run")
+        raise BenchError(f"no stretch of {PROOF_BITS} {what} reaches the end of the run")
     return results[first][0] - RELEASE_NS
+
+
+def wake_time(time, waves, bits, vdd):
+    return stretch_start(captures(time, waves, bits, vdd), True, "correct bits with dvalid high")
+
+
+def data_time(time, waves, bits, vdd):
+    return stretch_start(captures(time, waves, bits, vdd), False, "correct bits")
 
 
 def main(argv=None):
@@ -42,11 +56,13 @@ def main(argv=None):
         vdd = float(os.environ["SIGNOFF_VDD"])
         bits = read_pattern(pattern)
         time, waves = read_wrdata(folder / "wake.dat", COLUMNS)
-        result = wake_time(time, waves, bits, vdd)
+        wake = wake_time(time, waves, bits, vdd)
+        data = data_time(time, waves, bits, vdd)
     except (BenchError, KeyError, ValueError, OSError) as error:
         print(f"wake_post: {error}", file=sys.stderr)
         return 1
-    print(f"wake_ns = {result:.4g}")
+    print(f"wake_ns = {wake:.4g}")
+    print(f"data_ns = {data:.4g}")
     return 0
 
 

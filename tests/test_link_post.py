@@ -168,3 +168,82 @@ def test_wake_fails_when_errors_reach_the_end(bits):
     time, waves = synthetic(bits, end_ns=700.0, dvalid_ns=300.0, shift_bits=1)
     with pytest.raises(BenchError):
         wake_post.wake_time(time, waves, bits, VDD)
+
+
+def capture_after_release(index):
+    return link_post.bit_times(index)[3] - wake_post.RELEASE_NS
+
+
+def test_data_time_starts_at_the_first_bit_of_the_last_correct_stretch(bits):
+    # bits up to 180 are decided wrong, dvalid comes much later
+    time, waves = synthetic(bits, end_ns=500.0, dvalid_ns=400.0, flip=set(range(181)))
+    assert wake_post.data_time(time, waves, bits, VDD) == pytest.approx(capture_after_release(181))
+    assert capture_after_release(181) == pytest.approx(114.5)
+    assert 350.0 < wake_post.wake_time(time, waves, bits, VDD) < 350.8
+
+
+def test_data_time_ignores_a_lone_early_correct_stretch(bits):
+    time, waves = synthetic(bits, end_ns=500.0, dvalid_ns=400.0, flip=set(range(100)) | {200})
+    assert wake_post.data_time(time, waves, bits, VDD) == pytest.approx(capture_after_release(201))
+
+
+def test_data_after_dvalid_sets_both_times(bits):
+    # the other order: dvalid at 150 ns, the last wrong bit at 300 ns
+    time, waves = synthetic(bits, end_ns=500.0, dvalid_ns=150.0, flip=set(range(335)))
+    data = wake_post.data_time(time, waves, bits, VDD)
+    assert data == pytest.approx(capture_after_release(335))
+    assert wake_post.wake_time(time, waves, bits, VDD) == pytest.approx(data)
+
+
+def test_undecided_bit_breaks_the_data_stretch(bits):
+    time, waves = synthetic(bits, end_ns=500.0, dvalid_ns=400.0)
+    segment = 250 % 5
+    capture = link_post.bit_times(250)[3]
+    waves[f"d{segment}"][np.abs(time - capture) < 0.1] = 0.5 * VDD
+    assert wake_post.data_time(time, waves, bits, VDD) == pytest.approx(capture_after_release(251))
+
+
+def test_data_time_fails_when_errors_reach_the_end(bits):
+    time, waves = synthetic(bits, end_ns=500.0, dvalid_ns=300.0, flip=set(range(590)))
+    with pytest.raises(BenchError):
+        wake_post.data_time(time, waves, bits, VDD)
+
+
+def test_wake_fails_when_the_run_ends_before_the_proof_stretch(bits):
+    # data is right from the start, but only 20 bits follow dvalid
+    time, waves = synthetic(bits, end_ns=500.0, dvalid_ns=500.0 - 20 * 0.8 - 3.7)
+    assert wake_post.data_time(time, waves, bits, VDD) < 10.0
+    with pytest.raises(BenchError):
+        wake_post.wake_time(time, waves, bits, VDD)
+
+
+def test_wake_main_prints_both_times(tmp_path, bits, monkeypatch, capsys):
+    time, waves = synthetic(bits, end_ns=500.0, dvalid_ns=400.0, flip=set(range(181)))
+    write(tmp_path / "wake.dat", time, waves, wake_post.COLUMNS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert wake_post.main([PATTERN]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1] == "data_ns = 114.5"
+    assert lines[0].startswith("wake_ns = 350.")
+
+
+def test_wake_main_fails_without_its_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert wake_post.main([PATTERN]) == 1
+
+
+def test_wake_main_fails_without_dvalid(tmp_path, bits, monkeypatch):
+    time, waves = synthetic(bits, end_ns=500.0, dvalid_ns=400.0)
+    write(tmp_path / "wake.dat", time, waves, wake_post.COLUMNS[:-1])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert wake_post.main([PATTERN]) == 1
+
+
+def test_wake_main_fails_on_a_garbled_file(tmp_path, monkeypatch):
+    (tmp_path / "wake.dat").write_text("0 0 0 0\n1e-9 nan? 0 0\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert wake_post.main([PATTERN]) == 1
