@@ -73,11 +73,15 @@ module hg_seq_tb;
     endtask
 
     task automatic release_at(input realtime at);
+        if (at < $realtime)
+            fail($sformatf("the previous case ran past %0.3f ns", at));
         #(at - $realtime);
         pd = 1'b0;
     endtask
 
     task automatic raise_at(input realtime at);
+        if (at < $realtime)
+            fail($sformatf("the previous case ran past %0.3f ns", at));
         #(at - $realtime);
         pd = 1'b1;
     endtask
@@ -126,7 +130,7 @@ module hg_seq_tb;
         raise_at(4245.0);
         release_at(4245.5);
         check_wake(sequencer.VALID_CYCLE + 5);
-        report("pd pulse shorter than a cycle, at cycle 57", earlier);
+        report("pd pulse shorter than a cycle, after cycle 56", earlier);
 
         earlier = failures;
         raise_at(6000.0);

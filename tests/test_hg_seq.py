@@ -8,7 +8,7 @@ CASES = [
     "pd pulse in the second cycle, PH0 running",
     "pd pulse in the second cycle, PH0 stopped after pd",
     "release with PH0 stopped",
-    "pd pulse shorter than a cycle, at cycle 57",
+    "pd pulse shorter than a cycle, after cycle 56",
     "runt first edge",
 ]
 
