@@ -33,10 +33,11 @@ module hg_seq #(
     assign stop = pd | ~rst_n;
 
     // clock gate
-    // PH0 meets this OR gate first. halt rises only on a rising edge of gclk, while PH0 is
-    // high, so a stop never cuts an edge. It falls at once on release, which at most lets
-    // gclk fall to a low PH0; the first edge after that may be a runt, and only the
-    // synchroniser's first flop can take it.
+    // PH0 meets this OR gate first. halt is set only by a rising edge of gclk, while PH0 is
+    // high, so stopping the clock never makes an edge. No flop needs that edge, because a
+    // stop sets every output at once. A release clears halt at once, so with PH0 low gclk
+    // falls to PH0 and the next edge may be a runt. On that edge only sync_first can
+    // change, since every other flop loads the value that it already holds.
     assign gclk = clk | halt;
 
     always_ff @(posedge gclk or negedge stop) begin
