@@ -56,7 +56,9 @@ xloads d0 d1 d2 d3 d4 vbench bench_loads
 .save v(vin) v(d0) v(d1) v(d2) v(d3) v(d4) v(dvalid) v(pre) v(xrx.vc) v(xrx.vrep) v(xrx.vg)
 
 .control
-tran 20p 1100n
+* dvalid rises at PH0 edge VALID_CYCLE after the release (48.1 ns + VALID_CYCLE x 4 ns), and the
+* run stops 36 ns later, when 40 bits with dvalid high have been captured
+tran 20p 484n
 meas tran vc_start find v(xrx.vc) at=50n
 meas tran t_pre_end when v(pre)=0.9 fall=1
 let t_probe = t_pre_end - 0.2e-9
