@@ -5,7 +5,7 @@ module hg_seq #(
     parameter int PRE_CYCLE = 14,
     parameter int RELEASE_CYCLE = 54,
     parameter int LEN_CYCLE = 60,
-    parameter int VALID_CYCLE = 100
+    parameter int VALID_CYCLE = 100      // data correct from cycle 77 at ss_cold in the wake bench
 ) (
     input  logic clk,
     input  logic rst_n,
