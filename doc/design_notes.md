@@ -66,6 +66,16 @@ Side runs that were not kept: lvt samplers with the dummies off gave 5.6 mV with
 
 **Preset too slow for Co.** A replica fed with 40 uA charges the 5.45 pF Co to 0.85 V in about 120 ns and then settles with Co over its own g_m, so V(VC) ended 58 mV below the sink's VG at ss_hot. Fix: four copies of the sink fed with 16 x IREF during PRE.
 
+**Node offset over mismatch.** In ten mismatch samples of the link bench at ss_hot the node's mean over the second pass ranged from 0.938 to 1.082 V. On the servo bench at ss_hot, with the kit's mismatch on one device group at a time over 30 samples, the OTA's pair (1 um2 of nfet_01v8_lvt) gave 18.2 mV of node sigma and its mirror (1 um2 of pfet_01v8) 17.9 mV, 24.7 mV together, because the divider's k of 1/3 multiplies the OTA's offset by three. Fix: k = 1/2 with two 562.5 kOhm arms, a pair of nfet_01v8 at 1.6/1 and a mirror of pfet_01v8 at 1.5/3. The standard-Vt pair has a matching slope of 3.4 against 5.5 mV um, and its f_T is 71.5 MHz at ss_hot, 21.7 times the crossover. The long mirror runs in moderate inversion, so its g_m is 0.63 of the pair's and its share of the offset drops. The servo bench then reads 11.2 mV at ss_hot (pair 9.5, mirror 6.3, divider 0.15, the rest 0.3 mV), and the link bench's samples lie between 1.014 and 1.042 V at ss_hot and between 1.001 and 1.033 V at ss_cold (first-cut segments, design runs).
+
+**Servo bench loaded with twice the node capacitance.** The servo bench put 150 fF of photodiode and 350 fF for the segments on the node, while the link bench measured C_in of 264 to 269 fF in all. With the real value the crossover was 5.1 to 7.8 MHz and the phase margin 60.4 degrees at ss_cold. Fix: the segments' stand-in is C_in less the photodiode and less the 42 fF that hg_node and hg_filter put on the node, in one parameter, and Rz became 19 kOhm and Co 9 pF for the new OTA. The crossover is then 3.3 to 4.7 MHz and the margin 65.0 to 78.1 degrees, lowest at ss_cold. The residual-current estimate rose to 0.088 to 0.164 us per uA, because Co grew while the OTA's tail stayed at 0.3 uA.
+
+**Slow recovery from a step of average photocurrent.** In the step bench (`make servo-step`), a 2 uA step takes the node's mean 161 mV up at ff_cold and 199 mV at ss_hot. The mean then decays with 140 and 168 ns, about Rz Co, and is back within 10 mV only about 465 and 628 ns after the step. The node capacitance at the loop's frequencies is 291 and 296 fF, about 30 fF above the lone-bit C_in of the first-cut segments, because the hold capacitances are refreshed once per frame. The same tail leaves about 26 mV of the start-up step in the link bench's node mean at ss_hot. Not fixed yet.
+
+## Sequencer
+
+**pd did not always force power-down.** In an Icarus run of hg_seq, pd fell at 20 ns and rose again at 25 ns with PH0 low, in the second cycle after the release. The clock enable fell at once with pd, so the OR gate made a rising edge that PH0 had not made, and that edge loaded pdb = 1 from the synchroniser's old state. With PH0 running, pdb and hold then carried a half-cycle runt. With PH0 stopped after pd, pdb stayed 1 for the 225 ns that pd was high, and the bias and every block that it feeds stayed on. Fix: pd and reset set every output to the power-down state asynchronously, so pdb, hold and pre fall together with len and dvalid. The gate's enable is a flop that only a rising edge of the gated clock can stop, while PH0 is high, and a release restarts it at once. The directed testbench tests/hg_seq_tb.sv covers this case with PH0 running and stopped, a release with PH0 stopped, a pd pulse shorter than a cycle and a runt first edge; the earlier RTL fails all six of its cases.
+
 ## Benches
 
 **Measure results lost between runs.** In the offset bench each transient makes a new plot, and a measure's result lives in that plot, so the transfer was computed from vectors that were no longer visible. Fix: every value carried across runs is created in the constant plot before the first run.
@@ -79,3 +89,6 @@ Side runs that were not kept: lvt samplers with the dummies off gave 5.6 mV with
 **Clamp off at the node's voltage.** An nfet clamp of 4/0.15 with its gate at VDD and its source at VREF carried 40 uA of light only with the node at 3.6 V at tt, because the body effect at 1 V of source voltage leaves almost no overdrive. Fix: transmission gates in hg_node (pfet 16/0.15 in two fingers) and hg_filter, each with a local inverter, so both cells take VDD as their first port. The node then sits 89 mV above VREF with 40 uA at ss_cold.
 
 **Preset switch off at the slow corner.** At ss_cold the preset transmission gate in hg_comp (nfet 2/0.15, pfet 4/0.15) had almost no overdrive at 0.9 V, so Co ended PRE 116 mV below VREP and the wake bench found no settled data within 1.1 us. Fix: lvt devices, nfet 8/0.15 and pfet 16/0.35; V(VC) - VREP at the end of PRE is then -0.4 mV at ss_cold.
+
+**Wake time set by the data-valid count alone.** wake_ns was 638.5 ns at every corner, because the data was already correct when dvalid rose at cycle 160. The bench now also prints data_ns, the time from the release to the first bit of the stretch of correct bits that lasts to the end of the run. With the first-cut segment and the light not yet aligned it read 236.1 ns at tt, ss_hot, ff_cold and ff_hot and 304.1 ns at ss_cold (schematic), where one bit of the pattern was wrong in the first two passes after LEN. D is held at 0 until LEN rises, so the 236.1 ns figure starts 2 ns before LEN. The bench ran to 1100 ns, and on a loaded machine it reached signoff's 30-minute limit at tt, ss_cold and ss_hot. Fix: VALID_CYCLE is 100, so dvalid rises 398 ns after the release, 94 ns (31 %) after the latest data time, and the run stops 40 bits after dvalid, at 484 ns.
+
