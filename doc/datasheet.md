@@ -80,9 +80,9 @@ In power-down the bias is off and IREF is open, the pair tails and the OTA are o
 | preset of Co from the sink replica | 14 | pre 1 |
 | clamps and preset released | 54 | hold 0, pre 0 |
 | latch clocks on | 60 | len 1 |
-| data valid | 160 | dvalid 1 |
+| data valid | 100 | dvalid 1 |
 
-When pd rises, dvalid and len fall at once and pdb, hold and pre follow at the next PH0 edge, after which the sequencer's own clock stops. Its clock passes through an OR gate that PH0 meets first, and the gate's enable changes only after a clock edge or asynchronously on release.
+When pd rises, every output takes its power-down state at once, and the sequencer's own clock stops at the next rising edge of PH0. The clock passes through an OR gate that PH0 meets first, and the gate's stop signal is a flop that only a rising edge of the gated clock can set, while PH0 is high, and that a release clears at once, so stopping the clock never makes an edge that PH0 did not make.
 
 ## Results
 
