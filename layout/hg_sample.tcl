@@ -4,76 +4,84 @@ load hg_sample -silent
 units internal
 snap internal
 
-# samplers mirrored about the vin spine, one well on vin
-set sampler {w 0.75 l 0.15 nf 2 guard 0}
-device MSA pfet_01v8 -1.6 40 $sampler h
-device MSB pfet_01v8 1.6 40 $sampler
-box -2.9um 38.9um 2.9um 41.6um
+# samplers mirrored about the vin spine, one well on vin; vin on the outer and middle
+# stripes, the hold node on the other two
+set sampler {w 0.75 l 0.15 nf 4 guard 0}
+device MSA pfet_01v8 -2.08 42 $sampler h
+device MSB pfet_01v8 2.08 42 $sampler
+box -3.9um 40.9um 3.9um 43.6um
 sky130::nwell_draw
-contact mcon 0 41.6 0.17
-via1 0 41.6
+contact mcon 0 43.6 0.17
+via1 0 43.6
 
 foreach side {-1 1} {
-    # the generator contacts the two fingers at opposite ends: join the gates over the
-    # shared drain, and pad the unused bottom contact to the minimum m1 area
-    rect poly [expr {$side * 1.6 - 0.405}] 40.505 [expr {$side * 1.6 + 0.405}] 40.86
-    rect m1 [expr {$side * 1.36 - 0.145}] 39.12 [expr {$side * 1.36 + 0.145}] 39.42
-    foreach x {1.12 2.08} { via1 [expr {$side * $x}] 40.25 }
+    # the generator contacts the fingers at alternate ends: join the gates over the
+    # drains, and pad the unused bottom contacts to the minimum m1 area
+    set x [expr {$side * 2.08}]
+    rect poly [expr {$x - 0.885}] 42.505 [expr {$x + 0.885}] 42.86
+    foreach dx {-0.72 0.24} {
+        set pad [expr {$x + $side * $dx}]
+        rect m1 [expr {$pad - 0.145}] 41.12 [expr {$pad + 0.145}] 41.42
+    }
+    foreach dx {-0.96 0 0.96} { via1 [expr {$x + $dx}] 42.25 }
+    foreach dx {-0.48 0.48} { via1 [expr {$x + $dx}] 41.75 }
+    rect m2 [expr {min($side * 1.6, $side * 2.56)}] 41.6 [expr {max($side * 1.6, $side * 2.56)}] 41.9
     set gate [expr {$side * 1.84}]
-    rect m1 [expr {$gate - 0.145}] 40.58 [expr {$gate + 0.145}] 41.23
-    via1 $gate 41.1
-    rect m2 [expr {$gate - 0.15}] 41.1 [expr {$gate + 0.15}] 44
-    via1 [expr {$side * 1.6}] 39.75
+    rect m1 [expr {min($gate, $side * 2.8) - 0.145}] 42.58 [expr {max($gate, $side * 2.8) + 0.145}] 42.81
+    rect m1 [expr {$gate - 0.145}] 42.58 [expr {$gate + 0.145}] 43.23
+    via1 $gate 43.1
+    rect m2 [expr {$gate - 0.15}] 43.1 [expr {$gate + 0.15}] 46
 }
-rect m2 -2.21 40.12 2.21 40.38
-rect m2 -0.2 40.12 0.2 44
+rect m2 -3.04 42.12 3.04 42.38
+rect m2 -0.2 42.12 0.2 46
 
 # vdd shields between the vin spine and the gate lines
 foreach x {-0.9 0.9} {
-    rect m2 [expr {$x - 0.15}] 40.6 [expr {$x + 0.15}] 44
-    via1 $x 43
+    rect m2 [expr {$x - 0.15}] 42.6 [expr {$x + 0.15}] 46
+    via1 $x 45
 }
 
-# dummies on the hold nodes, own wells on vdd
-set dummy {w 0.75 l 0.15 nf 1 guard 0}
-device MDA pfet_01v8 -5.9 40 $dummy
-device MDB pfet_01v8 5.9 40 $dummy
+# dummies on the hold nodes, own wells on vdd, far enough out for the well spacing
+set dummy {w 1.5 l 0.15 nf 1 guard 0}
+device MDA pfet_01v8 -6.9 42 $dummy
+device MDB pfet_01v8 6.9 42 $dummy
 foreach side {-1 1} {
-    set x [expr {$side * 5.9}]
-    box [expr {$x - 1.1}]um 38.9um [expr {$x + 1.1}]um 41.6um
+    set x [expr {$side * 6.9}]
+    box [expr {$x - 1.1}]um 40.4um [expr {$x + 1.1}]um 43.7um
     sky130::nwell_draw
-    contact mcon [expr {$side * 6.6}] 41.6 0.17
-    rect m1 [expr {$side * 6.6 - 0.115}] 41.6 [expr {$side * 6.6 + 0.115}] 42.8
-    via1 [expr {$x - 0.22}] 40
-    via1 [expr {$x + 0.22}] 40
-    rect m2 [expr {$x - 0.38}] 39.87 [expr {$x + 0.38}] 40.13
-    rect m1 [expr {$x - 0.145}] 39.12 [expr {$x + 0.145}] 39.42
-    rect m1 [expr {$x - 0.145}] 40.58 [expr {$x + 0.145}] 41.23
-    via1 $x 41.1
-    rect m2 [expr {$x - 0.15}] 41.1 [expr {$x + 0.15}] 44
+    set tie [expr {$x + $side * 0.7}]
+    contact mcon $tie 43.7 0.17
+    rect m1 [expr {$tie - 0.115}] 43.7 [expr {$tie + 0.115}] 44.8
+    via1 [expr {$x - 0.22}] 42
+    via1 [expr {$x + 0.22}] 42
+    rect m2 [expr {$x - 0.38}] 41.87 [expr {$x + 0.38}] 42.13
+    rect m1 [expr {$x - 0.145}] 40.75 [expr {$x + 0.145}] 41.045
+    rect m1 [expr {$x - 0.145}] 42.955 [expr {$x + 0.145}] 43.56
+    via1 $x 43.4
+    rect m2 [expr {$x - 0.15}] 43.4 [expr {$x + 0.15}] 46
 
     # hold node down to the dummy and the pair
     set hold [expr {$side * 1.6}]
-    rect m2 [expr {min($hold, $x) - 0.15}] 39.1 [expr {max($hold, $x) + 0.15}] 39.4
-    rect m2 [expr {$x - 0.15}] 39.1 [expr {$x + 0.15}] 40
-    rect m2 [expr {$hold - 0.15}] [expr {$side < 0 ? 35.8 : 37}] [expr {$hold + 0.15}] 39.75
+    rect m2 [expr {min($hold, $x) - 0.15}] 41.1 [expr {max($hold, $x) + 0.15}] 41.4
+    rect m2 [expr {$x - 0.15}] 41.1 [expr {$x + 0.15}] 42
+    rect m2 [expr {$hold - 0.15}] [expr {$side < 0 ? 37.8 : 39}] [expr {$hold + 0.15}] 41.9
 }
 
-# pair and cascodes as d a b b a d, each device in two 2 um halves
-set pair {w 2 l 0.5 nf 1 guard 0 topc 1 botc 0}
+# pair and cascodes as d a b b a d, the pair in two 4 um halves and the cascodes in two 2 um halves
+set pair {w 4 l 0.5 nf 1 guard 0 topc 1 botc 0}
 set cascode {w 2 l 0.15 nf 1 guard 0 topc 0 botc 1}
 foreach {name x} {MPD1 -4 MPA1 -2.4 MPB1 -0.8 MPB2 0.8 MPA2 2.4 MPD2 4} {
-    device $name nfet_01v8 $x 34 $pair
+    device $name nfet_01v8 $x 35 $pair
 }
 foreach {name x} {MCD1 -3.4 MCA1 -2.225 MCB1 -0.975 MCB2 0.975 MCA2 2.225 MCD2 3.4} {
     device $name nfet_01v8 $x 30.8 $cascode
 }
-box -5.2um 15.6um 5.2um 36.4um
+box -5.2um 15.6um 5.2um 38.4um
 sky130::subconn_guard_draw
 
 foreach side {-1 1} {
-    foreach x {0.405 2.795} { via1 [expr {$side * $x}] 34 }
-    foreach {x y} {1.195 34.55 2.005 33.45} {
+    foreach x {0.405 2.795} { via1 [expr {$side * $x}] 35 }
+    foreach {x y} {1.195 35.55 2.005 34.45} {
         set x [expr {$side * $x}]
         rect m1 [expr {$x - 0.115}] 31.9 [expr {$x + 0.115}] 32.9
         via1 $x $y
@@ -84,7 +92,7 @@ foreach side {-1 1} {
     # dummies shorted to the substrate ring, which meets the vss column on the left
     set end [expr {$side < 0 ? -6.65 : 5.3}]
     set x [expr {$side * 4}]
-    rect m1 [expr {$x - 0.51}] 32.845 [expr {$x + 0.51}] 35.235
+    rect m1 [expr {$x - 0.51}] 32.845 [expr {$x + 0.51}] 37.235
     rect m1 [expr {min($x, $end)}] 34 [expr {max($x, $end)}] 34.3
     contact mcon [expr {$side * 5.2}] 34.15 0.17
     set x [expr {$side * 3.4}]
@@ -92,23 +100,23 @@ foreach side {-1 1} {
     rect m1 [expr {min($x, $end)}] 30.8 [expr {max($x, $end)}] 31.1
     contact mcon [expr {$side * 5.2}] 30.95 0.17
 }
-rect m2 -2.795 33.85 2.795 34.15
+rect m2 -2.795 34.85 2.795 35.15
 
 # xa and xb straps of equal length on either side of the common source
-rect m2 -2.005 33.3 2.005 33.6
-rect m2 -2.005 34.4 2.005 34.7
+rect m2 -2.005 34.3 2.005 34.6
+rect m2 -2.005 35.4 2.005 35.7
 rect m2 -3.8 31.25 15.75 31.55
 rect m2 -3.8 30.35 15.75 30.65
 
 # ha on m2 to the a gates, hb on m1 to the b gates
 foreach x {-2.4 2.4} {
-    rect m1 [expr {$x - 0.23}] 35.005 [expr {$x + 0.23}] 35.88
-    via1 $x 35.75
+    rect m1 [expr {$x - 0.23}] 37.005 [expr {$x + 0.23}] 37.88
+    via1 $x 37.75
 }
-rect m2 -2.4 35.65 2.4 35.95
-rect m1 -1.03 35.005 1.73 35.235
-via1 1.6 37
-rect m1 1.47 35.005 1.73 37
+rect m2 -2.4 37.65 2.4 37.95
+rect m1 -1.03 37.005 1.73 37.235
+via1 1.6 39
+rect m1 1.47 37.005 1.73 39
 
 # cascode gates to vdd
 rect m1 -2.37 29.565 2.37 29.795
@@ -127,9 +135,9 @@ rect m1 -6.65 16 3.985 16.3
 contact mcon -5.2 16.15 0.17
 
 # common source on m3 down the axis, across the cascode straps, then m4 to the top plate
-contact via2 0 34 0.28
+contact via2 0 35 0.28
 contact via2 0 24 0.28
-rect m3 -0.15 15.04 0.15 34
+rect m3 -0.15 15.04 0.15 35
 contact via3 0 15.2 0.32
 rect m4 -0.16 13 0.16 15.36
 
@@ -150,18 +158,18 @@ rect m1 12.3 31.9 13.54 32.55
 rect m1 16.46 31.9 18.6 32.55
 
 # rails
-rect m1 18 -1.55 18.6 43.4
-rect m1 -7.6 42.6 18.6 43.4
+rect m1 18 -1.55 18.6 45.4
+rect m1 -8.6 44.6 18.6 45.4
 rect m1 -13 -10.2 19 -9.4
 rect m1 -6.8 -10.2 -6.5 34.3
 
-port_label VDD m1 -7.6 42.6 18.6 43.4
+port_label VDD m1 -8.6 44.6 18.6 45.4
 port_label VSS m1 -13 -10.2 19 -9.4
-port_label VIN m2 -0.2 43.6 0.2 44
-port_label GA m2 -1.99 43.6 -1.69 44
-port_label GB m2 1.69 43.6 1.99 44
-port_label GAB m2 -6.05 43.6 -5.75 44
-port_label GBB m2 5.75 43.6 6.05 44
+port_label VIN m2 -0.2 45.6 0.2 46
+port_label GA m2 -1.99 45.6 -1.69 46
+port_label GB m2 1.69 45.6 1.99 46
+port_label GAB m2 -7.05 45.6 -6.75 46
+port_label GBB m2 6.75 45.6 7.05 46
 port_label VBN m2 -12 25.97 -11.6 26.27
 port_label OUTP m2 13.9 31.25 14.415 31.55
 port_label OUTN m2 15 30.35 15.585 30.65
