@@ -28,3 +28,60 @@ proc port_label {name layer x1 y1 x2 y2} {
     label $name center $layer
     port make
 }
+
+# device rows on m2 tracks and m1 rails; n diffusions end at y = 0, p diffusions start at ptop
+
+# m1 from y1 to the track or rail of net, with a via1 on a track
+proc jumper {row net x y1} {
+    global track rail span
+    if {[info exists track($row,$net)]} {
+        set y2 $track($row,$net)
+        via1 $x $y2
+        lappend span($row,$net) $x
+    } else {
+        lassign $rail($net) low high
+        set y2 [expr {$y1 < $low ? $high : $low}]
+    }
+    rect m1 [expr {$x - 0.115}] [expr {min($y1, $y2)}] [expr {$x + 0.115}] [expr {max($y1, $y2)}]
+}
+
+proc nmos {name w l x left gate right} {
+    set stripe [expr {$l / 2 + 0.145}]
+    device $name nfet_01v8 $x [expr {0.155 - $w / 2.0}] "w $w l $l nf 1 guard 0 topc 1 botc 0"
+    jumper n $left [expr {$x - $stripe}] [expr {-$w / 2.0}]
+    jumper n $right [expr {$x + $stripe}] [expr {-$w / 2.0}]
+    jumper gate $gate $x 0.16
+}
+
+proc pmos {name type w x left gate right} {
+    global ptop
+    device $name $type $x [expr {$ptop + $w / 2.0 - 0.18}] "w $w l 0.15 nf 1 guard 0 topc 0 botc 1"
+    jumper p $left [expr {$x - 0.22}] [expr {$ptop + $w / 2.0}]
+    jumper p $right [expr {$x + 0.22}] [expr {$ptop + $w / 2.0}]
+    jumper gate $gate $x [expr {$ptop - 0.205}]
+}
+
+# m3 links at x = link(net) join the tracks of net in the n, gate and p channels
+proc draw_links {} {
+    global link track span
+    foreach net [array names link] {
+        set x $link($net)
+        set ys {}
+        foreach row {n gate p} {
+            if {[info exists track($row,$net)]} {
+                contact via2 $x $track($row,$net) 0.28
+                lappend span($row,$net) $x
+                lappend ys $track($row,$net)
+            }
+        }
+        rect m3 [expr {$x - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.15}] [tcl::mathfunc::max {*}$ys]
+    }
+}
+
+proc draw_tracks {} {
+    global track span
+    foreach key [array names span] {
+        set y $track($key)
+        rect m2 [tcl::mathfunc::min {*}$span($key)] [expr {$y - 0.15}] [tcl::mathfunc::max {*}$span($key)] [expr {$y + 0.15}]
+    }
+}

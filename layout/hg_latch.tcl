@@ -28,36 +28,6 @@ array set link {
     XM -3.6 XP 3.6 OUTM -7 OUTP 7 AM -8.4 AP 8.4 SB -9.6 RB 9.6 Q 10.8 QB 12 D 16.8
 }
 
-# m1 from y1 to the track or rail of net, with a via1 on a track
-proc jumper {row net x y1} {
-    global track rail span
-    if {[info exists rail($net)]} {
-        lassign $rail($net) low high
-        set y2 [expr {$y1 < $low ? $high : $low}]
-    } else {
-        set y2 $track($row,$net)
-        via1 $x $y2
-        lappend span($row,$net) $x
-    }
-    rect m1 [expr {$x - 0.115}] [expr {min($y1, $y2)}] [expr {$x + 0.115}] [expr {max($y1, $y2)}]
-}
-
-proc nmos {name w l x left gate right} {
-    set stripe [expr {$l / 2 + 0.145}]
-    device $name nfet_01v8 $x [expr {0.155 - $w / 2.0}] "w $w l $l nf 1 guard 0 topc 1 botc 0"
-    jumper n $left [expr {$x - $stripe}] [expr {-$w / 2.0}]
-    jumper n $right [expr {$x + $stripe}] [expr {-$w / 2.0}]
-    jumper gate $gate $x 0.16
-}
-
-proc pmos {name type w x left gate right} {
-    global ptop
-    device $name $type $x [expr {$ptop + $w / 2.0 - 0.18}] "w $w l 0.15 nf 1 guard 0 topc 0 botc 1"
-    jumper p $left [expr {$x - 0.22}] [expr {$ptop + $w / 2.0}]
-    jumper p $right [expr {$x + 0.22}] [expr {$ptop + $w / 2.0}]
-    jumper gate $gate $x [expr {$ptop - 0.205}]
-}
-
 # strongarm, mirrored about x = 0; input halves as d a b b a d, dummies shorted
 # under one m1 plate, tail in two 4 um halves
 nmos MD1 6 0.5 -4 VSS VSS VSS
@@ -114,26 +84,11 @@ pmos MBP2 pfet_01v8 2.5 15 QB RB VDD
 pmos MOP0 pfet_01v8_hvt 1.5 16.2 D QB VDD
 pmos MOP1 pfet_01v8_hvt 1.5 17.4 D SB VDD
 
-# links between the channels
-foreach net [array names link] {
-    set x $link($net)
-    set ys {}
-    foreach row {n gate p} {
-        if {[info exists track($row,$net)]} {
-            contact via2 $x $track($row,$net) 0.28
-            lappend span($row,$net) $x
-            lappend ys $track($row,$net)
-        }
-    }
-    rect m3 [expr {$x - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.15}] [tcl::mathfunc::max {*}$ys]
-}
+draw_links
 
 # len runs out to its pin at the right edge
 lappend span(gate,LEN) 19
-foreach key [array names span] {
-    set y $track($key)
-    rect m2 [tcl::mathfunc::min {*}$span($key)] [expr {$y - 0.15}] [tcl::mathfunc::max {*}$span($key)] [expr {$y + 0.15}]
-}
+draw_tracks
 
 # substrate ring and n-well ring, tied where the m11 sources and m9, m10 sources cross them
 box -10.2um -6.8um 18.2um 0.9um
