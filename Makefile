@@ -30,7 +30,8 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
-LAYOUTS := build/layout/hg_sample.gds build/layout/hg_latch.gds
+CELLS_DRAWN := hg_sample hg_latch hg_segclk hg_node
+LAYOUTS := $(CELLS_DRAWN:%=build/layout/%.gds)
 
 layout: $(LAYOUTS)
 
