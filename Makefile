@@ -36,7 +36,7 @@ LAYOUTS := $(CELLS_DRAWN:%=build/layout/%.gds)
 layout: $(LAYOUTS)
 
 # stdin is closed so that an error in the script ends magic instead of leaving it at its prompt
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1

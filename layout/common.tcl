@@ -46,7 +46,7 @@ proc jumper {row net x y1} {
 }
 
 proc nmos {name w l x left gate right} {
-    set stripe [expr {$l / 2 + 0.145}]
+    set stripe [expr {$l / 2.0 + 0.145}]
     device $name nfet_01v8 $x [expr {0.155 - $w / 2.0}] "w $w l $l nf 1 guard 0 topc 1 botc 0"
     jumper n $left [expr {$x - $stripe}] [expr {-$w / 2.0}]
     jumper n $right [expr {$x + $stripe}] [expr {-$w / 2.0}]
