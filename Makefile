@@ -19,10 +19,10 @@ all: link
 netlist: $(NETLISTS) build/netlist/hg_core_full.spice
 
 # hg_core with every subcircuit below it, for the core's own configuration; the
-# estimated well junction stays out, because the drawn well replaces it
+# estimated wire loads and well junction stay out, because the drawn core replaces them
 CORE_LEAVES := hg_node hg_segclk hg_sample hg_latch
 build/netlist/hg_core_full.spice: spice/hg_core.spice spice/hg_segment.spice $(CORE_LEAVES:%=build/netlist/%.spice)
-	cat $^ | grep -v '^dwell ' > $@
+	cat $^ | grep -vE '^(dwell|cwp|cwn) ' > $@
 
 # xschem wants its own folder in HOME before the first run
 build/netlist/%.spice: cells/%.sch
@@ -30,10 +30,12 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
-CELLS_DRAWN := hg_sample hg_latch hg_segclk hg_node
+CELLS_DRAWN := hg_sample hg_latch hg_segclk hg_node hg_core
 LAYOUTS := $(CELLS_DRAWN:%=build/layout/%.gds)
 
 layout: $(LAYOUTS)
+
+build/layout/hg_core.gds: $(CORE_LEAVES:%=build/layout/%.gds)
 
 # stdin is closed so that an error in the script ends magic instead of leaving it at its prompt
 build/layout/%.gds: layout/%.tcl layout/common.tcl
