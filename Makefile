@@ -75,13 +75,13 @@ link: netlist rtl stim
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist rtl stim
+signoff: netlist rtl stim layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending || true
 
-test: netlist rtl stim
+test: netlist rtl stim layout
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \

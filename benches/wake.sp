@@ -6,9 +6,12 @@ wake: release from power-down with the light on and the sequencer in co-simulati
 .include build/stim/light_wake.spice
 
 * T = 0.8 ns; phase j crosses half supply at j T + 0.1 ns; pd is released at 50 ns
+* d_cosim cannot run a second transient, so the light is not aligned by a first run as on the link
+* bench: its edges sit 0.27 ns after the phase crossings, the middle of the hold delays that the
+* link bench measures over the five corners (0.19 to 0.36 ns)
 .param tbit=0.8n
 .param tph=0.1n
-.param tlight=0
+.param tlight=0.17n
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
@@ -54,20 +57,9 @@ xlight vin 0 hg_light
 
 xloads d0 d1 d2 d3 d4 vbench bench_loads
 
-.save v(vdd) v(xrx.xcore.xseg.ga)
 .save v(vin) v(d0) v(d1) v(d2) v(d3) v(d4) v(dvalid) v(pre) v(xrx.vc) v(xrx.vrep) v(xrx.vg)
 
 .control
-* segment 0 holds A when its GA crosses half supply, measured on the frame at 64 ns after
-* the release; the light's edges are moved from 0.1 ns after the phase crossing to that instant
-let shift = 0
-tran 20p 65.6n
-let ga_above = v(xrx.xcore.xseg.ga) - 0.5 * v(vdd)
-meas tran t_hold when ga_above=0 rise=1 td=64.05n
-let shift = t_hold - 64.1e-9 - 0.1e-9
-alterparam tlight = $&shift
-reset
-
 * dvalid rises at PH0 edge VALID_CYCLE after the release (48.1 ns + VALID_CYCLE x 4 ns), and the
 * run stops 36 ns later, when 40 bits with dvalid high have been captured
 tran 20p 484n
