@@ -44,7 +44,8 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
 
-layout-png: $(LAYOUTS:build/layout/%.gds=doc/%.png)
+# pictures of the core and of its sampling block for the datasheet
+layout-png: doc/hg_core.png doc/hg_sample.png
 
 doc/hg_%.png: build/layout/hg_%.gds doc/layout_png.py
 	klayout -zz -r doc/layout_png.py -rd gds=$< -rd png=$@

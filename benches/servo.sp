@@ -9,9 +9,9 @@ vpdb pdb 0 {vdd}
 vpre pre 0 0
 vhold hold 0 0
 
-* the segments and the wiring: C_in of the link bench (264 to 269 fF) less the photodiode
+* the segments and the wiring: C_in of the link bench (384 to 407 fF) less the photodiode
 * and less the 35 to 48 fF that hg_node and hg_filter put on the node here (ac at 100 MHz)
-.param csegments = {266f - 150f - 42f}
+.param csegments = {384f - 150f - 42f}
 
 iph 0 vin 40u
 cpd vin 0 150f

@@ -11,18 +11,18 @@ C {devices/ipin.sym} -300 -340 0 0 {name=p4 lab=VREP}
 C {devices/ipin.sym} -300 -320 0 0 {name=p5 lab=PRE}
 C {devices/ipin.sym} -300 -300 0 0 {name=p6 lab=PDB}
 C {devices/iopin.sym} -300 -280 0 0 {name=p7 lab=VSS}
-T {rz 19k, zero near 0.9 MHz} 30 -260 0 0 0.2 0.2 {}
+T {rz 40k, zero near 0.7 MHz} 30 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=R1
 W=0.69
-L=40
+L=84
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 -230 0 1 {name=l8 lab=VG}
 C {devices/lab_pin.sym} 0 -170 0 1 {name=l9 lab=VC}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l10 lab=VSS}
-T {co 9 pf, zero at w_c / 4 to w_c / 5} 330 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
+T {co 5.4 pf, small enough for the preset to settle at ss_cold} 330 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -230 0 1 {name=l11 lab=VC}
 C {devices/lab_pin.sym} 300 -170 0 1 {name=l12 lab=VSS}
 T {preset, lvt so it conducts at 0.9 V and 1.62 V} 40 40 0 0 0.2 0.2 {}

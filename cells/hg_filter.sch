@@ -12,24 +12,24 @@ C {devices/ipin.sym} -300 -320 0 0 {name=p4 lab=HOLD}
 C {devices/iopin.sym} -300 -300 0 0 {name=p5 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=R1
 W=0.35
-L=562.5
+L=750
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 -430 0 0 {name=l1 lab=VIN}
 C {devices/lab_pin.sym} 0 -370 0 0 {name=l2 lab=VF}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l3 lab=VSS}
-T {rf 560k, 1.1 meg in all keeps the node pole near 1 MHz} 40 -360 0 0 0.2 0.2 {}
+T {rf 750k, node pole near 1 MHz} 40 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 220 -400 0 0 {name=R2
 W=0.35
-L=562.5
+L=375
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 220 -430 0 0 {name=l4 lab=VF}
 C {devices/lab_pin.sym} 220 -370 0 0 {name=l5 lab=VREF}
 C {devices/lab_pin.sym} 200 -400 0 0 {name=l6 lab=VSS}
-T {divider, k = 1/2 halves the ota offset at the node} 260 -360 0 0 0.2 0.2 {}
+T {divider, k = 1/3} 260 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -400 0 0 {name=C1 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 440 -430 0 0 {name=l7 lab=VF}
 C {devices/lab_pin.sym} 440 -370 0 0 {name=l8 lab=VSS}

@@ -118,22 +118,22 @@ The first cut was reviewed case by case from its own runs, and the planned chang
    * - T1
      - At ss_hot the last zero of the five-zero run reached the latch with 4.9 mV, while a lone bit reached it with 38.7 mV; its held gate difference was 0.29 of its node step. Other balanced patterns gave 2.9 to 3.6 mV, always on the last zero of a run.
      - blocking
-     - Two causes were found (design notes, run-end bits). The light's edges sat 0.23 to 0.34 ns before the measured hold instants, so each bit shared its window with the next one; the link and wake benches now move the light to the instant at which GA of segment 0 crosses half supply. The re-track charge is cut from about six bits of history to about four by re-tracking both samplers when PHA falls. The gain from node to latch input at 0.9 V and 1.1 V of node is within 4 to 7% of its value at 1.0 V at ss_hot, so the tail's headroom is not a cause. The smallest latch-input difference is now 32.9 to 49.7 mV over the five corners, with the latch input of a lone bit at 70.7 to 86.5 mV.
+     - Two causes were found (design notes, run-end bits). The light's edges sat 0.23 to 0.34 ns before the measured hold instants, so each bit shared its window with the next one; the link bench now moves the light to the instant at which GA of segment 0 crosses half supply, and the wake bench, which can run only one transient, to the middle of the corners' delays. The re-track charge is cut from about six bits of history to about four by re-tracking both samplers when PHA falls. The gain from node to latch input at 0.9 V and 1.1 V of node is within 4 to 7% of its value at 1.0 V at ss_hot, so the tail's headroom is not a cause. With the segment as built the smallest latch-input difference is 29.8 to 47.7 mV over the five corners and 32.2 to 48.9 mV at ten crossed corners, against a lone bit's 74 to 101 mV.
      - ``link`` prints ``dvlatch_one_mv``, ``dvlatch_zero_mv`` and ``transfer_worst`` at every corner; row ``latch_margin`` (11 mV, three sigmas of the latch's own offset and noise); ``range`` bench and row ``gain_range`` at ss_cold and ss_hot.
    * - T2
      - The node's mean over the second pass spread from 0.938 to 1.082 V over 10 mismatch samples at ss_hot, because the OTA's 1 um2 input pair and mirror, multiplied by 1/k = 3, set the node's DC point.
      - blocking
-     - SERVO_T2
+     - The OTA's pair is nfet_01v8 1.6/1, whose matching slope is 3.4 against 5.5 mV um, and its mirror pfet_01v8 1.5/3 in moderate inversion. A divider of k = 1/2 with Co at 9 pF was tried and gave 11.2 mV of node sigma at ss_hot, but the preset then left the node running away at ss_cold in the wake bench, so k is 1/3 with Rz 40 kOhm and Co 5.4 pF (design notes). The row's figure is in the README.
      - Row ``node_dc`` on ``link.vin_dev_mv``: every mismatch sample within 50 mV of VREF at ss_cold and ss_hot.
    * - T3
      - The offset sigma of one segment was 8.3 mV against 4 mV (pair 5.5, dummies 4.7, samplers 2.9, latch 1.7).
      - blocking
-     - Samplers and dummies in pfet_01v8, whose threshold slope is less than half that of the lvt device, re-track when PHA falls, and a 68 uA tail: 4.55 mV over 30 samples at tt. The pair's own threshold mismatch (about 4.2 mV) is left, and a larger pair loses more worst-bit margin than offset; three attempts are recorded in the design notes and the row stays in signoff/pending with its best figure.
+     - Samplers (3.0/0.15) and dummies (1.5/0.15) in pfet_01v8, whose threshold slope is less than half that of the lvt device, re-track when PHA falls, a 4 um2 pair and a 68 uA tail: 3.24 mV over 30 samples at tt (schematic). errors_mismatch is still missed in 3 of 20 samples; four attempts are recorded in the design notes.
      - ``offset_sigma`` (30 samples at tt) and ``errors_mismatch`` (10 samples at ss_cold and ss_hot).
    * - T4
      - The servo bench loaded the node with 350 fF for the segments, against a measured C_in of 264 to 269 fF, so its crossover was 2.7 to 4.0 MHz instead of 4.7 to 7.1 MHz and its phase margin read high.
      - erodes
-     - SERVO_T4
+     - The segments' stand-in is the measured C_in less the photodiode and less what hg_node and hg_filter put on the node (one parameter with its reason). The crossover is 3.3 to 4.6 MHz with 60.5 to 73.4 degrees. The step of average photocurrent is run by ``make servo-step``; its recorded figures are from the 9 pF loop and are listed in signoff/pending.
      - ``servo`` at all five corners; the step of average photocurrent by ``make servo-step`` at ff_cold and ss_hot.
    * - T5
      - The offset bisection searched within 32 mV each way and printed the bound's neighbour for an offset beyond it.
@@ -148,13 +148,13 @@ The first cut was reviewed case by case from its own runs, and the planned chang
    * - T7
      - wake_ns was 638.5 ns at every corner because the first correct bit with dvalid high came with dvalid itself; the data was correct from 236 ns at ss_hot.
      - risk
-     - SEQ_T7
+     - The bench prints ``data_ns``, from the release to the first bit of the correct stretch that lasts to the end of the run. It read 236.1 ns at four corners and 304.1 ns at ss_cold with the first-cut segment, so VALID_CYCLE is 100 (dvalid 398 ns after the release, 94 ns after the latest data time), and the run stops 40 bits after dvalid, at 484 ns.
      - ``wake`` prints ``data_ns`` and ``wake_ns`` at every corner.
    * - T8
      - pd falling at 20 ns and rising at 25 ns, with PH0 low, in the second cycle after a release: the clock gate made an edge that PH0 never made, the pdb, hold and pre flop loaded pdb = 1, and with PH0 stopped pdb stayed high for as long as pd was high.
      - blocking
-     - SEQ_T8
-     - SEQ_T8_TEST
+     - pd and reset set every output to the power-down state asynchronously. The clock gate's stop signal is a flop that only a rising edge of the gated clock can set, while PH0 is high, and a release clears it at once, so the gate makes no edge that PH0 did not make. The RTL comment says so.
+     - tests/hg_seq_tb.sv in the unit tests: the case with PH0 running and with PH0 stopped, a release with PH0 stopped, a pd pulse shorter than a cycle and a runt first edge; the earlier RTL fails all six cases. The self-checking sequencer bench of the specification is listed in signoff/pending.
    * - T9
      - The samplers' n-well on VIN had no junction to the substrate in the schematic, about 5 to 7 fF per segment.
      - erodes
@@ -165,3 +165,33 @@ The first cut was reviewed case by case from its own runs, and the planned chang
      - risk
      - The wake bench stops 40 bits after dvalid, which rises at cycle 100, instead of running to 1100 ns. The README's CPU-time table is renewed from the whole run.
      - README, CPU time of each bench.
+   * - T11
+     - The reviewed segment (samplers 1.5/0.15, dummies in the samplers' well) gave 5.54 mV over 30 samples at tt, not the 5.05 mV of the budget, which came from another variant; no segment with a 2 um2 pair can reach 4 mV.
+     - blocking
+     - Confirmed. The dummies went back to their own well on VDD, the samplers to 3.0/0.15 and the pair to 8/0.5: 3.24 mV.
+     - ``offset_sigma``, 30 samples at tt.
+   * - T12
+     - Link bench at ss_hot, 5 mismatch samples: sample 5 made 2 errors, and samples 2 and 3 kept 3.9 and 4.2 mV; the worst bit's margin of 9.3 mV is under three sigmas of offset, so the BER swing cannot reach 18 uA.
+     - blocking
+     - The light's alignment (T13) raised the worst bit from 0.41 to about 0.45 to 0.64 of a lone bit; with the segment as built 3 of 20 samples still make errors, and the row stays in signoff/pending. The swing is judged once the model exists.
+     - ``errors_mismatch``; ``swing_ber`` with the model.
+   * - T13
+     - The light's edges sat 0.2 ns into the bit while GA crosses half supply 0.44 ns in at ss_cold; 150 ps of delay raised the smallest latch input at ss_hot from 15.2 to 21.6 mV, and 150 ps of lead made an error.
+     - erodes
+     - Confirmed. The link bench measures the hold delay of segment 0 and moves the light there; a sweep of -150 to +200 ps around it shows the best phase within 50 ps of that instant.
+     - ``link`` prints ``hold_delay_ps``, ``hold_ps`` and ``latch_ps``; the sweep is in the design notes.
+   * - T14
+     - pfet_01v8 1.5/0.15 samplers have an on-resistance of 14.4 to 19.4 kOhm at ss_cold, a tracking time constant of 230 to 310 ps against 100 to 150 ps.
+     - risk
+     - Samplers 3.0/0.15 in four fingers with 1.5/0.15 dummies. The gain at 0.9 V of node still falls by 22 % at ss_cold, against the project's 10 % (row ``gain_range`` in signoff/pending).
+     - ``range`` bench at ss_cold and ss_hot.
+   * - T15
+     - The transfer fell to 0.78 to 0.83 and the systematic offset missed 1 mV at ss_cold and ff_hot.
+     - erodes
+     - The dummies' own well on VDD raised the transfer to 0.80 to 0.87; the systematic offset is +2.1 mV at the slow corners. Both rows stay in signoff/pending.
+     - ``offset`` at the five corners and ``make crossed``.
+   * - T16
+     - The link bench read the node at fixed instants 0.2 ns into the bit, which straddle the hold edges' steps, so its node-step figures misstated the run-end loss.
+     - risk
+     - link_post.py takes the hold and latch instants from the measured crossings of GA and LCK, and the run-end loss is judged on the held gate difference and the latch input.
+     - tests/test_link_post.py, measured delays in both orders.

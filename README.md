@@ -23,32 +23,36 @@ hourglass-receiver is an optical receiver front-end macro for SKY130, built from
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from the whole `make test` run of 2026-12-19 on commit 7264530. The worst corner is given; the datasheet has each corner.
+The figures below are from the schematic of the channel and, where a row says so, the extracted layout of hg_core, from the whole `make test` run of 2026-12-20 on commit 3a0d698 and, for the rows that the servo touches, from design runs of `signoff sim` on the final sources after Co and the divider went back to their first values (wake, the mismatch samples of the link bench and the servo). The worst corner is given; the datasheet has each corner.
 
 | row of the specification | limit | figure | where | status |
 |---|---|---|---|---|
 | bit errors, 40-bit pattern, typical | 0 | 0 | tt | met |
 | bit errors, 40-bit pattern, every corner | 0 | 0 | all five corners | met |
-| bit errors, every mismatch sample at 1.62 V slow, 0 C and 100 C | 0 | 5 | ss_cold and ss_hot, sample 4 (6 of 10 samples fail) | missed, pending |
-| offset sigma of one segment | 4 mV | 8.3 mV | tt, 30 samples | missed, pending |
-| power-down release to the first correct bit with dvalid high | 1000 ns | 638.5 ns | all five corners | met |
-| power-down current | 2 uA | 0.34 uA | ff_hot | met |
-| active power | 3.5 mW | 1.49 mW | tt | met |
-| servo phase margin | 50 deg | 71.5 deg | ss_cold | met |
+| bit errors, every mismatch sample at 1.62 V slow, 0 C and 100 C | 0 | 2 | ss_hot sample 6 (3 of 20 samples fail) | missed, pending |
+| offset sigma of one segment | 4 mV | 3.24 mV | tt, 30 samples, schematic core | met on the schematic |
+| power-down release to the first correct bit with dvalid high | 1000 ns | 398.5 ns | all five corners (data correct from 236.1 ns) | met |
+| power-down current | 2 uA | 0.33 uA | ff_hot | met |
+| active power | 3.5 mW | 1.75 mW | tt | met |
+| servo phase margin | 50 deg | 60.5 deg | ss_cold | met |
 | swing for BER 1e-12 (model) | 18 uA | | | model not built, pending |
 | bathtub opening (model, stretch) | 0.25 UI | | | model not built |
 | model agreement on the latch-input dv | 10 % | | | model not built, pending |
 | sequencer bench, reset test, flow and slack | | | | not built, pending |
 
-The project adds two rows of its own on the offset bench. The node-to-pair transfer is 0.84 to 0.85 at every corner against 0.9 to 1.1, and the systematic offset is -2.6 mV at ff_hot (-0.4 mV at tt) against 1 mV; both are pending.
+hg_core is drawn (layout/hg_core.tcl, 5556 um2) and `signoff run signoff/hg_core.toml` ends SIGNOFF PASS: no DRC error in either deck, a layout-versus-schematic match, its own row (no wrong decision on a 6 mV node step of either sign at tt, ss_cold and ff_hot, extracted layout) and the crossed-drains fault caught by LVS. The channel's configuration still simulates the schematic core, because with the extracted core one schematic segment makes errors at ss_hot (signoff/pending, core_in_channel).
 
-CPU time of each bench in that run, read from its run folders (each ngspice run is single-threaded): link 19.6 min for 25 runs, offset 7.8 min for 35 runs, wake 69.3 min for 5 runs (about 14 min each), pd 0.3 min, servo under 0.1 min. The whole run took 19.5 minutes on 8 cores. A later run of .ci/run in a clean clone, on sources that differ only in bench layout and notes and give the same figures, took 27.5 minutes, with the wake bench at 104 CPU-minutes (about 21 minutes a corner), so the wake bench's time varies with the machine's load.
+The project's own rows: the smallest latch-input difference of any bit is 29.8 to 53.1 mV over the corners against 11 mV (met); the node's mean stays within 49.7 mV of VREF in every mismatch sample against 50 mV (met, with about 30 mV of it the loop still settling from the start of the run); the segment's gain at 0.9 V of node falls by 22.3 % at ss_cold against 10 % (pending); the transfer is 0.82 to 0.85 against 0.9 to 1.1 and the systematic offset +2.4 to +2.9 mV against 1 mV (both pending).
+
+CPU time of each bench in the `make test` run, read from its run folders (each ngspice run is single-threaded): link 62 min for 25 runs, offset 18 min for 35 runs, wake about 80 min for 5 runs (15 to 20 min each, with the light at a fixed phase and the run stopped 40 bits after dvalid), range, pd and servo under 2 min together, and hg_core's configuration with its fault about 2 min; about 165 CPU-minutes in all, and 27 minutes on 8 cores.
 
 ## Use
 
-`make` netlists the cells and runs the link bench at tt. `make test` runs what CI runs: it builds every netlist, the sequencer and the stimuli from source, runs the unit tests of the project's measurements, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
+`make` netlists the cells and runs the link bench at tt without mismatch samples, which takes two to four minutes on one core and prints the bit errors, the power, the smallest latch-input difference and the measured hold delay. `make test` runs what CI runs: it builds every netlist, the layout of hg_core, the sequencer and the stimuli from source, runs the unit tests of the project's measurements and the sequencer's directed testbench, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with the SKY130 kit under `$PDK_ROOT`, xschem, ngspice, Icarus Verilog and Python 3 with numpy and pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not met yet and every part not built yet.
+Longer runs are make targets whose results are recorded in doc/: `make crossed` runs the short benches at the crossed corners of the specification's ranges (corners/crossed.toml, doc/crossed_corners.md), and `make servo-step` applies a step of average photocurrent to the channel (doc/servo_step.md). `make layout` writes the layouts under build/layout/, and `make layout-png` the pictures in doc/.
+
+The project needs `signoff`, the sign-off command installed on the design machines, together with the SKY130 kit under `$PDK_ROOT`, xschem, ngspice, Magic, Icarus Verilog and Python 3 with numpy and pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not met yet and every part not built yet.
 
 ## Layout of the project
 
@@ -57,7 +61,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | cells/ | leaf schematics (xschem) |
 | spice/ | hg_segment, hg_core and hg_rx as SPICE |
 | rtl/ | hg_seq and its co-simulation wrapper |
+| layout/ | Magic scripts of hg_core and its blocks |
 | benches/ | ngspice decks and the scripts that read their waveforms |
-| signoff/ | sign-off configuration, the specification's limits, the pending list |
+| signoff/ | sign-off configurations of the channel and of hg_core, the specification's limits, the pending list |
+| corners/ | the crossed corners, outside CI |
 | tests/ | unit tests, test inputs (cases/) and planted faults (faults/) |
 | doc/ | datasheet, design review, design notes |

@@ -34,17 +34,17 @@ The photodiode current charges the input node VIN, and an NMOS sink removes the 
 
 ## Timing
 
-Segment k holds VIN on its A sampler at kT and on its B sampler at (k + 1)T, so it decides the light that arrives between those two instants. Its latch fires at (k + 2)T, and both samplers track again from (k + 2.5)T, when PH[k] falls, until the next hold. The hold instant is the rising edge of the phase delayed through hg_clkin and hg_segclk, and the light must be aligned to it, as a clock recovery loop would align the phases. The benches measure it on segment 0 and move the light there.
+Segment k holds VIN on its A sampler at kT and on its B sampler at (k + 1)T, so it decides the light that arrives between those two instants. Its latch fires at (k + 2)T, and both samplers track again from (k + 2.5)T, when PH[k] falls, until the next hold. The hold instant is the rising edge of the phase delayed through hg_clkin and hg_segclk, and the light must be aligned to it, as a clock recovery loop would align the phases. The link bench measures it on segment 0 and moves the light there. The wake bench, whose co-simulated sequencer allows only one transient, places the light at 0.27 ns, the middle of the five corners' delays.
 
 | corner | delay from the phase crossing to GA at half supply (link, schematic) |
 |---|---|
-| tt | 242 ps |
-| ss_cold | 343 ps |
-| ss_hot | 353 ps |
-| ff_cold | 183 ps |
-| ff_hot | 206 ps |
+| tt | 253 ps |
+| ss_cold | 356 ps |
+| ss_hot | 367 ps |
+| ff_cold | 189 ps |
+| ff_hot | 213 ps |
 
-These delays are from design runs of the link bench on the schematic at commit 267aabb.
+These delays are from the link bench on the schematic, in the whole `make test` run of 2026-12-20 described under Results.
 
 D_k changes shortly after (k + 2)T, when its latch fires on the rising edge of PH[k + 2], and holds for 5T. It is captured on the falling edge of PH[k + 2] at (k + 4.5)T, which lies 2.5T from either change. No single edge captures all five outputs of one frame.
 
@@ -59,12 +59,12 @@ Leaves are xschem schematics in cells/, and the levels above are SPICE in spice/
 | hg_segclk | VDD VSS PHA PHB PHL LEN GA GB GAB GBB LCK | GA = PHA, GB = PHA and PHB through matched gates, GAB and GBB from the stage before, LCK = LEN and PHL |
 | hg_node | VDD VIN VREF VG HOLD VSS | sink nfet_01v8 4/1, transmission-gate clamp from VIN to VREF while HOLD |
 | hg_filter | VDD VIN VF VREF HOLD VSS | Rf 750 kOhm, divider 375 kOhm to VREF (k = 1/3), Cf, transmission-gate clamp from VF to VREF while HOLD |
-| hg_ota | VDD VSS INP INN OUT VBN PDB | five-transistor OTA, nfet_01v8_lvt pair and pfet mirror in weak inversion, about 0.3 uA of tail, output and mirror off in power-down |
+| hg_ota | VDD VSS INP INN OUT VBN PDB | five-transistor OTA, nfet_01v8 pair (1.6/1) in weak inversion and pfet_01v8 mirror (1.5/3) in moderate inversion, about 0.3 uA of tail, output and mirror off in power-down |
 | hg_comp | VDD VG VC VREP PRE PDB VSS | Rz 40 kOhm from VG to VC, Co 5.45 pF, lvt preset gate from VC to VREP while PRE, VG pulled low in power-down |
 | hg_bias | VDD VSS IREF PDB PRE VBN_PAIR VBN_OTA VREP | mirror bank from IREF, four copies of the sink fed with 16 x IREF only while PRE, everything off and IREF open in power-down |
 | hg_clkin | VDD VSS PH0 PH1 PH2 PH3 PH4 PDB PHB0 PHB1 PHB2 PHB3 PHB4 | one NAND-gated buffer per phase, high-Vt pull-ups |
 | hg_segment | VDD VSS VIN PHA PHB PHL LEN VBN D | hg_segclk, hg_sample, hg_latch and 3 fF on each pair output |
-| hg_core | VDD VSS VIN PHA PHB PHL LEN VBN D VREF VG HOLD | hg_node and segment 0 |
+| hg_core | VDD VSS VIN PHA PHB PHL LEN VBN D VREF VG HOLD | hg_node and segment 0, drawn in Magic (layout/hg_core.tcl) |
 | hg_rx | VDD VSS VIN VREF IREF PH0 PH1 PH2 PH3 PH4 PDB HOLD PRE LEN D0 D1 D2 D3 D4 | the channel, with 20 fF on VIN, 15 fF on each phase line and 10 fF on VG |
 
 The pair's tail is not switched, so hg_sample and hg_segclk have no TAIL port. hg_node, hg_filter and hg_comp take VDD because their clamps and pull-downs need a local inverter.
@@ -84,39 +84,55 @@ In power-down the bias is off and IREF is open, the pair tails and the OTA are o
 
 When pd rises, every output takes its power-down state at once, and the sequencer's own clock stops at the next rising edge of PH0. The clock passes through an OR gate that PH0 meets first, and the gate's stop signal is a flop that only a rising edge of the gated clock can set, while PH0 is high, and that a release clears at once, so stopping the clock never makes an edge that PH0 did not make.
 
+## Layout
+
+hg_core is drawn in Magic by layout/hg_core.tcl from the kit's device generators, with placement and wiring by coordinates; `make layout` writes it, and `signoff run signoff/hg_core.toml` finds no DRC error in the KLayout deck or Magic's rules and a layout-versus-schematic match. The samplers are mirrored about a met2 VIN spine, with VDD shields beside it and a VDD plate above it. The pair with its cascodes and the StrongArm's input pair are common-centroid with dummies at the ends, and the two loads sit side by side between dummies. hg_node sits beside the sampling block, hg_segclk above it and the latch to the right.
+
+| figure | value |
+|---|---|
+| hg_core area (bounding box, extracted layout) | 5556 um2 |
+| channel area, estimate from the drawn cells | about 0.023 mm2: hg_core, four more segments at 2821 um2 each, and about 6000 um2 for Co, Cf, the OTA, the bias and the phase buffers |
+
+The extracted hg_core carries 19.1 fF on VIN and 10.5 fF on each pair output, against the 20 fF spine and the 3 fF estimates of the schematic. The channel benches still simulate the schematic core, because with the extracted core in the link bench one schematic segment makes errors at ss_hot (signoff/pending, core_in_channel).
+
+![hg_core layout](hg_core.png)
+
 ## Results
 
-Every figure is from the schematic with estimated wire loads, from the whole `make test` run of 2026-12-19 on commit 7264530, without mismatch unless a row says otherwise.
+Figures are from the schematic with estimated wire loads (the channel simulates the schematic core), from the whole `make test` run of 2026-12-20 on commit 3a0d698, without mismatch unless a row says otherwise. The servo's loop was changed after that run (Co and the divider back to 5.4 pF and k = 1/3), so the rows that the servo touches are from design runs of `signoff sim` on the final sources, marked (design run). hg_core's own figures are from its extracted layout.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | bit errors, 40-bit pattern (link) | 0 | 0 | 0 | 0 | 0 |
-| active power (link), mW | 1.49 | 1.20 | 1.24 | 1.79 | 1.87 |
-| C_in from the lone bits (link), fF | 268 | 265 | 264 | 269 | 264 |
-| node step of the lone bit after a 5-bit run (link), mV | 29.2 | 29.9 | 30.3 | 28.7 | 29.6 |
-| node step of the fifth bit of a 5-bit run, worst (link), mV | 22.3 | 21.2 | 20.5 | 23.3 | 22.6 |
-| smallest latch-input difference at the latch instant (link), mV | 13.8 | 9.3 | 4.9 | 13.5 | 10.0 |
-| systematic input-referred offset (offset), mV | -0.4 | +1.1 | -0.6 | -1.6 | -2.6 |
-| node-to-pair transfer (offset) | 0.84 | 0.84 | 0.85 | 0.84 | 0.85 |
-| wake time, release to the first correct bit with dvalid high (wake), ns | 638.5 | 638.5 | 638.5 | 638.5 | 638.5 |
-| V(VC) - VREP at the end of PRE (wake), mV | -0.05 | -0.37 | -0.11 | -0.01 | -0.00 |
-| servo phase margin (servo), deg | 75.3 | 71.5 | 78.2 | 75.5 | 79.7 |
-| servo crossover (servo), MHz | 3.62 | 3.84 | 2.75 | 4.03 | 2.77 |
-| residual-current recovery estimate (servo), us per uA | 0.070 | 0.083 | 0.098 | 0.053 | 0.064 |
+| active power (link), mW | 1.75 | 1.44 | 1.47 | 2.07 | 2.15 |
+| C_in from the lone bits (link), fF | 399 | 384 | 400 | 401 | 407 |
+| node step of a lone bit after a 5-bit run (link), mV | 17.0 | 18.3 | 17.1 | 16.9 | 16.5 |
+| smallest latch-input difference at the latch instant (link), mV | 47.7 | 53.1 | 41.6 | 29.8 | 30.8 |
+| latch input of a lone bit after a 5-bit run (link), mV | 94.9 | 103.9 | 86.0 | 81.1 | 74.2 |
+| worst bit's held gate difference over its node step (link) | 0.45 | 0.38 | 0.42 | 0.37 | 0.39 |
+| hold delay, phase crossing to GA at half supply (link), ps | 253 | 356 | 367 | 189 | 213 |
+| systematic input-referred offset (offset), mV | +2.4 | +2.9 | +2.9 | +0.9 | +0.4 |
+| node-to-pair transfer (offset) | 0.84 | 0.82 | 0.85 | 0.83 | 0.85 |
+| gain at 0.9 V of node against 1.0 V (range), % | | -22.3 | -4.3 | | |
+| wake time, release to the first correct bit with dvalid high (wake, design run), ns | 398.5 | 398.5 | 398.5 | 398.5 | 398.5 |
+| data time, release to the first bit of the correct stretch (wake, design run), ns | 236.1 | 236.1 | 236.1 | 236.1 | 236.1 |
+| servo phase margin (servo, design run), deg | 65.4 | 60.5 | 68.4 | 66.9 | 73.4 |
+| servo crossover (servo, design run), MHz | 4.21 | 4.35 | 3.32 | 4.59 | 3.35 |
 
-The wake time is the same at every corner because the first correct bit with dvalid high comes with dvalid itself, at cycle 160; the data is already correct when dvalid rises. The node starts the wake bench with V(Co) under 0.03 mV.
+| figure with mismatch (link, design run, 10 samples each at ss_cold and ss_hot; offset, 30 samples at tt) | value |
+|---|---|
+| offset sigma of one segment | 3.24 mV |
+| samples with bit errors | 3 of 20 (ss_cold sample 10, ss_hot samples 5 and 6) |
+| largest distance of the node's mean from VREF | 49.7 mV |
 
 | power-down figure (pd, ff_hot, no light, phases running) | value |
 |---|---|
-| current, VDD plus the IREF and VREF pins | 0.34 uA |
-| V(IREF), from a PMOS mirror on its own bench supply | 1.98 V |
-| highest V(D0..D4) | 0.4 uV |
-| the operating point | a proper one, not a transient fallback |
+| current, VDD plus the IREF and VREF pins | 0.33 uA |
 
-With the kit's mismatch on, the offset bench gives an input-referred offset sigma of 8.3 mV over 30 samples at tt, and 6 of 10 link samples at ss_cold and ss_hot make 1 to 5 errors. The servo bench stands in 350 fF for the segments' hold capacitances.
+The crossed corners of the supply and temperature ranges are in doc/crossed_corners.md (`make crossed`): no bit error at any of ten crossings, the smallest latch-input difference at least 32.2 mV and the servo's phase margin at least 56.3 degrees; the systematic offset and the transfer miss the project's rows there too.
 
 ![link bench at tt](link_tt.png)
 
 ![servo loop gain](servo_loop.png)
 
-The plots are made by doc/plots.py (`make plots`) from the waveforms of the run above: the node and the decisions (filled: one, open: zero, red: error) on the second pass of the pattern at tt, and the servo loop gain at the five corners.
+The plots are made by doc/plots.py (`make plots`) from the waveforms of the runs above: the node and the decisions (filled: one, open: zero, red: error) on the second pass of the pattern at tt from the `make test` run, and the servo loop gain at the five corners from the design run of the final loop.

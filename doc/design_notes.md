@@ -18,35 +18,36 @@ Each entry is a failure met while the channel was designed, with its cause and i
 
 **Offset sigma twice the limit.** The offset bench read 8.3 mV over 30 mismatch samples at tt against 4 mV, and 6 of 10 mismatch samples of the link bench made errors at ss_cold and ss_hot. Shifting one device at a time by the kit's own mismatch term, and running the kit's mismatch on one group at a time, split it into the pair (5.5 mV), the dummies (4.7 mV), the samplers (2.9 mV) and the latch's cross-coupled nfets (1.7 mV); the rest added under 1 mV. The dummies and samplers were lvt devices, whose threshold slope (13.9 mV um) is more than twice that of pfet_01v8 (5.9 mV um). Fix, in part: samplers and dummies in pfet_01v8 at L = 0.15 um, which cuts the injected-charge mismatch to about a quarter. The pair's own threshold mismatch is left, and the records below show why a larger pair does not help here.
 
-**Run-end bits decided on a fraction of their signal.** On the link bench at ss_hot the held gate difference of the last bit of a run was 0.25 to 0.3 of its node step, and the smallest latch-input difference was 6.8 mV against 30 to 40 mV for a lone bit. Two causes were found. First, the light's edges sat 0.1 ns after the phase crossings while GA crosses half supply 0.33 to 0.44 ns after them, so about 0.3 of each bit's charge fell into the window of the bit before, which costs a bit that ends a run 0.6 of its step. Second, each re-track at (k + 3.5)T handed C_x times about six bits of history back to the node, inside another bit's window, against the run. A static check shows that the tail's headroom is not a cause: the segment's gain at 0.9 V and 1.1 V of node is within 4 to 7% of its gain at 1.0 V at ss_hot (range bench). Fix: the link and wake benches measure when GA of segment 0 crosses half supply and move the light's edges there, and both samplers re-track at (k + 2.5)T when PHA falls, which leaves about four bits of history. The latch fires at (k + 2)T as before and resolves 0.16 to 0.24 ns before the samples are released at ss_cold.
+**Run-end bits decided on a fraction of their signal.** On the link bench at ss_hot the held gate difference of the last bit of a run was 0.25 to 0.3 of its node step, and the smallest latch-input difference was 6.8 mV against 30 to 40 mV for a lone bit. Two causes were found. First, the light's edges sat 0.1 ns after the phase crossings while GA crosses half supply 0.33 to 0.44 ns after them, so about 0.3 of each bit's charge fell into the window of the bit before, which costs a bit that ends a run 0.6 of its step. Second, each re-track at (k + 3.5)T handed C_x times about six bits of history back to the node, inside another bit's window, against the run. A static check shows that the tail's headroom is not a cause: the segment's gain at 0.9 V and 1.1 V of node is within 4 to 7% of its gain at 1.0 V at ss_hot (range bench). Fix: the link bench measures when GA of segment 0 crosses half supply and moves the light's edges there (the wake bench, whose co-simulated sequencer cannot run a second transient, puts them at 0.27 ns, the middle of the corners' delays), and both samplers re-track at (k + 2.5)T when PHA falls, which leaves about four bits of history. The latch fires at (k + 2)T as before and resolves 0.16 to 0.24 ns before the samples are released at ss_cold.
 
-**Budget of the changed segment.** The table is the basis on which the change was chosen and reviewed; every figure is from the schematic, from design runs of the project's benches with the light aligned as above, at ss_hot unless the row names another corner.
+**Budget of the changed segment.** The table is the basis on which the change was chosen and reviewed; every figure is from the schematic, from design runs of the project's benches with the light aligned as above, at ss_hot unless the row names another corner. The first column is the first cut with the light aligned, the second the segment that was reviewed (samplers 1.5/0.15, pair 4/0.5, tail 68 uA), the third the segment as built after the review (samplers 3.0/0.15, pair 8/0.5).
 
-| quantity | first cut | changed segment | basis |
+| quantity | first cut | reviewed | built | basis |
+|---|---|---|---|---|
+| offset sigma, node-referred (tt, 30 samples) | 8.3 mV | 4.55 mV | 3.24 mV | offset bench |
+| systematic offset (offset bench) | -0.4 mV at tt, -2.6 to +1.1 over the corners | +1.6 mV at tt, +2.1 at ss_cold | +2.1 at ss_cold and ss_hot | offset bench |
+| transfer (offset bench) | 0.84 to 0.85 | 0.84 to 0.87 | 0.80 to 0.87 | offset bench |
+| C_x per side | about 18 fF | about 17 fF | about 27 fF | pair gate, sampler drains and overlap, dummy |
+| C_in from the lone bits | 301 fF | 322 fF | 355 to 407 fF over the corners | about six samplers track at once instead of four |
+| worst bit's gate transfer | 0.34 | 0.52 | 0.37 to 0.45 | link bench |
+| smallest latch-input difference (one, zero) | 16.5 mV (36.1, 16.5) | 49.1 mV (49.1, 57.9) | 41.6 mV at ss_hot, 29.8 to 47.7 at the other corners | link bench |
+| latch input of a lone bit | 40.1 mV | 76.8 mV | 74 to 101 mV | link bench; the tail runs at 68 uA instead of 34 uA |
+| active power (tt) | 1.49 mW | 1.72 mW | 1.75 mW | link bench |
+
+Referred to the node, the worst bit's margin is the smallest latch-input difference over the latch input of a lone bit, times the lone bit's node step: 6.9 mV for the first cut with the light aligned, 14.8 mV for the reviewed segment and about 9 mV for the built one at ss_hot, against offset sigmas of 8.3, 4.55 and 3.24 mV.
+
+**Attempts at the offset and mismatch rows.** Four segments were built and measured against the specification's 4 mV on the offset bench at tt with 30 mismatch samples, and against zero errors in every mismatch sample of the link bench at ss_cold and ss_hot (schematic, design runs with the light aligned).
+
+| attempt | segment | offset sigma | link errors in 20 mismatch samples |
 |---|---|---|---|
-| offset sigma, node-referred (tt, 30 samples) | 8.3 mV | 4.55 mV | offset bench; split estimated from the group runs of the first cut and the kit's slopes: pair about 4.2 mV, latch 1.2, dummies 0.9, samplers 0.8 |
-| systematic offset (offset bench) | -0.4 mV at tt, -2.6 to +1.1 over the corners | +1.6 mV at tt, +2.1 at ss_cold, -0.4 at ff_hot | offset bench |
-| transfer (offset bench) | 0.84 to 0.85 | 0.84 to 0.87 | offset bench |
-| C_x per side | about 18 fF | about 17 fF | pair gate about 11 fF, sampler drain and overlap, dummy |
-| C_in from the lone bits | 301 fF (with the well junction) | 322 fF | about six samplers track at once instead of four |
-| lone-bit node step | 26.4 mV | 23.1 mV | link bench |
-| fifth bit of a run, node step between the hold instants | 18.8 mV | 21.4 mV | link bench |
-| worst bit's gate transfer | 0.34 | 0.52 | link bench |
-| smallest latch-input difference (one, zero) | 16.5 mV (36.1, 16.5) | 49.1 mV (49.1, 57.9) | link bench |
-| latch input of a lone bit | 40.1 mV | 76.8 mV | link bench; the tail runs at 68 uA instead of 34 uA |
-| active power | 1.24 mW | 1.44 mW | link bench |
+| 1 | first cut: lvt samplers 1.5/0.35 and lvt dummies 1.0/0.35 in a well on VDD, pair 4/0.5, tail 34 uA, re-track at (k + 3.5)T | 8.3 mV | 6 of 10 samples fail at each corner, light not aligned |
+| 2 | samplers pfet_01v8 1.5/0.15, dummies pfet_01v8 0.75/0.15 in the samplers' well on VIN, re-track at (k + 2.5)T | 5.54 mV | 1 of 5 samples fails at ss_hot, light not aligned |
+| 3 | as 2, with the dummies in their own well on VDD and the tail at 68 uA | 4.55 mV | 1 sample fails at ss_cold (2 bits); the gain at 0.9 V of node falls by 27 % at ss_cold |
+| 4 | as 3, with samplers 3.0/0.15, dummies 1.5/0.15 and the pair 8/0.5 | 3.24 mV | 3 samples fail (1, 2 and 1 bits) |
 
-Referred to the node, the worst bit's margin is the smallest latch-input difference over the latch input of a lone bit, times the lone bit's node step: 6.9 mV for the first cut with the light aligned and 14.8 mV for the changed segment, against an offset sigma of 8.3 and 4.55 mV.
+Side runs that were not kept: lvt samplers with the dummies off gave 5.6 mV with a systematic offset of +7.6 mV, and standard-Vt samplers with the dummies off 5.05 mV with +5.6 mV. Attempt 4 meets the offset row; the mismatch row is missed because the worst bit keeps only about 0.45 of a lone bit's latch input, so a segment offset of 2.5 to 3 sigma, which 50 segment draws reach, or the latch's own offset takes the rest. Each re-track still hands C_x times about four bits of history back to the node inside another bit's window, and C_x is mostly the pair's gate. The next step is an offset that does not pass through the pair's threshold, so that the pair's gate and C_x can shrink: storing the pair's output offset while both samplers track, on series capacitors or on current-storing loads. A first try of series capacitors showed the StrongArm's kickback moving the floating latch inputs and, through the capacitors, the pair outputs by up to 1 V at each clock edge, so that change needs its own design and review.
 
-**Attempts at the offset row.** Three segments were built and measured against the specification's 4 mV on the offset bench at tt with 30 mismatch samples (schematic).
-
-| attempt | segment | offset sigma | other effects |
-|---|---|---|---|
-| 1 | first cut: lvt samplers 1.5/0.35 and lvt dummies 1.0/0.35 in a well on VDD, pair 4/0.5, tail 34 uA, re-track at (k + 3.5)T | 8.3 mV | systematic -2.6 to +1.1 mV over the corners |
-| 2 | samplers pfet_01v8 1.5/0.15, dummies pfet_01v8 0.75/0.15 in the samplers' well on VIN, re-track at (k + 2.5)T | 5.54 mV | transfer falls to 0.78 to 0.83, because the dummies' junctions couple the held gates to VIN |
-| 3 | as 2, with the dummies in their own well on VDD and the tail at 68 uA | 4.55 mV | chosen; systematic +2.1 mV at ss_cold |
-
-Side runs that were not kept: lvt samplers with the dummies off gave 5.6 mV with a systematic offset of +7.6 mV, standard-Vt samplers with the dummies off 5.05 mV with +5.6 mV, and a 4 um2 or 6 um2 pair raised C_in to 349 to 376 fF and dropped the worst bit to 0.26 of a lone bit. What is left is the pair's threshold mismatch (about 4.2 mV for 2 um2 of nfet_01v8). Its gate is the hold capacitance, so a larger pair brings more re-track charge and C_in, and the worst-bit margin falls faster than the offset. Meeting 4 mV needs an offset that does not pass through the pair's threshold, for example storing the pair's output offset while both samplers track (output offset storage on series capacitors or on current-storing loads). A first try of series capacitors showed the StrongArm's kickback moving the floating latch inputs and, through the capacitors, the pair outputs by up to 1 V at each clock edge, so that change needs its own design and review.
+**Light phase.** With the light's edges moved by -150 to +200 ps from the measured hold instant, the smallest latch-input difference at ss_hot was 9.6, 25.9, 41.7, 41.6, 40.9, 37.2, 30.5 and 19.1 mV for -150, -100, -50, 0, +50, +100, +150 and +200 ps of lead, so the hold instant at GA's half-supply crossing is within 50 ps of the best phase (link bench, schematic, segment of attempt 4).
 
 ## Latch and clocks
 
@@ -66,15 +67,35 @@ Side runs that were not kept: lvt samplers with the dummies off gave 5.6 mV with
 
 **Preset too slow for Co.** A replica fed with 40 uA charges the 5.45 pF Co to 0.85 V in about 120 ns and then settles with Co over its own g_m, so V(VC) ended 58 mV below the sink's VG at ss_hot. Fix: four copies of the sink fed with 16 x IREF during PRE.
 
-**Node offset over mismatch.** In ten mismatch samples of the link bench at ss_hot the node's mean over the second pass ranged from 0.938 to 1.082 V. On the servo bench at ss_hot, with the kit's mismatch on one device group at a time over 30 samples, the OTA's pair (1 um2 of nfet_01v8_lvt) gave 18.2 mV of node sigma and its mirror (1 um2 of pfet_01v8) 17.9 mV, 24.7 mV together, because the divider's k of 1/3 multiplies the OTA's offset by three. Fix: k = 1/2 with two 562.5 kOhm arms, a pair of nfet_01v8 at 1.6/1 and a mirror of pfet_01v8 at 1.5/3. The standard-Vt pair has a matching slope of 3.4 against 5.5 mV um, and its f_T is 71.5 MHz at ss_hot, 21.7 times the crossover. The long mirror runs in moderate inversion, so its g_m is 0.63 of the pair's and its share of the offset drops. The servo bench then reads 11.2 mV at ss_hot (pair 9.5, mirror 6.3, divider 0.15, the rest 0.3 mV), and the link bench's samples lie between 1.014 and 1.042 V at ss_hot and between 1.001 and 1.033 V at ss_cold (first-cut segments, design runs).
+**Node offset over mismatch.** In ten mismatch samples of the link bench at ss_hot the node's mean over the second pass ranged from 0.938 to 1.082 V. On the servo bench at ss_hot, with the kit's mismatch on one device group at a time over 30 samples, the OTA's pair (1 um2 of nfet_01v8_lvt) gave 18.2 mV of node sigma and its mirror (1 um2 of pfet_01v8) 17.9 mV, 24.7 mV together, because the divider's k of 1/3 multiplies the OTA's offset by three. Fix, in part: a pair of nfet_01v8 at 1.6/1, whose matching slope is 3.4 against 5.5 mV um and whose f_T is 71.5 MHz at ss_hot, and a mirror of pfet_01v8 at 1.5/3 in moderate inversion, whose g_m is 0.63 of the pair's. With k = 1/2 as well the servo bench read 11.2 mV at ss_hot, but that loop needed Co at 9 pF (next note), so k went back to 1/3, which leaves about 17 mV of node sigma from the kit's constants.
 
-**Servo bench loaded with twice the node capacitance.** The servo bench put 150 fF of photodiode and 350 fF for the segments on the node, while the link bench measured C_in of 264 to 269 fF in all. With the real value the crossover was 5.1 to 7.8 MHz and the phase margin 60.4 degrees at ss_cold. Fix: the segments' stand-in is C_in less the photodiode and less the 42 fF that hg_node and hg_filter put on the node, in one parameter, and Rz became 19 kOhm and Co 9 pF for the new OTA. The crossover is then 3.3 to 4.7 MHz and the margin 65.0 to 78.1 degrees, lowest at ss_cold. The residual-current estimate rose to 0.088 to 0.164 us per uA, because Co grew while the OTA's tail stayed at 0.3 uA.
+**Preset too slow for a larger Co.** With k = 1/2, Rz 19 kOhm and Co 9 pF, the loop had 65 to 78 degrees, but in the wake bench V(VC) ended the preset 11.5 mV below VREP at ss_cold (6.1 mV at ss_hot), and after the release the node ran up to 2.16 V, where the p clamp's drain junction holds it, and stayed there to the end of the run. The sink's error of about 1.7 uA is more than the 0.3 uA of OTA current can correct through Rz (about 0.9 uA at once), and it slews Co at 33 mV/us. Fix: Rz 40 kOhm and Co 5.4 pF again, with k = 1/3, so the preset settles as in the first cut; with the new OTA and the measured C_in the servo bench reads 60.5 to 73.4 degrees and 3.3 to 4.6 MHz.
 
-**Slow recovery from a step of average photocurrent.** In the step bench (`make servo-step`), a 2 uA step takes the node's mean 161 mV up at ff_cold and 199 mV at ss_hot. The mean then decays with 140 and 168 ns, about Rz Co, and is back within 10 mV only about 465 and 628 ns after the step. The node capacitance at the loop's frequencies is 291 and 296 fF, about 30 fF above the lone-bit C_in of the first-cut segments, because the hold capacitances are refreshed once per frame. The same tail leaves about 26 mV of the start-up step in the link bench's node mean at ss_hot. Not fixed yet.
+**Servo bench loaded with twice the node capacitance.** The servo bench put 150 fF of photodiode and 350 fF for the segments on the node, while the link bench measured C_in of 264 to 269 fF in all, so its crossover was 2.7 to 4.0 MHz instead of 4.7 to 7.1 MHz. Fix: the segments' stand-in is the measured C_in less the photodiode and less the 42 fF that hg_node and hg_filter put on the node, in one parameter with its reason (192 fF for the changed segment's 384 fF at the least).
+
+**Slow recovery from a step of average photocurrent.** In the step bench (`make servo-step`, with Co at 9 pF and the first-cut segments), a 2 uA step took the node's mean 161 mV up at ff_cold and 199 mV at ss_hot, and it was back within 10 mV only about 465 and 628 ns after the step. The node capacitance at the loop's frequencies was 291 and 296 fF, about 30 fF above the lone-bit C_in, because the hold capacitances are refreshed once per frame. Not rerun since Co went back to 5.4 pF.
 
 ## Sequencer
 
 **pd did not always force power-down.** In an Icarus run of hg_seq, pd fell at 20 ns and rose again at 25 ns with PH0 low, in the second cycle after the release. The clock enable fell at once with pd, so the OR gate made a rising edge that PH0 had not made, and that edge loaded pdb = 1 from the synchroniser's old state. With PH0 running, pdb and hold then carried a half-cycle runt. With PH0 stopped after pd, pdb stayed 1 for the 225 ns that pd was high, and the bias and every block that it feeds stayed on. Fix: pd and reset set every output to the power-down state asynchronously, so pdb, hold and pre fall together with len and dvalid. The gate's enable is a flop that only a rising edge of the gated clock can stop, while PH0 is high, and a release restarts it at once. The directed testbench tests/hg_seq_tb.sv covers this case with PH0 running and stopped, a release with PH0 stopped, a pd pulse shorter than a cycle and a runt first edge; the earlier RTL fails all six of its cases.
+
+## Layout
+
+**Split pair halves in series.** The first hg_sample layout tied each pair half only to the cascode half above it, so LVS saw two A chains and two B chains instead of one device each. Fix: met2 straps join the two XA halves and the two XB halves.
+
+**MIM spacing and unused gate contacts.** The first hg_sample failed DRC because the via3 that lands the common source sat 0.44 um from the MIM bottom plate, against 1.2 um (capm.2b) and 1.34 um (capm.11), and because the generator's unused bottom gate contacts were under the metal1 minimum area. Fix: the via3 sits 1.44 um from the plate, and the unused contacts are padded to the minimum area.
+
+**Offset from uneven wiring.** The first hg_latch layout had the LCK track next to OUTM only, and its extracted coupling to OUTM was 1.40 fF against 0.45 fF to OUTP; with only hg_latch extracted, the offset bench read +5.4 mV at tt. In hg_sample the common source ran off the axis, and the XA and XB straps had unequal lengths (0.75 against 0.56 fF to CS), which read -2.4 mV. Fix: a second LCK track under OUTM (1.37 and 1.40 fF), equal XM and XP tracks on either side of TAIL, the common source on the axis with equal XA and XB straps and equal output straps. With the segment of attempt 3 and both blocks extracted the offset bench then read -0.4 mV at tt, +1.4 mV at ss_cold and -4.9 mV at ff_hot (private runs with the other blocks as schematics).
+
+**Integer division in the row procedures.** The sink of hg_node (L = 1 um) got its source and drain jumpers 0.145 um from its centre instead of 0.645 um, because the length was written as 1 and Tcl divided integers, and LVS found the sink open. Fix: the stripe offset divides by 2.0.
+
+**Stale layouts after a shared change.** A layout was rebuilt only when its own script changed, so a fix in layout/common.tcl left the old GDS in place. Fix: every layout also depends on layout/common.tcl, and hg_core on the four leaf layouts.
+
+**Ideal capacitors in the core netlist.** The core's reference netlist kept the 3 fF wire estimates on the pair outputs, and LVS refuses ideal elements. Fix: the reference drops them, as it drops the estimated well diode, because the drawn wiring replaces them (10.5 fF on each output).
+
+**Metal3 notch at the gate-line hops.** Each gate line drops from met4 to the sampler's met2 through via3 and via2, and a 0.3 um met3 neck between the via pads left a 0.23 um notch. Fix: the neck is as wide as the via3 pad.
+
+**Extracted core in the channel.** With the extracted hg_core in the link bench, segment 3 made 2 errors at ss_hot, its fourth one of a run reaching the latch at -27 mV, and segment 2 lost margin at tt (link bench, extracted core with schematic segments 1 to 4). The extracted GA and GB lines couple 0.9 fF each into VIN where they cross the VIN plate, and their edges put about 4 mV of fixed charge into particular bit windows, which the servo removes only on average. Not fixed yet: the channel configuration keeps the schematic core, and the core is signed off alone.
 
 ## Benches
 
