@@ -23,7 +23,7 @@ hourglass-receiver is an optical receiver front-end macro for SKY130, built from
 
 ## Results
 
-The figures below are from the schematic of the channel and, where a row says so, the extracted layout of hg_core, from the whole `make test` run of 2026-12-20 on commit 3a0d698 and, for the rows that the servo touches, from design runs of `signoff sim` on the final sources after Co and the divider went back to their first values (wake, the mismatch samples of the link bench and the servo). The worst corner is given; the datasheet has each corner.
+The figures below are from the schematic of the channel and, where a row says so, the extracted layout of hg_core, from the run of .ci/run in a clean clone on 2026-12-20 at commit a29f0e4. The worst corner is given; the datasheet has each corner.
 
 | row of the specification | limit | figure | where | status |
 |---|---|---|---|---|
@@ -42,9 +42,9 @@ The figures below are from the schematic of the channel and, where a row says so
 
 hg_core is drawn (layout/hg_core.tcl, 5556 um2) and `signoff run signoff/hg_core.toml` ends SIGNOFF PASS: no DRC error in either deck, a layout-versus-schematic match, its own row (no wrong decision on a 6 mV node step of either sign at tt, ss_cold and ff_hot, extracted layout) and the crossed-drains fault caught by LVS. The channel's configuration still simulates the schematic core, because with the extracted core one schematic segment makes errors at ss_hot (signoff/pending, core_in_channel).
 
-The project's own rows: the smallest latch-input difference of any bit is 29.8 to 53.1 mV over the corners against 11 mV (met); the node's mean stays within 49.7 mV of VREF in every mismatch sample against 50 mV (met, with about 30 mV of it the loop still settling from the start of the run); the segment's gain at 0.9 V of node falls by 22.3 % at ss_cold against 10 % (pending); the transfer is 0.82 to 0.85 against 0.9 to 1.1 and the systematic offset +2.4 to +2.9 mV against 1 mV (both pending).
+The project's own rows: the smallest latch-input difference of any bit is 29.3 to 51.1 mV over the corners against 11 mV (met); the node's mean stays within 49.7 mV of VREF in every mismatch sample against 50 mV (met, with about 30 mV of it the loop still settling from the start of the run); the segment's gain at 0.9 V of node falls by 22.3 % at ss_cold against 10 % (pending); the transfer is 0.82 to 0.85 against 0.9 to 1.1 and the systematic offset +2.4 to +2.9 mV against 1 mV (both pending).
 
-CPU time of each bench in the `make test` run, read from its run folders (each ngspice run is single-threaded): link 62 min for 25 runs, offset 18 min for 35 runs, wake about 80 min for 5 runs (15 to 20 min each, with the light at a fixed phase and the run stopped 40 bits after dvalid), range, pd and servo under 2 min together, and hg_core's configuration with its fault about 2 min; about 165 CPU-minutes in all, and 27 minutes on 8 cores.
+CPU time of each bench in that run, from the start and end of each run's files (each ngspice run is single-threaded): link 43.6 min for 25 runs, offset 21.5 min for 35 runs, wake 81.6 min for 5 runs (about 16 min each, with the light at a fixed phase and the run stopped 40 bits after dvalid), pd 0.7 min, range 0.4 min, servo 0.1 min, and hg_core's configuration with its layout fault about 1 min; 148 CPU-minutes in all, and 27.3 minutes on 8 cores. On 2 cores the same work takes about 75 minutes.
 
 ## Use
 

@@ -44,7 +44,7 @@ Segment k holds VIN on its A sampler at kT and on its B sampler at (k + 1)T, so 
 | ff_cold | 189 ps |
 | ff_hot | 213 ps |
 
-These delays are from the link bench on the schematic, in the whole `make test` run of 2026-12-20 described under Results.
+These delays are from the link bench on the schematic, in the run described under Results.
 
 D_k changes shortly after (k + 2)T, when its latch fires on the rising edge of PH[k + 2], and holds for 5T. It is captured on the falling edge of PH[k + 2] at (k + 4.5)T, which lies 2.5T from either change. No single edge captures all five outputs of one frame.
 
@@ -99,27 +99,27 @@ The extracted hg_core carries 19.1 fF on VIN and 10.5 fF on each pair output, ag
 
 ## Results
 
-Figures are from the schematic with estimated wire loads (the channel simulates the schematic core), from the whole `make test` run of 2026-12-20 on commit 3a0d698, without mismatch unless a row says otherwise. The servo's loop was changed after that run (Co and the divider back to 5.4 pF and k = 1/3), so the rows that the servo touches are from design runs of `signoff sim` on the final sources, marked (design run). hg_core's own figures are from its extracted layout.
+Figures are from the schematic with estimated wire loads (the channel simulates the schematic core), from the run of .ci/run in a clean clone on 2026-12-20 at commit a29f0e4, without mismatch unless a row says otherwise. hg_core's own figures are from its extracted layout.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | bit errors, 40-bit pattern (link) | 0 | 0 | 0 | 0 | 0 |
-| active power (link), mW | 1.75 | 1.44 | 1.47 | 2.07 | 2.15 |
-| C_in from the lone bits (link), fF | 399 | 384 | 400 | 401 | 407 |
-| node step of a lone bit after a 5-bit run (link), mV | 17.0 | 18.3 | 17.1 | 16.9 | 16.5 |
-| smallest latch-input difference at the latch instant (link), mV | 47.7 | 53.1 | 41.6 | 29.8 | 30.8 |
-| latch input of a lone bit after a 5-bit run (link), mV | 94.9 | 103.9 | 86.0 | 81.1 | 74.2 |
-| worst bit's held gate difference over its node step (link) | 0.45 | 0.38 | 0.42 | 0.37 | 0.39 |
+| active power (link), mW | 1.75 | 1.43 | 1.47 | 2.07 | 2.15 |
+| C_in from the lone bits (link), fF | 400 | 386 | 402 | 401 | 408 |
+| node step of a lone bit after a 5-bit run (link), mV | 17.1 | 18.3 | 17.0 | 17.1 | 16.4 |
+| smallest latch-input difference at the latch instant (link), mV | 47.2 | 51.1 | 40.5 | 29.3 | 30.4 |
+| latch input of a lone bit after a 5-bit run (link), mV | 93.4 | 101.4 | 84.7 | 80.0 | 73.4 |
+| worst bit's held gate difference over its node step (link) | 0.45 | 0.36 | 0.42 | 0.37 | 0.39 |
 | hold delay, phase crossing to GA at half supply (link), ps | 253 | 356 | 367 | 189 | 213 |
 | systematic input-referred offset (offset), mV | +2.4 | +2.9 | +2.9 | +0.9 | +0.4 |
 | node-to-pair transfer (offset) | 0.84 | 0.82 | 0.85 | 0.83 | 0.85 |
 | gain at 0.9 V of node against 1.0 V (range), % | | -22.3 | -4.3 | | |
-| wake time, release to the first correct bit with dvalid high (wake, design run), ns | 398.5 | 398.5 | 398.5 | 398.5 | 398.5 |
-| data time, release to the first bit of the correct stretch (wake, design run), ns | 236.1 | 236.1 | 236.1 | 236.1 | 236.1 |
-| servo phase margin (servo, design run), deg | 65.4 | 60.5 | 68.4 | 66.9 | 73.4 |
-| servo crossover (servo, design run), MHz | 4.21 | 4.35 | 3.32 | 4.59 | 3.35 |
+| wake time, release to the first correct bit with dvalid high (wake), ns | 398.5 | 398.5 | 398.5 | 398.5 | 398.5 |
+| data time, release to the first bit of the correct stretch (wake), ns | 236.1 | 236.1 | 236.1 | 236.1 | 236.1 |
+| servo phase margin (servo), deg | 65.4 | 60.5 | 68.4 | 66.9 | 73.4 |
+| servo crossover (servo), MHz | 4.21 | 4.35 | 3.32 | 4.59 | 3.35 |
 
-| figure with mismatch (link, design run, 10 samples each at ss_cold and ss_hot; offset, 30 samples at tt) | value |
+| figure with mismatch (link, 10 samples each at ss_cold and ss_hot; offset, 30 samples at tt) | value |
 |---|---|
 | offset sigma of one segment | 3.24 mV |
 | samples with bit errors | 3 of 20 (ss_cold sample 10, ss_hot samples 5 and 6) |
@@ -135,4 +135,4 @@ The crossed corners of the supply and temperature ranges are in doc/crossed_corn
 
 ![servo loop gain](servo_loop.png)
 
-The plots are made by doc/plots.py (`make plots`) from the waveforms of the runs above: the node and the decisions (filled: one, open: zero, red: error) on the second pass of the pattern at tt from the `make test` run, and the servo loop gain at the five corners from the design run of the final loop.
+The plots are made by doc/plots.py (`make plots`) from the waveforms of the run above: the node and the decisions (filled: one, open: zero, red: error) on the second pass of the pattern at tt, and the servo loop gain at the five corners.
