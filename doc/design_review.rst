@@ -104,7 +104,7 @@ Second review
 Review of the first cut
 -----------------------
 
-The first cut was reviewed case by case from its own runs, and the planned change of the segment that followed was reviewed before it was built by a reviewer who had only the specification, this document, the segment's timing and the change with its budget (T11 to T16). Figures are from the schematic, from design runs with ``signoff sim`` at the corner named.
+The first cut was reviewed case by case from its own runs, and the planned change of the segment that followed was reviewed before it was built from the specification, this document, the segment's timing and the change with its budget alone (T11 to T16). Figures are from the schematic, from design runs with ``signoff sim`` at the corner named.
 
 .. list-table::
    :header-rows: 1
