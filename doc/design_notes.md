@@ -20,18 +20,18 @@ Each entry is a failure met while the channel was designed, with its cause and i
 
 **Run-end bits decided on a fraction of their signal.** On the link bench at ss_hot the held gate difference of the last bit of a run was 0.25 to 0.3 of its node step, and the smallest latch-input difference was 6.8 mV against 30 to 40 mV for a lone bit. Two causes were found. First, the light's edges sat 0.1 ns after the phase crossings while GA crosses half supply 0.33 to 0.44 ns after them, so about 0.3 of each bit's charge fell into the window of the bit before, which costs a bit that ends a run 0.6 of its step. Second, each re-track at (k + 3.5)T handed C_x times about six bits of history back to the node, inside another bit's window, against the run. A static check shows that the tail's headroom is not a cause: the segment's gain at 0.9 V and 1.1 V of node is within 4 to 7% of its gain at 1.0 V at ss_hot (range bench). Fix: the link bench measures when GA of segment 0 crosses half supply and moves the light's edges there (the wake bench, whose co-simulated sequencer cannot run a second transient, puts them at 0.27 ns, the middle of the corners' delays), and both samplers re-track at (k + 2.5)T when PHA falls, which leaves about four bits of history. The latch fires at (k + 2)T as before and resolves 0.16 to 0.24 ns before the samples are released at ss_cold.
 
-**Budget of the changed segment.** The table is the basis on which the change was chosen and reviewed; every figure is from the schematic, from design runs of the project's benches with the light aligned as above, at ss_hot unless the row names another corner. The first column is the first cut with the light aligned, the second the segment that was reviewed (samplers 1.5/0.15, pair 4/0.5, tail 68 uA), the third the segment as built after the review (samplers 3.0/0.15, pair 8/0.5).
+**Budget of the changed segment.** The table is the basis on which the change was chosen and reviewed; every figure is from the schematic, from design runs of the project's benches with the light aligned as above, at ss_hot unless the row names another corner. The first column is the first cut with the light aligned, the second the reviewed segment with the review's first fixes (dummies back in their own well, tail at 68 uA; samplers 1.5/0.15, pair 4/0.5), the third the segment as built (samplers 3.0/0.15, pair 8/0.5), whose figures are from the clean-clone CI run at commit a29f0e4 where that run has them.
 
-| quantity | first cut | reviewed | built | basis |
+| quantity | first cut | after review | built | basis |
 |---|---|---|---|---|
 | offset sigma, node-referred (tt, 30 samples) | 8.3 mV | 4.55 mV | 3.24 mV | offset bench |
-| systematic offset (offset bench) | -0.4 mV at tt, -2.6 to +1.1 over the corners | +1.6 mV at tt, +2.1 at ss_cold | +2.1 at ss_cold and ss_hot | offset bench |
-| transfer (offset bench) | 0.84 to 0.85 | 0.84 to 0.87 | 0.80 to 0.87 | offset bench |
+| systematic offset (offset bench) | -0.4 mV at tt, -2.6 to +1.1 over the corners | +1.6 mV at tt, +2.1 at ss_cold | +2.4 at tt, +2.9 at ss_cold and ss_hot | offset bench |
+| transfer (offset bench) | 0.84 to 0.85 | 0.84 to 0.87 | 0.82 to 0.85 | offset bench |
 | C_x per side | about 18 fF | about 17 fF | about 27 fF | pair gate, sampler drains and overlap, dummy |
-| C_in from the lone bits | 301 fF | 322 fF | 355 to 407 fF over the corners | about six samplers track at once instead of four |
+| C_in from the lone bits | 301 fF | 322 fF | 386 to 408 fF over the corners | about six samplers track at once instead of four |
 | worst bit's gate transfer | 0.34 | 0.52 | 0.37 to 0.45 | link bench |
-| smallest latch-input difference (one, zero) | 16.5 mV (36.1, 16.5) | 49.1 mV (49.1, 57.9) | 41.6 mV at ss_hot, 29.8 to 47.7 at the other corners | link bench |
-| latch input of a lone bit | 40.1 mV | 76.8 mV | 74 to 101 mV | link bench; the tail runs at 68 uA instead of 34 uA |
+| smallest latch-input difference (one, zero) | 16.5 mV (36.1, 16.5) | 49.1 mV (49.1, 57.9) | 40.5 mV at ss_hot, 29.3 to 51.1 at the other corners | link bench |
+| latch input of a lone bit | 40.1 mV | 76.8 mV | 73 to 101 mV | link bench; the tail runs at 68 uA instead of 34 uA |
 | active power (tt) | 1.49 mW | 1.72 mW | 1.75 mW | link bench |
 
 Referred to the node, the worst bit's margin is the smallest latch-input difference over the latch input of a lone bit, times the lone bit's node step: 6.9 mV for the first cut with the light aligned, 14.8 mV for the reviewed segment and about 9 mV for the built one at ss_hot, against offset sigmas of 8.3, 4.55 and 3.24 mV.
