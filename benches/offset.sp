@@ -34,6 +34,8 @@ xload d 0 0 vbench vbench q sky130_fd_sc_hd__buf_2
 .save v(vbench) v(d) v(xcore.xseg.xsample.ha) v(xcore.xseg.xsample.hb)
 
 .control
+* each transient takes steps of at most 20 ps: against 5 ps the figures moved by one step
+* of the search (0.25 mV) or less at tt, ss_hot and ff_hot, at a third of the time
 * kept in the constant plot, across the runs below
 let bound = 32e-3
 let lo = -bound
@@ -48,12 +50,12 @@ let step = 0
 * a search pinned to a bound gives no figure, so the bounds must give both decisions
 alterparam dv = $&lo
 reset
-tran 5p 7.8n
+tran 20p 7.8n
 meas tran dout find v(d) at=7.7n
 let bracket_lo = dout lt 0.5 * v(vbench)[0]
 alterparam dv = $&hi
 reset
-tran 5p 7.8n
+tran 20p 7.8n
 meas tran dout find v(d) at=7.7n
 let bracket_hi = dout gt 0.5 * v(vbench)[0]
 
@@ -61,7 +63,7 @@ while step < 8
   let mid = (lo + hi) / 2
   alterparam dv = $&mid
   reset
-  tran 5p 7.8n
+  tran 20p 7.8n
   meas tran dout find v(d) at=7.7n
   if dout > 0.5 * v(vbench)[0]
     let hi = mid
@@ -80,13 +82,13 @@ end
 * transfer to the pair gates at the latch instant, from steps of both signs
 alterparam dv = 10e-3
 reset
-tran 5p 5.8n
+tran 20p 5.8n
 meas tran up_b find v(xcore.xseg.xsample.hb) at=5.7n
 meas tran up_a find v(xcore.xseg.xsample.ha) at=5.7n
 let hold_up = up_b - up_a
 alterparam dv = -10e-3
 reset
-tran 5p 5.8n
+tran 20p 5.8n
 meas tran down_b find v(xcore.xseg.xsample.hb) at=5.7n
 meas tran down_a find v(xcore.xseg.xsample.ha) at=5.7n
 let hold_down = down_b - down_a

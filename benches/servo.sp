@@ -9,9 +9,10 @@ vpdb pdb 0 {vdd}
 vpre pre 0 0
 vhold hold 0 0
 
-* the segments and the wiring: C_in of the link bench (384 to 407 fF) less the photodiode
-* and less the 35 to 48 fF that hg_node and hg_filter put on the node here (ac at 100 MHz)
-.param csegments = {384f - 150f - 42f}
+* the segments and the wiring: the smallest C_in that the link bench measures on the
+* extracted segments (387 to 422 fF over the corners) less the photodiode and less the
+* 35 to 48 fF that hg_node and hg_filter put on the node here (ac at 100 MHz)
+.param csegments = {387f - 150f - 42f}
 
 iph 0 vin 40u
 cpd vin 0 150f

@@ -7,11 +7,11 @@ wake: release from power-down with the light on and the sequencer in co-simulati
 
 * T = 0.8 ns; phase j crosses half supply at j T + 0.1 ns; pd is released at 50 ns
 * d_cosim cannot run a second transient, so the light is not aligned by a first run as on the link
-* bench: its edges sit 0.27 ns after the phase crossings, the middle of the hold delays that the
-* link bench measures over the five corners (0.19 to 0.37 ns)
+* bench: its edges sit 0.375 ns after the phase crossings, the middle of the hold delays that the
+* link bench measures on the extracted segments over the five corners (0.26 to 0.49 ns)
 .param tbit=0.8n
 .param tph=0.1n
-.param tlight=0.17n
+.param tlight=0.275n
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}

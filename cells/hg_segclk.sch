@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 200 -400 0 0 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 240 -370 0 1 {name=l7 lab=a1}
 C {devices/lab_pin.sym} 240 -400 0 1 {name=l8 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 440 -400 0 0 {name=MNNAA
-W=0.65
+W=1.0
 L=0.15
 nf=1
 mult=1
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 420 -400 0 0 {name=l10 lab=PHA}
 C {devices/lab_pin.sym} 460 -370 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 460 -400 0 1 {name=l12 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 660 -400 0 0 {name=MNNAB
-W=0.65
+W=1.0
 L=0.15
 nf=1
 mult=1
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 640 -400 0 0 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 680 -370 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 680 -400 0 1 {name=l16 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 880 -400 0 0 {name=MPA2
-W=1.95
+W=2.9
 L=0.15
 nf=1
 mult=1
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 900 -400 0 1 {name=l20 lab=VDD}
 T {high vt: off in power-down} 920 -360 0 0 0.2 0.2 {}
 T {unit inverters 0.65/1.3, one size in both paths} 1140 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -400 0 0 {name=MNA2
-W=0.65
+W=1.0
 L=0.15
 nf=1
 mult=1
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 1120 -370 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1120 -400 0 1 {name=l24 lab=VSS}
 T {a and b paths carry equal loads} 40 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPA3
-W=1.3
+W=2.0
 L=0.15
 nf=1
 mult=1
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} -20 -200 0 0 {name=l26 lab=a2}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l27 lab=a3}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l28 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 220 -200 0 0 {name=MNA3
-W=0.65
+W=1.0
 L=0.15
 nf=1
 mult=1
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 200 -200 0 0 {name=l30 lab=a2}
 C {devices/lab_pin.sym} 240 -170 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 240 -200 0 1 {name=l32 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 440 -200 0 0 {name=MPA4
-W=1.95
+W=3.5
 L=0.15
 nf=1
 mult=1
@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 420 -200 0 0 {name=l34 lab=a3}
 C {devices/lab_pin.sym} 460 -170 0 1 {name=l35 lab=GA}
 C {devices/lab_pin.sym} 460 -200 0 1 {name=l36 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 660 -200 0 0 {name=MNA4
-W=0.65
+W=1.2
 L=0.15
 nf=1
 mult=1
@@ -274,7 +274,7 @@ C {devices/lab_pin.sym} 200 0 0 0 {name=l54 lab=PHB}
 C {devices/lab_pin.sym} 240 30 0 1 {name=l55 lab=b1}
 C {devices/lab_pin.sym} 240 0 0 1 {name=l56 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 440 0 0 0 {name=MNNBA
-W=1.3
+W=2.0
 L=0.15
 nf=1
 mult=1
@@ -292,7 +292,7 @@ C {devices/lab_pin.sym} 420 0 0 0 {name=l58 lab=PHA}
 C {devices/lab_pin.sym} 460 30 0 1 {name=l59 lab=nbn}
 C {devices/lab_pin.sym} 460 0 0 1 {name=l60 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=MNNBB
-W=1.3
+W=2.0
 L=0.15
 nf=1
 mult=1
@@ -310,7 +310,7 @@ C {devices/lab_pin.sym} 640 0 0 0 {name=l62 lab=PHB}
 C {devices/lab_pin.sym} 680 30 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 680 0 0 1 {name=l64 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 880 0 0 0 {name=MPB2
-W=1.95
+W=2.9
 L=0.15
 nf=1
 mult=1
@@ -329,7 +329,7 @@ C {devices/lab_pin.sym} 900 30 0 1 {name=l67 lab=b2}
 C {devices/lab_pin.sym} 900 0 0 1 {name=l68 lab=VDD}
 T {same as the a path} 1140 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MNB2
-W=0.65
+W=1.0
 L=0.15
 nf=1
 mult=1
@@ -347,7 +347,7 @@ C {devices/lab_pin.sym} 1080 0 0 0 {name=l70 lab=b1}
 C {devices/lab_pin.sym} 1120 30 0 1 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 1120 0 0 1 {name=l72 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPB3
-W=1.3
+W=2.0
 L=0.15
 nf=1
 mult=1
@@ -365,7 +365,7 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l74 lab=b2}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l75 lab=b3}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l76 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 220 200 0 0 {name=MNB3
-W=0.65
+W=1.0
 L=0.15
 nf=1
 mult=1
@@ -383,7 +383,7 @@ C {devices/lab_pin.sym} 200 200 0 0 {name=l78 lab=b2}
 C {devices/lab_pin.sym} 240 230 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 240 200 0 1 {name=l80 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 440 200 0 0 {name=MPB4
-W=1.95
+W=3.5
 L=0.15
 nf=1
 mult=1
@@ -401,7 +401,7 @@ C {devices/lab_pin.sym} 420 200 0 0 {name=l82 lab=b3}
 C {devices/lab_pin.sym} 460 230 0 1 {name=l83 lab=GB}
 C {devices/lab_pin.sym} 460 200 0 1 {name=l84 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 660 200 0 0 {name=MNB4
-W=0.65
+W=1.2
 L=0.15
 nf=1
 mult=1

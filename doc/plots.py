@@ -18,19 +18,21 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 def link_plot(run, output):
     time, waves = link_post.read_wrdata(run / "spec/link/tt/link.dat", link_post.COLUMNS)
     bits = link_post.read_pattern("tests/cases/pattern40.txt")
-    window = (time >= 48.0) & (time <= 80.5)
+    first = len(bits) * (link_post.PASSES - 1)
+    start = link_post.bit_times(first)[0] - 0.5
+    window = (time >= start) & (time <= start + len(bits) * link_post.BIT_NS + 0.5)
     figure, (node, data) = plt.subplots(2, 1, figsize=(7, 4), sharex=True)
     node.plot(time[window], waves["vin"][window] * 1e3, color="black", linewidth=0.8)
     node.set_ylabel("VIN (mV)")
     decided = link_post.decide(time, waves, bits, 1.8)
-    for index in range(40, 80):
+    for index in range(first, first + len(bits)):
         capture = link_post.bit_times(index)[3]
         level = link_post.at(time, waves[f"d{index % 5}"], capture)
-        data.plot(capture, index % 5, "o", color="red" if index - 40 in decided else ("black" if level > 0.9 else "white"),
+        data.plot(capture, index % 5, "o", color="red" if index - first in decided else ("black" if level > 0.9 else "white"),
                   markeredgecolor="black", markersize=5)
     data.set_yticks(range(5), [f"D{k}" for k in range(5)])
     data.set_xlabel("time (ns)")
-    node.set_title("link bench, second pass of the pattern, tt (schematic)", fontsize=9)
+    node.set_title("link bench, last pass of the pattern, tt (extracted hg_core and hg_segment)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

@@ -1,6 +1,6 @@
 source layout/common.tcl
 
-foreach cell {hg_node hg_segclk hg_sample hg_latch} { gds read build/layout/$cell.gds }
+foreach cell {hg_node hg_segment} { gds read build/layout/$cell.gds }
 
 load hg_core -silent
 units internal
@@ -10,88 +10,31 @@ proc place {cell x y {orient 0}} {
     getcell $cell $orient child 0 0 parent ${x}um ${y}um
 }
 
-# hg_segclk sits over the sampler's gate lines with a channel between them for vin,
-# hg_node is mirrored so that vin reaches its clamp without crossing vref or hold_b,
-# and the latch takes outp and outn from the loads' side
+# segment 0 with the input node: hg_node sits in the space that hg_segment leaves inside
+# its vss column, mirrored so that vin reaches its clamp without crossing vref or hold_b
 set clk 56
 set node(x) -14.5
 set node(y) 40.55
 set latch(x) 30.4
 set latch(y) 34
-place hg_sample 0 0
-place hg_segclk 0 $clk
+place hg_segment 0 0
 place hg_node $node(x) $node(y) h
-place hg_latch $latch(x) $latch(y)
 
-# vin up the spine and along the channel to the clamp, between vdd shields on m2 and
-# under a vdd plate on m3
-rect m2 -0.2 46 0.2 47.9
+# vin along the channel from the spine to the clamp, between vdd shields on m2 and under
+# the segment's vdd plate, which is extended over it on m3
 rect m2 [expr {$node(x) - 1.94}] 47.6 0.2 47.9
-rect m2 -1.05 46 -0.75 47.3
 rect m2 -12.2 47 -0.75 47.3
-rect m2 0.75 46 1.05 48.5
 rect m2 -12.2 48.2 1.05 48.5
-rect m3 -12.2 46.9 7.6 48.6
-foreach x {-11.6 -6 -0.9} { contact via2 $x 47.15 0.28 }
-foreach x {-11.6 -6 0.9} { contact via2 $x 48.35 0.28 }
-
-# gate lines hop over the plate on m4, all four alike
-foreach x {-6.9 -1.84 1.84 6.9} {
-    contact via2 $x 45.8 0.28
-    rect m3 [expr {$x - 0.21}] 45.8 [expr {$x + 0.21}] 46.35
-    contact via3 $x 46.35 0.32
-    rect m4 [expr {$x - 0.165}] 46.35 [expr {$x + 0.165}] 49.25
-    contact via3 $x 49.25 0.32
-    rect m3 [expr {$x - 0.15}] 49.25 [expr {$x + 0.15}] 49.8
+rect m3 -12.2 46.9 -2 48.6
+foreach x {-11.6 -6} {
+    contact via2 $x 47.15 0.28
+    contact via2 $x 48.35 0.28
 }
 
-# outp and outn from the loads to the latch inputs, crossing on m3
-set inp [expr {$latch(x) - 1.6}]
-set inn [expr {$latch(x) + 0.2}]
-rect m2 15.6 31.25 [expr {$inp + 0.14}] 31.55
-rect m2 15.6 30.35 [expr {$inn + 0.14}] 30.65
-contact via2 $inp 31.4 0.28
-contact via2 $inp [expr {$latch(y) + 1.5}] 0.28
-rect m3 [expr {$inp - 0.15}] 31.4 [expr {$inp + 0.15}] [expr {$latch(y) + 1.5}]
-contact via2 $inn 30.5 0.28
-contact via2 $inn [expr {$latch(y) + 2.1}] 0.28
-rect m3 [expr {$inn - 0.15}] 30.5 [expr {$inn + 0.15}] [expr {$latch(y) + 2.1}]
-
-# lck over the latch on m3
-set lck [expr {$latch(x) + 1.2}]
-rect m3 11.85 47.85 [expr {$lck + 0.15}] 48.15
-rect m3 11.85 47.85 12.15 49.8
-contact via2 $lck [expr {$latch(y) + 4.5}] 0.28
-rect m3 [expr {$lck - 0.15}] [expr {$latch(y) + 4.5}] [expr {$lck + 0.15}] 48.15
-
-# len on m2 under the lck line, m3 down to each cell
-set len [expr {$latch(x) + 14.4}]
-set lenclk [expr {$clk + 0.9}]
-rect m2 8.26 47.05 [expr {$len + 0.14}] 47.35
-contact via2 8.4 47.2 0.28
-contact via2 8.4 $lenclk 0.28
-rect m3 8.25 47.2 8.55 $lenclk
-contact via2 $len 47.2 0.28
-contact via2 $len [expr {$latch(y) + 3.3}] 0.28
-rect m3 [expr {$len - 0.15}] [expr {$latch(y) + 3.3}] [expr {$len + 0.15}] 47.2
-
-# vss: a column on the left for the sampler, hg_node and hg_segclk, and one on the
-# right for the latch
-rect m1 -21 -10.2 -20.4 50.8
-rect m1 -21 -10.2 -13 -9.4
+# vss: hg_node meets the segment's left column
 rect m1 -21 32.75 [expr {$node(x) - 4.9}] 33.25
-via1 -7.75 50.65
-via1 -20.6 50.65
-rect m2 -20.76 50.52 -7.59 50.78
-rect m1 19 -10.2 19.7 -9.4
-rect m1 19.2 -10.2 19.7 24.7
-rect m1 19.2 24.2 20.1 24.7
 
-# vdd: segclk's rail meets the loads' column on the right, and a column on the left
-# for hg_node, on m2 across the vss column
-rect m1 14 66.8 18.6 67.4
-rect m1 18 45.4 18.6 67.4
-rect m1 18.6 45 20.1 45.4
+# vdd: a column on the left for hg_node, on m2 across the vss column, from segclk's rail
 rect m2 -22.2 54.45 -21.6 67.4
 foreach {x y1 y2} [list -8 66.8 67.4 [expr {$node(x) - 4.9}] 54.45 55.05] {
     rect m1 -20 $y1 $x $y2
@@ -105,10 +48,10 @@ proc top_port {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     port_label $name $layer $x1 $y1 $x2 $y2
 }
-port_label VDD m1 18 50 18.6 51
-port_label VSS m1 -21 0 -20.4 1
-port_label VIN m2 -0.2 46.2 0.2 46.6
-port_label LEN m2 20 47.05 21 47.35
+top_port VDD m1 18 50 18.6 51
+top_port VSS m1 -21 0 -20.4 1
+top_port VIN m2 -0.2 46.2 0.2 46.6
+top_port LEN m2 20 47.05 21 47.35
 top_port PHA m2 -0.4 [expr {$clk + 1.95}] 0.4 [expr {$clk + 2.25}]
 top_port PHB m2 6.9 [expr {$clk + 1.35}] 7.2 [expr {$clk + 1.65}]
 top_port PHL m2 8.4 [expr {$clk + 1.95}] 8.7 [expr {$clk + 2.25}]

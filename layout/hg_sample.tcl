@@ -9,10 +9,20 @@ snap internal
 set sampler {w 0.75 l 0.15 nf 4 guard 0}
 device MSA pfet_01v8 -2.08 42 $sampler h
 device MSB pfet_01v8 2.08 42 $sampler
-box -3.9um 40.9um 3.9um 43.6um
-sky130::nwell_draw
-contact mcon 0 43.6 0.17
-via1 0 43.6
+
+# the well on vin is drawn tight, 0.18 um round the diffusion, and its one tap sits on
+# the spine between the samplers: the gate straps and contacts stay outside it, where
+# they couple to the substrate instead of into vin
+box -3.35um 41.445um 3.35um 42.555um
+paint nwell
+box -0.085um 41.915um 0.085um 42.085um
+paint nsc
+box -0.165um 41.915um 0.165um 42.085um
+paint li
+box -0.205um 41.895um 0.205um 42.105um
+paint nsd
+contact mcon 0 42 0.17
+via1 0 42
 
 foreach side {-1 1} {
     # the generator contacts the fingers at alternate ends: join the gates over the
@@ -65,6 +75,15 @@ foreach side {-1 1} {
     rect m2 [expr {min($hold, $x) - 0.15}] 41.1 [expr {max($hold, $x) + 0.15}] 41.4
     rect m2 [expr {$x - 0.15}] 41.1 [expr {$x + 0.15}] 42
     rect m2 [expr {$hold - 0.15}] [expr {$side < 0 ? 37.8 : 39}] [expr {$hold + 0.15}] 41.9
+
+    # the dummy's gate line comes down on m3 over its hold node's strap, 0.18 fF more from
+    # gab to ha and from gbb to hb: the extracted gate lines put 0.20 fF from ga into ha
+    # against 0.12 fF from gab, and 0.18 fF centres the latch-input differences of ones
+    # and zeros on the link bench at the slow corners (design notes)
+    contact via2 $x 44.0 0.28
+    rect m3 [expr {$x - 0.15}] 41.1 [expr {$x + 0.15}] 44.0
+    set end [expr {$x - $side * 2.0}]
+    rect m3 [expr {min($x, $end) - 0.25}] 41.0 [expr {max($x, $end) + 0.25}] 41.5
 }
 
 # pair and cascodes as d a b b a d, the pair in two 4 um halves and the cascodes in two 2 um halves

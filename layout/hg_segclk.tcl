@@ -31,31 +31,31 @@ array set link {
 
 # output stages next to the axis, then the pass gates that time gab and gbb, then the
 # inverters and the first gates
-nmos MNA4 0.65 0.15 -0.6 GA a3 VSS
-nmos MNB4 0.65 0.15 0.6 VSS b3 GB
-pmos MPA4 pfet_01v8_hvt 1.95 -0.6 GA a3 VDD
-pmos MPB4 pfet_01v8_hvt 1.95 0.6 VDD b3 GB
+nmos MNA4 1.2 0.15 -0.6 GA a3 VSS
+nmos MNB4 1.2 0.15 0.6 VSS b3 GB
+pmos MPA4 pfet_01v8_hvt 3.5 -0.6 GA a3 VDD
+pmos MPB4 pfet_01v8_hvt 3.5 0.6 VDD b3 GB
 nmos MNA5 0.65 0.15 -1.8 a3 VDD GAB
 nmos MNB5 0.65 0.15 1.8 GBB VDD b3
 pmos MPA5 pfet_01v8 1.3 -1.8 a3 VSS GAB
 pmos MPB5 pfet_01v8 1.3 1.8 GBB VSS b3
-nmos MNA3 0.65 0.15 -3 VSS a2 a3
-nmos MNB3 0.65 0.15 3 b3 b2 VSS
-pmos MPA3 pfet_01v8 1.3 -3 VDD a2 a3
-pmos MPB3 pfet_01v8 1.3 3 b3 b2 VDD
-nmos MNA2 0.65 0.15 -4.2 VSS a1 a2
-nmos MNB2 0.65 0.15 4.2 b2 b1 VSS
-pmos MPA2 pfet_01v8_hvt 1.95 -4.2 VDD a1 a2
-pmos MPB2 pfet_01v8_hvt 1.95 4.2 b2 b1 VDD
+nmos MNA3 1.0 0.15 -3 VSS a2 a3
+nmos MNB3 1.0 0.15 3 b3 b2 VSS
+pmos MPA3 pfet_01v8 2.0 -3 VDD a2 a3
+pmos MPB3 pfet_01v8 2.0 3 b3 b2 VDD
+nmos MNA2 1.0 0.15 -4.2 VSS a1 a2
+nmos MNB2 1.0 0.15 4.2 b2 b1 VSS
+pmos MPA2 pfet_01v8_hvt 2.9 -4.2 VDD a1 a2
+pmos MPB2 pfet_01v8_hvt 2.9 4.2 b2 b1 VDD
 
 # first gates: an inverter with a stacked pull-up and an off pull-down on the a side,
 # so that it loads pha as the nand on the b side does
-nmos MNNAA 0.65 0.15 -5.4 VSS PHA a1
-nmos MNNAB 0.65 0.15 -6.6 VSS VSS a1
+nmos MNNAA 1.0 0.15 -5.4 VSS PHA a1
+nmos MNNAB 1.0 0.15 -6.6 VSS VSS a1
 pmos MPNAA pfet_01v8 2.6 -5.4 VDD PHA na_m
 pmos MPNAB pfet_01v8 2.6 -6.6 a1 VSS na_m
-nmos MNNBA 1.3 0.15 5.4 b1 PHA nbn
-nmos MNNBB 1.3 0.15 6.6 nbn PHB VSS
+nmos MNNBA 2.0 0.15 5.4 b1 PHA nbn
+nmos MNNBB 2.0 0.15 6.6 nbn PHB VSS
 pmos MPNBA pfet_01v8 1.3 5.4 b1 PHA VDD
 pmos MPNBB pfet_01v8 1.3 6.6 b1 PHB VDD
 
@@ -97,10 +97,10 @@ draw_tracks
 # substrate ring and n-well ring, tied where vss and vdd jumpers cross them
 box -7.6um -2.75um 13.6um 0.9um
 sky130::subconn_guard_draw
-box -7.6um 4.3um 13.6um 8.5um
+box -7.6um 4.3um 13.6um 9.3um
 sky130::nwell_draw
 foreach x {-3.22 3.22 9.22} { contact mcon $x -2.75 0.17 }
-foreach x {-3.22 3.22 10.42} { contact mcon $x 8.5 0.17 }
+foreach x {-3.22 3.22 10.42} { contact mcon $x 9.3 0.17 }
 
 rect m1 -8 -5.6 14 -5.1
 rect m1 -8 10.8 14 11.4

@@ -16,6 +16,15 @@ xfilter VDD VIN vf VREF HOLD VSS hg_filter
 xota VDD VSS vf VREF vg vbn_ota PDB hg_ota
 xcomp VDD vg vc vrep PRE PDB VSS hg_comp
 
+* the samplers' n-well of each segment on VIN, 6.7 x 1.75 um round both samplers and
+* their tap, to the substrate: Magic extracts only the well's area capacitance, so the
+* junction's sidewall (17 um of edge) stands here for all five segments
+dwell0 VSS VIN sky130_fd_pr__model__parasitic__diode_ps2nw area=0 pj=17
+dwell1 VSS VIN sky130_fd_pr__model__parasitic__diode_ps2nw area=0 pj=17
+dwell2 VSS VIN sky130_fd_pr__model__parasitic__diode_ps2nw area=0 pj=17
+dwell3 VSS VIN sky130_fd_pr__model__parasitic__diode_ps2nw area=0 pj=17
+dwell4 VSS VIN sky130_fd_pr__model__parasitic__diode_ps2nw area=0 pj=17
+
 * estimated wiring
 cwin VIN VSS 20f
 cwg vg VSS 10f

@@ -17,7 +17,7 @@ def clock(time, first_ns, high_ns):
     return VDD * np.minimum(rise, fall)
 
 
-def synthetic(bits, cin_ff=300.0, flip=(), shift_bits=0, end_ns=84.0, dvalid_ns=None, run_scale=None,
+def synthetic(bits, cin_ff=300.0, flip=(), shift_bits=0, end_ns=116.0, dvalid_ns=None, run_scale=None,
               transfer=0.9, gate_scale=None, latch_scale=None, hold_delay=0.1, latch_delay=0.0):
     """Waveforms of an ideal channel: the node integrates the light, aligned to the hold instants,
     and D_k holds its bit from the latch instant."""
@@ -82,13 +82,13 @@ def test_clean_channel_has_no_errors(bits):
     assert result["errors"] == 0
 
 
-def test_one_flipped_bit_in_the_second_pass_is_one_error(bits):
-    time, waves = synthetic(bits, flip={57})
+def test_one_flipped_bit_in_the_last_pass_is_one_error(bits):
+    time, waves = synthetic(bits, flip={97})
     assert link_post.decide(time, waves, bits, VDD) == [17]
 
 
-def test_flips_in_the_first_pass_are_not_counted(bits):
-    time, waves = synthetic(bits, flip={3, 20})
+def test_flips_in_the_first_two_passes_are_not_counted(bits):
+    time, waves = synthetic(bits, flip={3, 20, 57})
     assert link_post.decide(time, waves, bits, VDD) == []
 
 
@@ -202,7 +202,7 @@ def write_pattern(tmp_path, text):
 def test_pattern_without_a_five_bit_run_is_decided(tmp_path):
     bits = link_post.read_pattern(write_pattern(tmp_path, "1111010000101100111100001101001011110000"))
     assert link_post.runs_of_five(bits) == []
-    time, waves = synthetic(bits, flip={45})
+    time, waves = synthetic(bits, flip={85})
     result = link_post.figures(time, waves, bits, VDD)
     assert result["errors"] == 1
     assert "dv_run_b5_mv" not in result and "dv_lone_mv" not in result

@@ -89,15 +89,32 @@ Side runs that were not kept: lvt samplers with the dummies off gave 5.6 mV with
 
 **Integer division in the row procedures.** The sink of hg_node (L = 1 um) got its source and drain jumpers 0.145 um from its centre instead of 0.645 um, because the length was written as 1 and Tcl divided integers, and LVS found the sink open. Fix: the stripe offset divides by 2.0.
 
-**Stale layouts after a shared change.** A layout was rebuilt only when its own script changed, so a fix in layout/common.tcl left the old GDS in place. Fix: every layout also depends on layout/common.tcl, and hg_core on the four leaf layouts.
+**Stale layouts after a shared change.** A layout was rebuilt only when its own script changed, so a fix in layout/common.tcl left the old GDS in place. Fix: every layout also depends on layout/common.tcl, and each drawn cell on the layouts that it places.
 
-**Ideal capacitors in the core netlist.** The core's reference netlist kept the 3 fF wire estimates on the pair outputs, and LVS refuses ideal elements. Fix: the reference drops them, as it drops the estimated well diode, because the drawn wiring replaces them (10.5 fF on each output).
+**Ideal capacitors in the core netlist.** The core's reference netlist kept the 3 fF wire estimates on the pair outputs, and LVS refuses ideal elements. Fix: the reference drops them, because the drawn wiring replaces them (10.5 fF on each output); the estimated well diode has since moved to the channel (well-junction note above).
 
 **Metal3 notch at the gate-line hops.** Each gate line drops from met4 to the sampler's met2 through via3 and via2, and a 0.3 um met3 neck between the via pads left a 0.23 um notch. Fix: the neck is as wide as the via3 pad.
 
-**Extracted core in the channel.** With the extracted hg_core in the link bench, segment 3 made 2 errors at ss_hot, its fourth one of a run reaching the latch at -27 mV, and segment 2 lost margin at tt (link bench, extracted core with schematic segments 1 to 4). The extracted GA and GB lines couple 0.9 fF each into VIN where they cross the VIN plate, and their edges put about 4 mV of fixed charge into particular bit windows, which the servo removes only on average. Not fixed yet: the channel configuration keeps the schematic core, and the core is signed off alone.
+**Extracted core in the channel.** With the extracted hg_core and schematic segments 1 to 4, the link bench made 4 errors at ss_hot and its smallest latch-input difference fell from 47.2 to 7.3 mV at tt (link bench, design runs). GA of the extracted core crossed half supply 180 ps later than the schematic's at tt (core alone: 354 against 175 ps after the phase crossing), LCK only 46 ps later. Three causes were found.
+
+- hg_segclk's wiring dominates its stage loads. Each net runs from its n-row track through a met3 link to its p-row track, 5 to 7 fF a net against 2 to 4 fF of gates, and the gate tracks of successive stages lie side by side, so 1.0 to 1.5 fF sits between each stage's input and output. With one segment extracted, the light could be aligned to only one of two sets of hold instants, and segments 1 to 4 sampled 180 ps off it; the B hold of the extracted segment also came 130 ps closer to its latch instant.
+- The samplers' n-well, drawn by the kit's guarded-well procedure, was 27 um2 with a tap ring, and the sampler's gate poly and contacts over it coupled GA and GB into VIN with 0.89 fF each.
+- The pair outputs ran on met2 across the left half of the StrongArm to input taps off its axis, past XM more than XP.
+
+Fix: the chains of GA and GB are wider (final stage pfet_01v8_hvt 3.5 um and nfet 1.2 um, the two before 2.9 and 2.0 um of pfet with 1.0 um nfets, first gates' nfets 1.0 and 2.0 um), with hg_segclk's n-well ring moved up to make room, which brings GA of the extracted core to 106 ps after the schematic's at tt; the segment is drawn as a cell of its own (layout/hg_segment.tcl), which hg_core places beside hg_node, so all five segments of the channel are extracted alike; the samplers' well is drawn tight round the diffusion with one tap on the spine (0.51 fF from GA into VIN); and the pair outputs rise beside the latch and run side by side on met4 to taps either side of its axis. The last change did not reduce the segments' offset: with every segment extracted the latch-input offset read 3 mV larger with it at tt and ss_hot, and it stays for its symmetry, not as a fix. With the first two changes the channel made no error at any corner (link bench, extracted hg_core and hg_segment). The extracted hold delays are 261 to 488 ps after the phase crossings over the corners, so the wake bench's fixed light edges moved from 0.27 to 0.375 ns after them, the middle of that range.
+
+**Systematic offset of the extracted segment.** The extracted segment read +5.6 mV on the offset bench at tt against +2.1 mV for its schematic, and in the channel the latch-input differences of ones were 26 to 32 mV against 61 to 68 mV for zeros. Converting groups of the extracted couplings to ground one at a time (offset bench at tt, ngspice on edited copies of the extracted netlist) left +3.1 mV without the gate lines' couplings, +3.4 mV without the hold nodes', and -0.6 and +10.4 mV without those of the A side or of the B side alone: GA puts 0.20 fF into HA against 0.12 fF from GAB (the same on the B side), and a kick on HA moves the decision about 1.3 times as far as the same kick on HB. The dummies' length (0.15 to 0.25 um) moved the offset by less than 0.5 mV. Added symmetric coupling from GAB to HA and from GBB to HB moved it by -10 to -15 mV per fF over the five corners. Fix: each dummy's gate line comes down on met3 over its hold node's strap, 0.30 fF more on each side; the offset bench then reads +0.6 mV at tt, +1.4 and +0.9 mV at ss_cold and ss_hot, -1.6 and -2.1 mV at ff_cold and ff_hot (extracted, design runs).
+
+**Well junction of the drawn segments.** Magic extracts only the area capacitance of the samplers' well on VIN, and the reference netlist of the drawn cells carries no diode. The channel (spice/hg_rx.spice) therefore carries the kit's substrate to n-well diode for each of the five segments with the drawn well's 17 um of edge and no area, so that the sidewall junction that the extraction lacks still loads VIN.
 
 ## Benches
+
+**Node's mean still settling in the second pass.** With the segments extracted, one of ten mismatch samples of the link bench at ss_hot put the node's mean over the second pass 60.1 mV from VREF, against 50 mV. The node was still settling: in the nominal run at ss_hot its mean over successive 16 ns windows was +44 mV before the pattern (the start of the clocks moves the node about 40 mV), +84 and +62 mV over the first pass (the pattern starts with its longest runs) and +40 and +16 mV over the second, and sample 3 sat a steady 31 to 32 mV above the nominal run in every window. Fix: the link bench runs three passes and judges the bits and the node's mean over the last; the ten samples at ss_hot then read 0.2 to 29.3 mV (extracted segments, before the gate-line trim above). Each run is 38 % longer.
+
+**Offset bench time.** The offset bench ran twelve transients with 5 ps steps, about a minute a run, and takes 35 runs in the sign-off. With 20 ps steps the figures at tt, ss_hot and ff_hot moved by at most one step of the search (0.25 mV), the transfer by under 0.001 and the gate offset by under 0.13 mV, at a third of the time; the bench now uses 20 ps.
+
+**Extracted names in the link bench.** The extracted netlists are flat, and signoff translates inner probes only under an instance of the listed cell at the top of the deck, while the channel holds hg_core and hg_segment inside hg_rx. The link bench therefore probes the segments' inner nets under the extracted names (xseg_ga of hg_core, xsample_ha of hg_segment) and runs on the extracted cells only; the step bench, which reads the sink's current from its device, runs on the schematic.
+
 
 **Measure results lost between runs.** In the offset bench each transient makes a new plot, and a measure's result lives in that plot, so the transfer was computed from vectors that were no longer visible. Fix: every value carried across runs is created in the constant plot before the first run.
 
