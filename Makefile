@@ -12,7 +12,7 @@ PATTERN := tests/cases/pattern40.txt
 
 STEP_CORNERS := ff_cold ss_hot
 
-.PHONY: all netlist rtl stim layout layout-png link test unit signoff pending plots servo-step crossed crossed-runs crossed-doc clean FORCE
+.PHONY: all netlist rtl stim layout layout-png link test unit signoff pending plots servo-step crossed crossed-runs crossed-doc wake-sweep clean FORCE
 
 all: link
 
@@ -66,14 +66,14 @@ stim: $(STIMULI)
 # move the light by tlight to their measured sampling instants
 # the link bench judges the last of three passes, so that the servo has settled from the
 # start of the clocks and of the pattern
-build/stim/light_link.spice: $(PATTERN) benches/stimulus.py
+build/stim/light_link.spice: $(PATTERN) benches/stimulus.py Makefile
 	$(PYTHON) benches/stimulus.py $(PATTERN) $@ --start-ns 16.2 --repeat 3 --delay-param tlight
 
-build/stim/light_wake.spice: $(PATTERN) benches/stimulus.py
+build/stim/light_wake.spice: $(PATTERN) benches/stimulus.py Makefile
 	$(PYTHON) benches/stimulus.py $(PATTERN) $@ --start-ns 16.2 --repeat 36 --delay-param tlight
 
 # the step of average photocurrent comes at the start of the third pass
-build/stim/light_step.spice: $(PATTERN) benches/stimulus.py
+build/stim/light_step.spice: $(PATTERN) benches/stimulus.py Makefile
 	$(PYTHON) benches/stimulus.py $(PATTERN) $@ --start-ns 16.2 --repeat 12 --step-ua 2 --step-ns 80.2
 
 link: netlist rtl stim layout
@@ -115,6 +115,35 @@ doc/servo_step.md: $(STEP_CORNERS:%=build/servo_step/%.txt)
 	    sed 's/^servo_step [a-z_]*: //; s/, /\n/g' build/servo_step/$$corner.txt | \
 	    awk -F= -v corner=$$corner '{ print "| " corner " | " $$1 " | " $$2 " |" }'; \
 	  done; } > $@
+
+# wake time against the average photocurrent, outside CI: the wake bench at tt with the
+# pattern around 0.75 to 1.25 of I_nom = 4 x IREF, one run a level, failures recorded too
+SWEEP_LEVELS := 30 35 40 45 50
+SWEEP_RUNS := build/wake_sweep
+SWEEP_JOBS := 5
+
+wake-sweep: netlist rtl layout
+	@mkdir -p $(SWEEP_RUNS)
+	git describe --always --dirty > $(SWEEP_RUNS)/commit
+	$(MAKE) --no-print-directory -j $(SWEEP_JOBS) $(SWEEP_LEVELS:%=$(SWEEP_RUNS)/%.log)
+	$(PYTHON) doc/wake_sweep.py --runs $(SWEEP_RUNS) --levels "$(SWEEP_LEVELS)" \
+		--commit "$$(cat $(SWEEP_RUNS)/commit)" --out doc/wake_sweep.md
+
+$(SWEEP_RUNS)/light_%.spice: $(PATTERN) benches/stimulus.py Makefile
+	$(PYTHON) benches/stimulus.py $(PATTERN) $@ --start-ns 16.2 --repeat 36 --mean-ua $* --delay-param tlight
+
+$(SWEEP_RUNS)/wake_%.sp: benches/wake.sp Makefile
+	@mkdir -p $(@D)
+	sed 's#build/stim/light_wake.spice#$(SWEEP_RUNS)/light_$*.spice#' $< > $@
+
+$(SWEEP_RUNS)/sweep_%.toml: Makefile
+	@mkdir -p $(@D)
+	printf 'include = "signoff/hourglass.toml"\n\n[[bench]]\nname = "wake_$*"\ndeck = "$(SWEEP_RUNS)/wake_$*.sp"\npost = "python3 benches/wake_post.py"\n' > $@
+
+# signoff sim exits 1 on a missed row, so its status is ignored; doc/wake_sweep.py fails
+# on a log that has no line for its level
+$(SWEEP_RUNS)/%.log: $(SWEEP_RUNS)/light_%.spice $(SWEEP_RUNS)/wake_%.sp $(SWEEP_RUNS)/sweep_%.toml FORCE
+	-signoff sim $(SWEEP_RUNS)/sweep_$*.toml wake_$* --corner tt --samples 0 -j 1 --out $(SWEEP_RUNS)/$* > $@ 2>&1
 
 # datasheet plots from the last whole run
 plots:

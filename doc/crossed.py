@@ -221,8 +221,9 @@ def render(config, results, cpu, netlists, corners, benches, wake_corners, comma
              "bench is run once at the crossings that the supply range (1.62 to 1.98 V) and the temperature "
              "range (0 to 100 C) allow. These corners are defined in corners/crossed.toml, which includes "
              "signoff/hourglass.toml and stays out of CI. "
-             f"Every figure below is from the {kinds}, one `signoff sim` run for each bench and corner, "
-             "without mismatch samples.", "",
+             "Every figure below is from one `signoff sim` run for each bench and corner, without mismatch "
+             "samples, with the cells that signoff/hourglass.toml lists with a layout simulated extracted and "
+             f"the others as schematics (signoff's netlist label for these runs: {kinds}).", "",
              "## Corners", ""]
     lines += corner_table(config, columns)
     lines += ["", "In the kit's models, process sf makes the nMOS faster and the pMOS slower than tt, and fs "

@@ -158,12 +158,12 @@ The first cut was reviewed case by case from its own runs, and the planned chang
    * - T9
      - The samplers' n-well on VIN had no junction to the substrate in the schematic, about 5 to 7 fF per segment.
      - erodes
-     - Each segment carries the kit's substrate to n-well diode on VIN, area 12 um2 and edge 14 um for a well about 3.5 by 3.4 um around both samplers and a tap; C_in rose from 268 to 301 fF at tt. The core's own configuration leaves the diode out of the layout-versus-schematic reference, because the drawn well will replace it.
+     - Each segment carries the kit's substrate to n-well diode on VIN, area 12 um2 and edge 14 um for a well about 3.5 by 3.4 um around both samplers and a tap; C_in rose from 268 to 301 fF at tt. The core's own configuration leaves the diode out of the layout-versus-schematic reference, because the drawn well will replace it. Since every segment is drawn, the well is 0.18 um round the samplers' diffusion, and hg_rx carries the diode's sidewall (17 um of edge) for each segment, which Magic's extraction lacks.
      - ``link`` prints ``cin_ff``.
    * - T10
      - The last clean run took 19.5 to 27.5 minutes on 8 cores, of which the wake bench took 69 to 104 CPU-minutes.
      - risk
-     - The wake bench stops 40 bits after dvalid, which rises at cycle 100, instead of running to 1100 ns. The README's CPU-time table is renewed from the whole run.
+     - The wake bench stops 40 bits after dvalid, which rises at cycle 100, instead of running to 1100 ns. The README's CPU-time table is renewed from the whole run. With every segment extracted and three passes on the link bench, the run at de4f26a took 170 CPU-minutes and 29.6 minutes on 8 cores.
      - README, CPU time of each bench.
    * - T11
      - The reviewed segment (samplers 1.5/0.15, dummies in the samplers' well) gave 5.54 mV over 30 samples at tt, not the 5.05 mV of the budget, which came from another variant; no segment with a 2 um2 pair can reach 4 mV.

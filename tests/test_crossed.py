@@ -165,7 +165,7 @@ def test_known_answer(project):
     assert "| active power | link | mW | 1.253 | 1.253 |" in text
     assert "| smallest latch-input difference at the latch instant | link | mV | 3.681 | 3.681 |" in text
     assert "| node-to-pair transfer | offset |  | 0.95 | 0.8611 |" in text
-    assert "from the schematic" in text
+    assert "signoff's netlist label for these runs: schematic" in text
     assert "Not run for this file: skew." in text
     assert "The wake bench was not run for this file." in text
 

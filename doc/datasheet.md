@@ -34,17 +34,17 @@ The photodiode current charges the input node VIN, and an NMOS sink removes the 
 
 ## Timing
 
-Segment k holds VIN on its A sampler at kT and on its B sampler at (k + 1)T, so it decides the light that arrives between those two instants. Its latch fires at (k + 2)T, and both samplers track again from (k + 2.5)T, when PH[k] falls, until the next hold. The hold instant is the rising edge of the phase delayed through hg_clkin and hg_segclk, and the light must be aligned to it, as a clock recovery loop would align the phases. The link bench measures it on segment 0 and moves the light there. The wake bench, whose co-simulated sequencer allows only one transient, places the light at 0.27 ns, the middle of the five corners' delays.
+Segment k holds VIN on its A sampler at kT and on its B sampler at (k + 1)T, so it decides the light that arrives between those two instants. Its latch fires at (k + 2)T, and both samplers track again from (k + 2.5)T, when PH[k] falls, until the next hold. The hold instant is the rising edge of the phase delayed through hg_clkin and hg_segclk, and the light must be aligned to it, as a clock recovery loop would align the phases. The link bench measures it on segment 0 and moves the light there. The wake bench, whose co-simulated sequencer allows only one transient, places the light 0.375 ns after the phase crossings, the middle of the five corners' delays on the extracted segments.
 
-| corner | delay from the phase crossing to GA at half supply (link, schematic) |
+| corner | delay from the phase crossing to GA at half supply (link, extracted segments) |
 |---|---|
-| tt | 253 ps |
-| ss_cold | 356 ps |
-| ss_hot | 367 ps |
-| ff_cold | 189 ps |
-| ff_hot | 213 ps |
+| tt | 334 ps |
+| ss_cold | 489 ps |
+| ss_hot | 486 ps |
+| ff_cold | 261 ps |
+| ff_hot | 288 ps |
 
-These delays are from the link bench on the schematic, in the run described under Results.
+These delays are from the link bench in the run described under Results.
 
 D_k changes shortly after (k + 2)T, when its latch fires on the rising edge of PH[k + 2], and holds for 5T. It is captured on the falling edge of PH[k + 2] at (k + 4.5)T, which lies 2.5T from either change. No single edge captures all five outputs of one frame.
 
@@ -54,18 +54,18 @@ Leaves are xschem schematics in cells/, and the levels above are SPICE in spice/
 
 | block | ports | content |
 |---|---|---|
-| hg_sample | VDD VSS VIN GA GB GAB GBB VBN OUTP OUTN | two pfet_01v8 samplers (1.5/0.15, two fingers) in one n-well on VIN, a pfet_01v8 dummy (0.75/0.15) on each hold node in its own n-well on VDD, an nfet_01v8 pair (4/0.5) with cascodes, res_high_po loads of 13 kOhm, a 68 uA tail with 1 pF on the common source |
+| hg_sample | VDD VSS VIN GA GB GAB GBB VBN OUTP OUTN | two pfet_01v8 samplers (3.0/0.15, four fingers) in one n-well on VIN, a pfet_01v8 dummy (1.5/0.15) on each hold node in its own n-well on VDD, an nfet_01v8 pair (8/0.5, two halves) with cascodes (4/0.15), res_high_po loads (0.69/30, 13 kOhm), a 68 uA tail (54/1) with 1 pF of cap_mim_m3_1 on the common source |
 | hg_latch | VDD VSS INP INN LCK LEN D | StrongArm with 6 um2 nfet_01v8 inputs, isolation inverters, NAND SR latch forced to D = 0 while LEN is low, output NAND |
-| hg_segclk | VDD VSS PHA PHB PHL LEN GA GB GAB GBB LCK | GA = PHA, GB = PHA and PHB through matched gates, GAB and GBB from the stage before, LCK = LEN and PHL |
+| hg_segclk | VDD VSS PHA PHB PHL LEN GA GB GAB GBB LCK | GA = PHA, GB = PHA and PHB through matched gates and three inverters (last stage pfet_01v8_hvt 3.5 um, nfet 1.2 um), GAB and GBB from the stage before through pass gates, LCK = LEN and PHL |
 | hg_node | VDD VIN VREF VG HOLD VSS | sink nfet_01v8 4/1, transmission-gate clamp from VIN to VREF while HOLD |
 | hg_filter | VDD VIN VF VREF HOLD VSS | Rf 750 kOhm, divider 375 kOhm to VREF (k = 1/3), Cf, transmission-gate clamp from VF to VREF while HOLD |
 | hg_ota | VDD VSS INP INN OUT VBN PDB | five-transistor OTA, nfet_01v8 pair (1.6/1) in weak inversion and pfet_01v8 mirror (1.5/3) in moderate inversion, about 0.3 uA of tail, output and mirror off in power-down |
 | hg_comp | VDD VG VC VREP PRE PDB VSS | Rz 40 kOhm from VG to VC, Co 5.45 pF, lvt preset gate from VC to VREP while PRE, VG pulled low in power-down |
 | hg_bias | VDD VSS IREF PDB PRE VBN_PAIR VBN_OTA VREP | mirror bank from IREF, four copies of the sink fed with 16 x IREF only while PRE, everything off and IREF open in power-down |
 | hg_clkin | VDD VSS PH0 PH1 PH2 PH3 PH4 PDB PHB0 PHB1 PHB2 PHB3 PHB4 | one NAND-gated buffer per phase, high-Vt pull-ups |
-| hg_segment | VDD VSS VIN PHA PHB PHL LEN VBN D | hg_segclk, hg_sample, hg_latch and 3 fF on each pair output |
-| hg_core | VDD VSS VIN PHA PHB PHL LEN VBN D VREF VG HOLD | hg_node and segment 0, drawn in Magic (layout/hg_core.tcl) |
-| hg_rx | VDD VSS VIN VREF IREF PH0 PH1 PH2 PH3 PH4 PDB HOLD PRE LEN D0 D1 D2 D3 D4 | the channel, with 20 fF on VIN, 15 fF on each phase line and 10 fF on VG |
+| hg_segment | VDD VSS VIN PHA PHB PHL LEN VBN D | hg_segclk, hg_sample and hg_latch, drawn in Magic (layout/hg_segment.tcl); its SPICE adds 3 fF on each pair output for runs of the schematic |
+| hg_core | VDD VSS VIN PHA PHB PHL LEN VBN D VREF VG HOLD | hg_node and segment 0, drawn in Magic (layout/hg_core.tcl places hg_segment and hg_node) |
+| hg_rx | VDD VSS VIN VREF IREF PH0 PH1 PH2 PH3 PH4 PDB HOLD PRE LEN D0 D1 D2 D3 D4 | the channel, with 20 fF on VIN, 15 fF on each phase line and 10 fF on VG, and the kit's substrate to n-well diode for the sidewall of each segment's sampler well (17 um of edge) |
 
 The pair's tail is not switched, so hg_sample and hg_segclk have no TAIL port. hg_node, hg_filter and hg_comp take VDD because their clamps and pull-downs need a local inverter.
 
@@ -86,53 +86,55 @@ When pd rises, every output takes its power-down state at once, and the sequence
 
 ## Layout
 
-hg_core is drawn in Magic by layout/hg_core.tcl from the kit's device generators, with placement and wiring by coordinates; `make layout` writes it, and `signoff run signoff/hg_core.toml` finds no DRC error in the KLayout deck or Magic's rules and a layout-versus-schematic match. The samplers are mirrored about a met2 VIN spine, with VDD shields beside it and a VDD plate above it. The pair with its cascodes and the StrongArm's input pair are common-centroid with dummies at the ends, and the two loads sit side by side between dummies. hg_node sits beside the sampling block, hg_segclk above it and the latch to the right.
+hg_segment and hg_core are drawn in Magic by layout/hg_segment.tcl and layout/hg_core.tcl from the kit's device generators, with placement and wiring by coordinates; `make layout` writes them, and `signoff run signoff/hg_core.toml` finds no DRC error in the KLayout deck or Magic's rules and a layout-versus-schematic match for both. The samplers are mirrored about a met2 VIN spine in one n-well drawn 0.18 um round their diffusion, with VDD shields beside the spine and a VDD plate above it. The pair with its cascodes and the StrongArm's input pair are common-centroid with dummies at the ends, and the two loads sit side by side between dummies. The pair outputs rise beside the latch and run side by side on met4 to its axis. Each dummy's gate line comes down on met3 over its hold node's strap, which adds 0.18 fF from GAB to HA and from GBB to HB and centres the ones and zeros at the latch (design notes). hg_segclk sits above the sampling block and the latch to the right; in hg_core, hg_node sits in the space that hg_segment leaves on its left.
 
 | figure | value |
 |---|---|
+| hg_segment area (bounding box, extracted layout) | 5463 um2, including the space that hg_node takes in hg_core |
 | hg_core area (bounding box, extracted layout) | 5556 um2 |
-| channel area, estimate from the drawn cells | about 0.023 mm2: hg_core, four more segments at 2821 um2 each, and about 6000 um2 for Co, Cf, the OTA, the bias and the phase buffers |
+| channel area, estimate from the drawn cells | about 0.033 mm2: hg_core, four hg_segment as drawn, and about 6000 um2 for Co, Cf, the OTA, the bias and the phase buffers |
 
-The extracted hg_core carries 19.1 fF on VIN and 10.5 fF on each pair output, against the 20 fF spine and the 3 fF estimates of the schematic. The channel benches still simulate the schematic core, because with the extracted core in the link bench one schematic segment makes errors at ss_hot (signoff/pending, core_in_channel).
+Every segment of the channel is simulated extracted: hg_core for segment 0 and hg_segment for segments 1 to 4, with Magic's coupling capacitances and no wire resistance; the other blocks are schematics with the estimated wire loads of hg_rx. An extracted segment carries about 10.1 fF on each pair output against the schematic's 3 fF estimate, 7 fF on each of GA and GB, and 0.51 fF from each of GA and GB into VIN.
 
 ![hg_core layout](hg_core.png)
 
 ## Results
 
-Figures are from the schematic with estimated wire loads (the channel simulates the schematic core), from the run of .ci/run in a clean clone on 2026-12-20 at commit a29f0e4, without mismatch unless a row says otherwise. hg_core's own figures are from its extracted layout.
+Every segment is simulated extracted (hg_core for segment 0, hg_segment for segments 1 to 4), and the other blocks are schematics with the estimated wire loads of hg_rx. The figures are from the run of .ci/run in a clean clone on 2026-12-20 at commit de4f26a, without mismatch unless a row says otherwise. The link bench judges the last of three passes of the 40-bit pattern.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | bit errors, 40-bit pattern (link) | 0 | 0 | 0 | 0 | 0 |
-| active power (link), mW | 1.75 | 1.43 | 1.47 | 2.07 | 2.15 |
-| C_in from the lone bits (link), fF | 400 | 386 | 402 | 401 | 408 |
-| node step of a lone bit after a 5-bit run (link), mV | 17.1 | 18.3 | 17.0 | 17.1 | 16.4 |
-| smallest latch-input difference at the latch instant (link), mV | 47.2 | 51.1 | 40.5 | 29.3 | 30.4 |
-| latch input of a lone bit after a 5-bit run (link), mV | 93.4 | 101.4 | 84.7 | 80.0 | 73.4 |
-| worst bit's held gate difference over its node step (link) | 0.45 | 0.36 | 0.42 | 0.37 | 0.39 |
-| hold delay, phase crossing to GA at half supply (link), ps | 253 | 356 | 367 | 189 | 213 |
-| systematic input-referred offset (offset), mV | +2.4 | +2.9 | +2.9 | +0.9 | +0.4 |
-| node-to-pair transfer (offset) | 0.84 | 0.82 | 0.85 | 0.83 | 0.85 |
-| gain at 0.9 V of node against 1.0 V (range), % | | -22.3 | -4.3 | | |
+| active power (link), mW | 2.55 | 2.08 | 2.11 | 3.06 | 3.15 |
+| C_in from the lone bits (link), fF | 407 | 378 | 410 | 413 | 422 |
+| node step of a lone bit after a 5-bit run (link), mV | 17.3 | 18.5 | 17.5 | 17.1 | 16.9 |
+| smallest latch-input difference at the latch instant, ones (link), mV | 49.7 | 37.0 | 44.2 | 49.2 | 41.6 |
+| smallest latch-input difference at the latch instant, zeros (link), mV | 46.2 | 35.9 | 51.6 | 32.3 | 30.9 |
+| latch input of a lone bit after a 5-bit run (link), mV | 75.6 | 67.9 | 65.5 | 69.7 | 64.6 |
+| worst bit's held gate difference over its node step (link) | 0.46 | 0.26 | 0.41 | 0.45 | 0.48 |
+| hold delay, phase crossing to GA at half supply (link), ps | 334 | 489 | 486 | 261 | 288 |
+| systematic input-referred offset (offset), mV | +3.1 | +3.6 | +3.1 | +1.1 | +0.6 |
+| node-to-pair transfer (offset) | 0.83 | 0.81 | 0.84 | 0.83 | 0.84 |
+| gain at 0.9 V of node against 1.0 V (range), % | | -25.7 | -5.9 | | |
 | wake time, release to the first correct bit with dvalid high (wake), ns | 398.5 | 398.5 | 398.5 | 398.5 | 398.5 |
-| data time, release to the first bit of the correct stretch (wake), ns | 236.1 | 236.1 | 236.1 | 236.1 | 236.1 |
-| servo phase margin (servo), deg | 65.4 | 60.5 | 68.4 | 66.9 | 73.4 |
-| servo crossover (servo), MHz | 4.21 | 4.35 | 3.32 | 4.59 | 3.35 |
+| data time, release to the first bit of the correct stretch (wake), ns | 236.1 | 245.7 | 240.9 | 236.1 | 236.1 |
+| servo phase margin (servo), deg | 65.5 | 60.6 | 68.5 | 67.0 | 73.4 |
+| servo crossover (servo), MHz | 4.18 | 4.32 | 3.30 | 4.56 | 3.33 |
 
 | figure with mismatch (link, 10 samples each at ss_cold and ss_hot; offset, 30 samples at tt) | value |
 |---|---|
-| offset sigma of one segment | 3.24 mV |
-| samples with bit errors | 3 of 20 (ss_cold sample 10, ss_hot samples 5 and 6) |
-| largest distance of the node's mean from VREF | 49.7 mV |
+| offset sigma of one segment | 3.51 mV |
+| samples with bit errors | 8 of 20 (ss_cold samples 2, 4, 8, 9 and 10; ss_hot samples 2, 4 and 9), 1 or 2 bits each |
+| largest distance of the node's mean from VREF | 29.8 mV |
 
 | power-down figure (pd, ff_hot, no light, phases running) | value |
 |---|---|
-| current, VDD plus the IREF and VREF pins | 0.33 uA |
+| current, VDD plus the IREF and VREF pins | 0.35 uA |
 
-The crossed corners of the supply and temperature ranges are in doc/crossed_corners.md (`make crossed`): no bit error at any of ten crossings, the smallest latch-input difference at least 32.2 mV and the servo's phase margin at least 56.3 degrees; the systematic offset and the transfer miss the project's rows there too.
+The crossed corners of the supply and temperature ranges are in doc/crossed_corners.md (`make crossed`, runs on commit de4f26a): no bit error at any of ten crossings, the smallest latch-input difference at least 18.2 mV (sf_cold, where the slow pMOS samplers leave a transfer of 0.73), the servo's phase margin at least 52.8 degrees, and at sf_cold, fs_cold and ss_hv_hot the wake bench reads 398.5 ns with the data correct from 236.1 ns. The systematic offset (+1.4 to +4.1 mV) and the transfer (0.73 to 0.84) miss the project's rows there too.
 
 ![link bench at tt](link_tt.png)
 
 ![servo loop gain](servo_loop.png)
 
-The plots are made by doc/plots.py (`make plots`) from the waveforms of the run above: the node and the decisions (filled: one, open: zero, red: error) on the second pass of the pattern at tt, and the servo loop gain at the five corners.
+The plots are made by doc/plots.py (`make plots`) from the waveforms of the run above: the node and the decisions (filled: one, open: zero, red: error) on the last pass of the pattern at tt, and the servo loop gain at the five corners.

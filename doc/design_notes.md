@@ -44,8 +44,9 @@ Referred to the node, the worst bit's margin is the smallest latch-input differe
 | 2 | samplers pfet_01v8 1.5/0.15, dummies pfet_01v8 0.75/0.15 in the samplers' well on VIN, re-track at (k + 2.5)T | 5.54 mV | 1 of 5 samples fails at ss_hot, light not aligned |
 | 3 | as 2, with the dummies in their own well on VDD and the tail at 68 uA | 4.55 mV | 1 sample fails at ss_cold (2 bits); the gain at 0.9 V of node falls by 27 % at ss_cold |
 | 4 | as 3, with samplers 3.0/0.15, dummies 1.5/0.15 and the pair 8/0.5 | 3.24 mV | 3 samples fail (1, 2 and 1 bits) |
+| 4, drawn | segment of attempt 4 drawn and extracted in all five positions, with the wider clock chains and the gate-line trim (notes on the extracted core) | 3.51 mV | 8 samples fail (1 or 2 bits); CI run at de4f26a |
 
-Side runs that were not kept: lvt samplers with the dummies off gave 5.6 mV with a systematic offset of +7.6 mV, and standard-Vt samplers with the dummies off 5.05 mV with +5.6 mV. Attempt 4 meets the offset row; the mismatch row is missed because the worst bit keeps only about 0.45 of a lone bit's latch input, so a segment offset of 2.5 to 3 sigma, which 50 segment draws reach, or the latch's own offset takes the rest. Each re-track still hands C_x times about four bits of history back to the node inside another bit's window, and C_x is mostly the pair's gate. The next step is an offset that does not pass through the pair's threshold, so that the pair's gate and C_x can shrink: storing the pair's output offset while both samplers track, on series capacitors or on current-storing loads. A first try of series capacitors showed the StrongArm's kickback moving the floating latch inputs and, through the capacitors, the pair outputs by up to 1 V at each clock edge, so that change needs its own design and review.
+Side runs that were not kept: lvt samplers with the dummies off gave 5.6 mV with a systematic offset of +7.6 mV, and standard-Vt samplers with the dummies off 5.05 mV with +5.6 mV. Attempt 4 meets the offset row, drawn and extracted too; the mismatch row is missed because the worst bit keeps only about 0.45 of a lone bit's latch input, so a segment offset of 2.5 to 3 sigma, which 50 segment draws reach, or the latch's own offset takes the rest. Each re-track still hands C_x times about four bits of history back to the node inside another bit's window, and C_x is mostly the pair's gate. The next step is an offset that does not pass through the pair's threshold, so that the pair's gate and C_x can shrink: storing the pair's output offset while both samplers track, on series capacitors or on current-storing loads. A first try of series capacitors showed the StrongArm's kickback moving the floating latch inputs and, through the capacitors, the pair outputs by up to 1 V at each clock edge, so that change needs its own design and review.
 
 **Light phase.** With the light's edges moved by -150 to +200 ps from the measured hold instant, the smallest latch-input difference at ss_hot was 9.6, 25.9, 41.7, 41.6, 40.9, 37.2, 30.5 and 19.1 mV for -150, -100, -50, 0, +50, +100, +150 and +200 ps of lead, so the hold instant at GA's half-supply crossing is within 50 ps of the best phase (link bench, schematic, segment of attempt 4).
 
@@ -103,7 +104,7 @@ Side runs that were not kept: lvt samplers with the dummies off gave 5.6 mV with
 
 Fix: the chains of GA and GB are wider (final stage pfet_01v8_hvt 3.5 um and nfet 1.2 um, the two before 2.9 and 2.0 um of pfet with 1.0 um nfets, first gates' nfets 1.0 and 2.0 um), with hg_segclk's n-well ring moved up to make room, which brings GA of the extracted core to 106 ps after the schematic's at tt; the segment is drawn as a cell of its own (layout/hg_segment.tcl), which hg_core places beside hg_node, so all five segments of the channel are extracted alike; the samplers' well is drawn tight round the diffusion with one tap on the spine (0.51 fF from GA into VIN); and the pair outputs rise beside the latch and run side by side on met4 to taps either side of its axis. The last change did not reduce the segments' offset: with every segment extracted the latch-input offset read 3 mV larger with it at tt and ss_hot, and it stays for its symmetry, not as a fix. With the first two changes the channel made no error at any corner (link bench, extracted hg_core and hg_segment). The extracted hold delays are 261 to 488 ps after the phase crossings over the corners, so the wake bench's fixed light edges moved from 0.27 to 0.375 ns after them, the middle of that range.
 
-**Systematic offset of the extracted segment.** The extracted segment read +5.6 mV on the offset bench at tt against +2.1 mV for its schematic, and in the channel the latch-input differences of ones were 26 to 32 mV against 61 to 68 mV for zeros. Converting groups of the extracted couplings to ground one at a time (offset bench at tt, ngspice on edited copies of the extracted netlist) left +3.1 mV without the gate lines' couplings, +3.4 mV without the hold nodes', and -0.6 and +10.4 mV without those of the A side or of the B side alone: GA puts 0.20 fF into HA against 0.12 fF from GAB (the same on the B side), and a kick on HA moves the decision about 1.3 times as far as the same kick on HB. The dummies' length (0.15 to 0.25 um) moved the offset by less than 0.5 mV. Added symmetric coupling from GAB to HA and from GBB to HB moved it by -10 to -15 mV per fF over the five corners. Fix: each dummy's gate line comes down on met3 over its hold node's strap, 0.30 fF more on each side; the offset bench then reads +0.6 mV at tt, +1.4 and +0.9 mV at ss_cold and ss_hot, -1.6 and -2.1 mV at ff_cold and ff_hot (extracted, design runs).
+**Systematic offset of the extracted segment.** The extracted segment read +5.6 mV on the offset bench at tt against +2.1 mV for its schematic, and in the channel the latch-input differences of ones were 26 to 32 mV against 61 to 68 mV for zeros at tt, ss_cold and ss_hot; 5 of 10 mismatch samples at ss_hot made errors, all on ones. Converting groups of the extracted couplings to ground one at a time (offset bench at tt, ngspice on edited copies of the extracted netlist) left +3.1 mV without the gate lines' couplings, +3.4 mV without the hold nodes', and -0.6 and +10.4 mV without those of the A side or of the B side alone: GA puts 0.20 fF into HA against 0.12 fF from GAB (the same on the B side), and a kick on HA moves the decision about 1.3 times as far as the same kick on HB. The dummies' length (0.15 to 0.25 um) moved the offset by less than 0.5 mV. Added symmetric coupling from GAB to HA and from GBB to HB moved the offset bench's figure by -10 to -15 mV per fF over the five corners, and the channel's balance about twice as fast: with 0.30 fF the offset bench read +0.6 mV at tt and -1.6 to +1.4 mV at the other corners, but the zeros became the weak side on the link bench (ones 50.4 mV, zeros 20.2 mV at ss_cold) and 7 of 10 mismatch samples at ss_cold made errors. Fix: each dummy's gate line comes down on met3 over its hold node's strap, 0.18 fF more on each side, which puts ones and zeros within 4 mV of each other at tt and ss_cold and within 8 mV at ss_hot (link bench, design runs: 49.7 and 46.2 mV at tt, 37.0 and 35.9 mV at ss_cold, 44.2 and 51.6 mV at ss_hot; at ff_cold and ff_hot 49.2 and 32.3, 41.6 and 30.9 mV). The offset bench, whose node does not move, is left off centre by this choice; its figures are in the README.
 
 **Well junction of the drawn segments.** Magic extracts only the area capacitance of the samplers' well on VIN, and the reference netlist of the drawn cells carries no diode. The channel (spice/hg_rx.spice) therefore carries the kit's substrate to n-well diode for each of the five segments with the drawn well's 17 um of edge and no area, so that the sidewall junction that the extraction lacks still loads VIN.
 
@@ -112,6 +113,8 @@ Fix: the chains of GA and GB are wider (final stage pfet_01v8_hvt 3.5 um and nfe
 **Node's mean still settling in the second pass.** With the segments extracted, one of ten mismatch samples of the link bench at ss_hot put the node's mean over the second pass 60.1 mV from VREF, against 50 mV. The node was still settling: in the nominal run at ss_hot its mean over successive 16 ns windows was +44 mV before the pattern (the start of the clocks moves the node about 40 mV), +84 and +62 mV over the first pass (the pattern starts with its longest runs) and +40 and +16 mV over the second, and sample 3 sat a steady 31 to 32 mV above the nominal run in every window. Fix: the link bench runs three passes and judges the bits and the node's mean over the last; the ten samples at ss_hot then read 0.2 to 29.3 mV (extracted segments, before the gate-line trim above). Each run is 38 % longer.
 
 **Offset bench time.** The offset bench ran twelve transients with 5 ps steps, about a minute a run, and takes 35 runs in the sign-off. With 20 ps steps the figures at tt, ss_hot and ff_hot moved by at most one step of the search (0.25 mV), the transfer by under 0.001 and the gate offset by under 0.13 mV, at a third of the time; the bench now uses 20 ps.
+
+**Stale stimulus after a change of its options.** The link bench's light file was rebuilt only when the pattern or the generator changed, so a working tree that had built the two-pass light kept it after the bench went to three passes, and the link bench at the crossed corner ff_lv_hot read 17 errors on a light that stopped after the second pass. Fix: the light files also depend on the Makefile that holds their options.
 
 **Extracted names in the link bench.** The extracted netlists are flat, and signoff translates inner probes only under an instance of the listed cell at the top of the deck, while the channel holds hg_core and hg_segment inside hg_rx. The link bench therefore probes the segments' inner nets under the extracted names (xseg_ga of hg_core, xsample_ha of hg_segment) and runs on the extracted cells only; the step bench, which reads the sink's current from its device, runs on the schematic.
 
