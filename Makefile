@@ -145,9 +145,9 @@ $(SWEEP_RUNS)/sweep_%.toml: Makefile
 $(SWEEP_RUNS)/%.log: $(SWEEP_RUNS)/light_%.spice $(SWEEP_RUNS)/wake_%.sp $(SWEEP_RUNS)/sweep_%.toml FORCE
 	-signoff sim $(SWEEP_RUNS)/sweep_$*.toml wake_$* --corner tt --samples 0 -j 1 --out $(SWEEP_RUNS)/$* > $@ 2>&1
 
-# datasheet plots from the last whole run
+# datasheet plots from the last whole run and the recorded sweeps
 plots:
-	$(PYTHON) doc/plots.py build/signoff/hourglass
+	$(PYTHON) doc/plots.py build/signoff/hourglass --step-runs build/servo_step --sweep-runs $(SWEEP_RUNS)
 
 # crossed corners, outside CI: one run of each short bench at each corner of
 # corners/crossed.toml, and of the wake bench at the few that stress the bias and

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Datasheet plots from the waveforms of a sign-off run (make plots)."""
+import argparse
 import sys
 from pathlib import Path
 
@@ -11,6 +12,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import link_post  # noqa: E402
+import servo_step_post  # noqa: E402
+import wake_post  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import wake_sweep  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
@@ -55,10 +61,76 @@ def servo_plot(run, output):
     figure.savefig(output, dpi=90)
 
 
+def wake_plot(run, output):
+    time, waves = link_post.read_wrdata(run / "spec/wake/tt/wake.dat", wake_post.COLUMNS)
+    figure, (node, logic) = plt.subplots(2, 1, figsize=(7, 4), sharex=True)
+    node.plot(time, waves["vin"] * 1e3, color="black", linewidth=0.5)
+    node.set_ylabel("VIN (mV)")
+    node.set_ylim(800, 1300)
+    logic.plot(time, waves["d0"], color="grey", linewidth=0.5, label="D0")
+    logic.plot(time, waves["dvalid"], color="black", linewidth=1.0, label="dvalid")
+    logic.set_ylabel("V")
+    logic.set_xlabel("time (ns)")
+    logic.legend(fontsize=7, loc="upper left")
+    for axis in (node, logic):
+        axis.axvline(wake_post.RELEASE_NS, color="grey", linewidth=0.5, linestyle="--")
+    node.set_title("wake bench, release from power-down at 50 ns, tt (extracted segments)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def step_plot(runs, output):
+    figure, node = plt.subplots(1, 1, figsize=(7, 3))
+    for corner in ("ff_cold", "ss_hot"):
+        time, waves = link_post.read_wrdata(runs / corner / f"spec/servo_step/{corner}/servo_step.dat", servo_step_post.COLUMNS)
+        pass_ns = 40 * link_post.BIT_NS
+        grid = np.arange(time[0] + pass_ns, time[-1], 1.0)
+        integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (waves["vin"][1:] + waves["vin"][:-1]))])
+        mean = (np.interp(grid, time, integral) - np.interp(grid - pass_ns, time, integral)) / pass_ns
+        node.plot(grid, (mean - 1.0) * 1e3, linewidth=0.9, label=corner)
+    node.set_ylabel("VIN mean - VREF (mV)")
+    node.set_xlabel("time (ns)")
+    node.legend(fontsize=7)
+    node.set_title("2 uA step of average photocurrent at 80.2 ns (step bench, schematic)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def sweep_plot(runs, output):
+    levels, wakes, datas = [], [], []
+    for log in sorted(runs.glob("*.log"), key=lambda path: int(path.stem)):
+        wake, data, _ = wake_sweep.read_run(log, int(log.stem))
+        if wake is not None:
+            levels.append(int(log.stem))
+            wakes.append(wake)
+            datas.append(data)
+    figure, axis = plt.subplots(1, 1, figsize=(7, 3))
+    axis.plot(levels, wakes, "o-", color="black", label="first correct bit with dvalid high")
+    axis.plot(levels, datas, "s--", color="grey", label="first bit of the correct stretch")
+    axis.axhline(1000, color="red", linewidth=0.5)
+    axis.set_xlabel("average photocurrent (uA)")
+    axis.set_ylabel("time after release (ns)")
+    axis.set_ylim(0, 1100)
+    axis.legend(fontsize=7)
+    axis.set_title("wake time against the average photocurrent, tt (extracted segments)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 def main():
-    run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/hourglass")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", nargs="?", default="build/signoff/hourglass")
+    parser.add_argument("--step-runs", help="run folders of make servo-step")
+    parser.add_argument("--sweep-runs", help="run folders of make wake-sweep")
+    args = parser.parse_args()
+    run = Path(args.run)
     link_plot(run, "doc/link_tt.png")
     servo_plot(run, "doc/servo_loop.png")
+    wake_plot(run, "doc/wake_tt.png")
+    if args.step_runs:
+        step_plot(Path(args.step_runs), "doc/servo_step.png")
+    if args.sweep_runs:
+        sweep_plot(Path(args.sweep_runs), "doc/wake_sweep.png")
     return 0
 
 

@@ -137,4 +137,8 @@ The crossed corners of the supply and temperature ranges are in doc/crossed_corn
 
 ![servo loop gain](servo_loop.png)
 
-The plots are made by doc/plots.py (`make plots`) from the waveforms of the run above: the node and the decisions (filled: one, open: zero, red: error) on the last pass of the pattern at tt, and the servo loop gain at the five corners.
+![wake transient at tt](wake_tt.png)
+
+![step of average photocurrent](servo_step.png)
+
+The plots are made by doc/plots.py (`make plots`) from the waveforms of the run above and of `make servo-step`: the node and the decisions (filled: one, open: zero, red: error) on the last pass of the pattern at tt, the servo loop gain at the five corners, the wake transient at tt, and the node's mean over a pass after a 2 uA step of average photocurrent at ff_cold and ss_hot (schematic, runs on commit de4f26a; doc/servo_step.md). After the step the mean rises by 139 and 163 mV and is back within 10 mV of its earlier mean 581 and 784 ns after the step, the latter projected along the tail's time constant.

@@ -74,7 +74,7 @@ Side runs that were not kept: lvt samplers with the dummies off gave 5.6 mV with
 
 **Servo bench loaded with twice the node capacitance.** The servo bench put 150 fF of photodiode and 350 fF for the segments on the node, while the link bench measured C_in of 264 to 269 fF in all, so its crossover was 2.7 to 4.0 MHz instead of 4.7 to 7.1 MHz. Fix: the segments' stand-in is the measured C_in less the photodiode and less the 42 fF that hg_node and hg_filter put on the node, in one parameter with its reason (192 fF for the changed segment's 384 fF at the least).
 
-**Slow recovery from a step of average photocurrent.** In the step bench (`make servo-step`, with Co at 9 pF and the first-cut segments), a 2 uA step took the node's mean 161 mV up at ff_cold and 199 mV at ss_hot, and it was back within 10 mV only about 465 and 628 ns after the step. The node capacitance at the loop's frequencies was 291 and 296 fF, about 30 fF above the lone-bit C_in, because the hold capacitances are refreshed once per frame. Not rerun since Co went back to 5.4 pF.
+**Slow recovery from a step of average photocurrent.** In the step bench (`make servo-step`, with Co at 9 pF and the first-cut segments), a 2 uA step took the node's mean 161 mV up at ff_cold and 199 mV at ss_hot, and it was back within 10 mV only about 465 and 628 ns after the step. The node capacitance at the loop's frequencies was 291 and 296 fF, about 30 fF above the lone-bit C_in, because the hold capacitances are refreshed once per frame. With Co back at 5.4 pF and the segment as built (schematic, runs on commit de4f26a), the step takes the mean 139 and 163 mV up and it is back within 10 mV 581 and 784 ns after the step (projected along the tail), with 331 and 343 fF at the loop's frequencies (doc/servo_step.md). No row of the specification bounds it.
 
 ## Sequencer
 
