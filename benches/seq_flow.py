@@ -112,9 +112,12 @@ def main(argv=None):
         flow_home = os.environ["FLOW_HOME"]
         pdk_root = os.environ["PDK_ROOT"]
         work.mkdir(parents=True, exist_ok=True)
+
+        # abc hangs in synthesis under a long TMPDIR, so the flow gets the system's default
+        flow_env = {name: value for name, value in os.environ.items() if name not in ("TMPDIR", "TEMP", "TMP")}
         run(["make", "-C", flow_home, f"DESIGN_CONFIG={root}/flow/hg_seq.mk", f"HG_ROOT={root}",
              f"WORK_HOME={work}", f"NUM_CORES={args.cores}", "finish"],
-            work / "flow.log", FLOW_TIMEOUT_S)
+            work / "flow.log", FLOW_TIMEOUT_S, flow_env)
 
         gate, gate_cell = clock_gate((results / "6_final.v").read_text())
         print(f"PH0 meets {gate_cell} {gate} first")

@@ -114,3 +114,16 @@ def test_a_flow_without_results_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "flow_home"))
     assert seq_flow.main(["--out", str(tmp_path / "run")]) == 1
     assert "violations =" not in capsys.readouterr().out
+
+
+def test_the_flow_runs_without_tmpdir(tmp_path, monkeypatch):
+    seen = {}
+
+    def flow(command, **options):
+        seen.update(options["env"])
+        raise seq_flow.subprocess.TimeoutExpired(command, 0)
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    monkeypatch.setenv("TMPDIR", str(tmp_path / ("long" * 40)))
+    monkeypatch.setattr(seq_flow.subprocess, "run", flow)
+    assert seq_flow.main(["--out", str(tmp_path / "run")]) == 1
+    assert "TMPDIR" not in seen and "FLOW_HOME" in seen
