@@ -154,7 +154,7 @@ The first cut was reviewed case by case from its own runs, and the planned chang
      - pd falling at 20 ns and rising at 25 ns, with PH0 low, in the second cycle after a release: the clock gate made an edge that PH0 never made, the pdb, hold and pre flop loaded pdb = 1, and with PH0 stopped pdb stayed high for as long as pd was high.
      - blocking
      - pd and reset set every output to the power-down state asynchronously. The clock gate's stop signal is a flop that only a rising edge of the gated clock can set, while PH0 is high, and a release clears it at once, so the gate makes no edge that PH0 did not make. The RTL comment says so.
-     - tests/hg_seq_tb.sv in the unit tests: the case with PH0 running and with PH0 stopped, a release with PH0 stopped, a pd pulse shorter than a cycle and a runt first edge; the earlier RTL fails all six cases. The self-checking sequencer bench of the specification is listed in signoff/pending.
+     - ``seq_tb`` (benches/seq_tb.sv against a behavioural model): pd rising in every cycle of a wake with PH0 running and with PH0 stopped, a release with PH0 stopped, pd pulses shorter than a cycle, reset pulses and a runt first edge; the earlier RTL fails it.
    * - T9
      - The samplers' n-well on VIN had no junction to the substrate in the schematic, about 5 to 7 fF per segment.
      - erodes

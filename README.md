@@ -38,7 +38,11 @@ The figures below are from the run of .ci/run in a clean clone on 2026-12-20 at 
 | swing for BER 1e-12 (model) | 18 uA | | | model not built, pending |
 | bathtub opening (model, stretch) | 0.25 UI | | | model not built |
 | model agreement on the latch-input dv | 10 % | | | model not built, pending |
-| sequencer bench, reset test, flow and slack | | | | not built, pending |
+| sequencer, failed checks against its model | 0 | 0 | RTL in Icarus | met |
+| sequencer, unknown outputs after reset | 0 | 0 | RTL in Icarus | met |
+| sequencer, routing DRC and antenna violations | 0 | 0 | stock flow, sky130hd | met |
+| sequencer, worst slack at the slow corner, 5 % derate | 0 ns | SEQ_SLOW ns | ss_100C_1v60, routed | met |
+| sequencer, worst slack at the fast corner, 5 % derate | 0 ns | SEQ_FAST ns | ff_n40C_1v95, routed | met |
 
 hg_segment (5463 um2) and hg_core (5556 um2) are drawn by layout/hg_segment.tcl and layout/hg_core.tcl, and `signoff run signoff/hg_core.toml` ends SIGNOFF PASS: no DRC error in either deck, a layout-versus-schematic match for both cells, its own row (no wrong decision on a 6 mV node step of either sign at tt, ss_cold and ff_hot, extracted layout) and the crossed-drains fault caught by LVS.
 
@@ -48,11 +52,11 @@ CPU time of each bench in that run, from the start and end of each run's files (
 
 ## Use
 
-`make` netlists the cells, draws the layouts and runs the link bench at tt on the extracted segments without mismatch samples, which took 3.1 minutes in a fresh clone on 2026-12-20 and prints the bit errors, the power, the smallest latch-input difference and the measured hold delay. `make test` runs what CI runs: it builds every netlist, the layouts of hg_segment and hg_core, the sequencer and the stimuli from source, runs the unit tests of the project's measurements and the sequencer's directed testbench, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
+`make` netlists the cells, draws the layouts and runs the link bench at tt on the extracted segments without mismatch samples, which took 3.1 minutes in a fresh clone on 2026-12-20 and prints the bit errors, the power, the smallest latch-input difference and the measured hold delay. `make test` runs what CI runs: it builds every netlist, the layouts of hg_segment and hg_core, the sequencer and the stimuli from source, runs the unit tests of the project's measurements, among them those of the sequencer's bench and flow scripts, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
 Longer runs are make targets whose results are recorded in doc/: `make crossed` runs the short benches at the crossed corners of the specification's ranges (corners/crossed.toml, doc/crossed_corners.md), and `make servo-step` applies a step of average photocurrent to the channel (doc/servo_step.md). `make layout` writes the layouts under build/layout/, and `make layout-png` the pictures in doc/.
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with the SKY130 kit under `$PDK_ROOT`, xschem, ngspice, Magic, Icarus Verilog and Python 3 with numpy and pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not met yet and every part not built yet.
+The project needs `signoff`, the sign-off command installed on the design machines, together with the SKY130 kit under `$PDK_ROOT`, xschem, ngspice, Magic, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD and Yosys, and Python 3 with numpy, scipy and pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not met yet and every part not built yet.
 
 ## Layout of the project
 
@@ -62,6 +66,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | spice/ | hg_segment, hg_core and hg_rx as SPICE |
 | rtl/ | hg_seq and its co-simulation wrapper |
 | layout/ | Magic scripts of hg_core, hg_segment and their blocks |
+| flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow, and its timing session |
 | benches/ | ngspice decks and the scripts that read their waveforms |
 | signoff/ | sign-off configurations of the channel and of hg_core, the specification's limits, the pending list |
 | corners/ | the crossed corners, outside CI |

@@ -84,6 +84,19 @@ In power-down the bias is off and IREF is open, the pair tails and the OTA are o
 
 When pd rises, every output takes its power-down state at once, and the sequencer's own clock stops at the next rising edge of PH0. The clock passes through an OR gate that PH0 meets first, and the gate's stop signal is a flop that only a rising edge of the gated clock can set, while PH0 is high, and that a release clears at once, so stopping the clock never makes an edge that PH0 did not make.
 
+hg_seq is checked in Icarus against a behavioural model of the table above (benches/seq_tb.sv). The bench covers pd rising in every cycle of a wake with PH0 running and with PH0 stopped, a release with PH0 stopped, pd pulses shorter than a cycle, reset pulses and runt first edges, and a second bench (benches/seq_reset.sv) counts unknown outputs from reset onward. The block is placed and routed by the stock OpenROAD flow on sky130hd (flow/, benches/seq_flow.py). PH0 meets an or2 gate first and nothing else, and the gate's enable is timed against both edges of PH0, because it may change only while PH0 is high.
+
+| figure | value | source |
+|---|---|---|
+| failed checks against the model | SEQ_FAILS | RTL, seq_tb |
+| unknown outputs after reset | 0 | RTL, seq_tb |
+| routing DRC and antenna violations | 0 | routed, seq_flow |
+| worst slack at ss_100C_1v60, 5 % derate | SEQ_SLOW ns | routed, seq_flow |
+| worst slack at ff_n40C_1v95, 5 % derate | SEQ_FAST ns | routed, seq_flow |
+| cell area, cells | 878 um2, 96 | routed, seq_flow |
+
+The figures are from the run described under Results, with PH0 at 4 ns and 0.2 ns of setup uncertainty.
+
 ## Layout
 
 hg_segment and hg_core are drawn in Magic by layout/hg_segment.tcl and layout/hg_core.tcl from the kit's device generators, with placement and wiring by coordinates; `make layout` writes them, and `signoff run signoff/hg_core.toml` finds no DRC error in the KLayout deck or Magic's rules and a layout-versus-schematic match for both. The samplers are mirrored about a met2 VIN spine in one n-well drawn 0.18 um round their diffusion, with VDD shields beside the spine and a VDD plate above it. The pair with its cascodes and the StrongArm's input pair are common-centroid with dummies at the ends, and the two loads sit side by side between dummies. The pair outputs rise beside the latch and run side by side on met4 to its axis. Each dummy's gate line comes down on met3 over its hold node's strap, which adds 0.18 fF from GAB to HA and from GBB to HB and centres the ones and zeros at the latch (design notes). hg_segclk sits above the sampling block and the latch to the right; in hg_core, hg_node sits in the space that hg_segment leaves on its left.

@@ -78,7 +78,7 @@ Side runs that were not kept: lvt samplers with the dummies off gave 5.6 mV with
 
 ## Sequencer
 
-**pd did not always force power-down.** In an Icarus run of hg_seq, pd fell at 20 ns and rose again at 25 ns with PH0 low, in the second cycle after the release. The clock enable fell at once with pd, so the OR gate made a rising edge that PH0 had not made, and that edge loaded pdb = 1 from the synchroniser's old state. With PH0 running, pdb and hold then carried a half-cycle runt. With PH0 stopped after pd, pdb stayed 1 for the 225 ns that pd was high, and the bias and every block that it feeds stayed on. Fix: pd and reset set every output to the power-down state asynchronously, so pdb, hold and pre fall together with len and dvalid. The gate's enable is a flop that only a rising edge of the gated clock can stop, while PH0 is high, and a release restarts it at once. The directed testbench tests/hg_seq_tb.sv covers this case with PH0 running and stopped, a release with PH0 stopped, a pd pulse shorter than a cycle and a runt first edge; the earlier RTL fails all six of its cases.
+**pd did not always force power-down.** In an Icarus run of hg_seq, pd fell at 20 ns and rose again at 25 ns with PH0 low, in the second cycle after the release. The clock enable fell at once with pd, so the OR gate made a rising edge that PH0 had not made, and that edge loaded pdb = 1 from the synchroniser's old state. With PH0 running, pdb and hold then carried a half-cycle runt. With PH0 stopped after pd, pdb stayed 1 for the 225 ns that pd was high, and the bias and every block that it feeds stayed on. Fix: pd and reset set every output to the power-down state asynchronously, so pdb, hold and pre fall together with len and dvalid. The gate's enable is a flop that only a rising edge of the gated clock can stop, while PH0 is high, and a release restarts it at once. The sequencer bench (benches/seq_tb.sv, against a behavioural model of the sequence) covers this case in every cycle of a wake with PH0 running and stopped, a release with PH0 stopped, pd pulses shorter than a cycle and a runt first edge; the earlier RTL fails it.
 
 ## Layout
 
@@ -115,6 +115,8 @@ Fix: the chains of GA and GB are wider (final stage pfet_01v8_hvt 3.5 um and nfe
 **Offset bench time.** The offset bench ran twelve transients with 5 ps steps, about a minute a run, and takes 35 runs in the sign-off. With 20 ps steps the figures at tt, ss_hot and ff_hot moved by at most one step of the search (0.25 mV), the transfer by under 0.001 and the gate offset by under 0.13 mV, at a third of the time; the bench now uses 20 ps.
 
 **Stale stimulus after a change of its options.** The link bench's light file was rebuilt only when the pattern or the generator changed, so a working tree that had built the two-pass light kept it after the bench went to three passes, and the link bench at the crossed corner ff_lv_hot read 17 errors on a light that stopped after the second pass. Fix: the light files also depend on the Makefile that holds their options.
+
+**Synthesis hung in the stock flow.** Under a long TMPDIR, the flow's abc run in synthesis never returned, and TERM=dumb did not help. Fix: benches/seq_flow.py runs the flow with TMPDIR, TEMP and TMP unset, so the tools take the system's default folder.
 
 **Extracted names in the link bench.** The extracted netlists are flat, and signoff translates inner probes only under an instance of the listed cell at the top of the deck, while the channel holds hg_core and hg_segment inside hg_rx. The link bench therefore probes the segments' inner nets under the extracted names (xseg_ga of hg_core, xsample_ha of hg_segment) and runs on the extracted cells only; the step bench, which reads the sink's current from its device, runs on the schematic.
 
