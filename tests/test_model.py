@@ -1,0 +1,242 @@
+import dataclasses
+
+import numpy as np
+import pytest
+
+from model import bench, blocks, channel
+from model.channel import BIT_S, ModelError, Parameters, Servo
+
+
+def ideal(**changes):
+    """A channel whose samplers are instantaneous at the gate crossings, with a servo too slow
+    to matter over a pattern and a re-track capacitance that can be switched off."""
+    servo = Servo(gms=1e-9, gota=1e-9, divider=0.3, filter_pole_hz=20e6, rz=40e3, co=5e-12, c_eff=400e-15)
+    params = Parameters(c_in=400e-15, c_hold=1e-21, tau=1e-12, early_a=0.0, early_b=0.0, b_after_a=BIT_S,
+                        retrack_after_a=2.5 * BIT_S, transfer=0.8, gain=5.0, latch_zero=0.0, offset=0.0,
+                        pair_noise=1e-3, temp_k=300.0, servo=servo)
+    return dataclasses.replace(params, **changes)
+
+
+PATTERN = [int(bit) for bit in "1111010011011000001011111010010000111000"]
+
+
+# integration, sampling and the eye
+
+def test_noise_free_eye_is_the_bit_charge_over_c_in():
+    result = channel.simulate(PATTERN * 2, ideal())
+    signs = np.where(np.array(PATTERN) > 0, 1, -1)
+    # each change of level centred on a bit boundary takes a quarter of the 100 ps edge's
+    # full-swing charge from the bits on either side
+    changes = (signs != np.roll(signs, 1)).astype(int) + (signs != np.roll(signs, -1)).astype(int)
+    expected = 10e-6 * (BIT_S - changes * channel.EDGE_S / 4) / 400e-15
+    assert np.allclose(signs * result.step[40:], expected, rtol=2e-3)
+
+
+def test_latch_input_is_gain_times_step_plus_its_zero():
+    params = ideal(latch_zero=-3e-3)
+    result = channel.simulate(PATTERN, params)
+    assert np.allclose(result.latch, 5.0 * result.step - 3e-3)
+
+
+def test_light_late_by_a_quarter_bit_takes_a_quarter_from_the_bit_before():
+    bits = [0, 0, 1, 0, 0]
+    result = channel.simulate(bits, ideal(), phase=BIT_S / 4, periodic=False)
+    full = 10e-6 * BIT_S / 400e-15
+    # the one's window holds three quarters of its light and a quarter of the zero before
+    assert result.step[2] == pytest.approx(full * (0.75 - 0.25), rel=0.03)
+
+
+def test_tracking_lag_holds_a_ramp_tau_behind():
+    node = np.arange(20000) * 1e-3
+    tau = 100e-12
+    held = channel.track(node, tau)
+    lag = node[-1] - held[-1]
+    assert lag == pytest.approx(1e-3 * tau / channel.STEP_S, rel=0.01)
+
+
+def test_retrack_step_after_a_run_is_four_hold_capacitances_against_it():
+    params = ideal(c_hold=10e-15)
+    bits = [0, 1, 0, 1, 1, 1, 1, 1, 0, 1, 0]
+    result = channel.simulate(bits, params, periodic=False)
+    step = 10e-6 * BIT_S / 400e-15
+    # the last bit of the run holds the re-track of the third: 2.5 and 1.5 bits of lag
+    assert result.retrack[7] == pytest.approx(-4 * 10e-15 / 400e-15 * step, rel=0.15)
+    assert result.retrack[7] < 0
+
+
+def test_servo_takes_the_slow_light_and_leaves_the_fast():
+    servo = ideal().servo
+    strong = dataclasses.replace(servo, gms=300e-6, gota=3e-6)
+    assert abs(channel.servo_gain(1e3, strong)) == pytest.approx(1, abs=1e-3)
+    assert abs(channel.servo_gain(1e9, strong)) < 0.01
+
+
+def test_wander_of_a_long_run_opposes_it():
+    params = ideal(servo=dataclasses.replace(ideal().servo, gms=300e-6, gota=3e-6))
+    bits = [1] * 60 + [0] * 60
+    result = channel.simulate(bits, params, periodic=False)
+    assert result.wander[55] < 0
+    assert result.wander[115] > 0
+
+
+# noise, error rate, swing and bathtub
+
+def test_gaussian_tail_at_q_7_03_is_1e_12():
+    assert channel.q_for(1e-12) == pytest.approx(7.034, abs=0.01)
+    rate = channel.bit_error_rate(np.array([7.03e-3]), [1], 0.0, 1e-3)
+    assert rate == pytest.approx(1e-12, rel=0.05)
+
+
+def test_error_rate_counts_the_offset_against_ones():
+    ones = channel.bit_error_rate(np.array([5e-3]), [1], 1e-3, 1e-3)
+    zeros = channel.bit_error_rate(np.array([-5e-3]), [0], 1e-3, 1e-3)
+    assert ones == pytest.approx(channel.bit_error_rate(np.array([4e-3]), [1], 0.0, 1e-3))
+    assert zeros == pytest.approx(channel.bit_error_rate(np.array([6e-3]), [1], 0.0, 1e-3))
+
+
+def test_noise_sources_in_quadrature():
+    parts = channel.noise(ideal(c_hold=20e-15))
+    kt = channel.BOLTZMANN * 300.0
+    assert parts["ktc"] == pytest.approx(np.sqrt(2 * kt / 20e-15) / 0.8, rel=1e-6)
+    assert parts["pair"] == pytest.approx(1e-3 / 5.0)
+    assert parts["total"] == pytest.approx(np.sqrt(sum(parts[name] ** 2 for name in ("ktc", "shot", "sink", "pair"))))
+
+
+@pytest.mark.parametrize("steps", [[0.012, 0.008, -0.01, -0.015], [0.008, 0.012, -0.015, -0.01]])
+def test_worst_margin_in_either_order(steps):
+    bits = [1, 1, 0, 0]
+    assert channel.worst_margin(steps, bits, +1) == pytest.approx(0.008)
+    assert channel.worst_margin(steps, bits, -1) == pytest.approx(0.01)
+
+
+def test_swing_is_linear_in_the_offset_of_the_worse_polarity():
+    steps = np.array([0.02, -0.025])
+    bits = [1, 0]
+    sigma = 1e-3
+    base = channel.swing_for(1e-12, steps, bits, +1, 0.0, sigma)
+    assert base == pytest.approx(20e-6 * 7.034e-3 / 0.02, rel=1e-3)
+    worse = channel.swing_for(1e-12, steps, bits, +1, 2e-3, sigma)
+    assert worse - base == pytest.approx(20e-6 * 2e-3 / 0.02, rel=1e-6)
+    # the same offset helps when the zeros are the worse polarity
+    assert channel.swing_for(1e-12, steps, bits, -1, 2e-3, sigma) < channel.swing_for(1e-12, steps, bits, -1, 0.0, sigma)
+
+
+def test_swing_fails_when_the_worst_bit_is_wrong():
+    with pytest.raises(ModelError):
+        channel.swing_for(1e-12, np.array([-0.001, -0.02]), [1, 0], +1, 0.0, 1e-3)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_opening_of_a_known_bathtub(flip):
+    phases = np.linspace(-0.5, 0.5, 101)
+    # log rate falls 40 decades per UI from each wall, walls at -0.3 and +0.2
+    logs = np.maximum(-40 * (phases + 0.3), 40 * (phases - 0.2)) - 8
+    if flip:
+        phases, logs = -phases[::-1], logs[::-1]
+    width = channel.opening(phases, 10.0 ** logs, 1e-12)
+    assert width == pytest.approx(0.5 - 2 * 4 / 40, abs=0.002)
+
+
+def test_opening_is_zero_for_a_closed_eye():
+    phases = np.linspace(-0.5, 0.5, 11)
+    assert channel.opening(phases, np.full(11, 1e-6), 1e-12) == 0.0
+
+
+def test_parameters_refuse_a_negative_capacitance():
+    with pytest.raises(ModelError):
+        ideal(c_in=-1e-15).check()
+
+
+# block figures
+
+CORE = {"step_mv": 10, "hold_a_ns": 4.4, "hold_b_ns": 5.2, "fire_ns": 5.9, "retrack_ns": 6.5,
+        "gate_up_mv": 7.0, "gate_down_mv": -9.0, "latch_up_mv": 30.0, "latch_down_mv": -70.0,
+        "charge_up_fc": -35.6, "charge_down_fc": -35.4, "lag_up_mv": -25.0, "lag_down_mv": -35.0,
+        "offset_lo_mv": 2.0, "offset_hi_mv": 3.0, "bound_mv": 8.0, "center_mv": 3.0, "pair_noise_uv": 2500.0,
+        "lead_far_ps": 250.0, "lead_near_ps": 50.0}
+
+
+def with_late_steps(figures, tau, early):
+    figures = dict(figures)
+    transfer = (figures["gate_up_mv"] - figures["gate_down_mv"]) / 20
+    zero = (figures["gate_up_mv"] + figures["gate_down_mv"]) / 2
+    for name, lead in (("gate_far_mv", 250e-12), ("gate_near_mv", 50e-12)):
+        figures[name] = zero + transfer * 10 * blocks.late_fraction(tau, lead - early)
+    return figures
+
+
+def test_core_figures_give_transfer_gain_and_capacitances():
+    derived = blocks.core_parameters(with_late_steps(CORE, 100e-12, 30e-12))
+    assert derived["transfer"] == pytest.approx(0.8)
+    assert derived["gain"] == pytest.approx(5.0)
+    assert derived["latch_zero"] == pytest.approx(-0.02)
+    assert derived["c_x"] == pytest.approx(10e-15)
+    assert derived["c_hold"] == pytest.approx(20e-15)
+    assert derived["tracking"][0] == pytest.approx(100e-12, rel=0.02)
+    assert derived["tracking"][1] == pytest.approx(30e-12, abs=2e-12)
+    assert derived["b_after_a"] == pytest.approx(0.8e-9)
+
+
+def test_apertures_recovered_from_window_shares():
+    tau, b_after_a = 100e-12, 0.78e-9
+    truth = (-60e-12, 40e-12)
+    pulse = channel.window_response([blocks.WINDOW_RUNS[1]], tau, *truth, b_after_a)
+    shares = [channel.window_response([run], tau, *truth, b_after_a) / pulse for run in blocks.WINDOW_RUNS[2:]]
+    figures = {"base_gate_mv": 6.0, "pulse_gate_mv": 16.0, "first_gate_mv": 6.0 + 10 * shares[0],
+               "second_gate_mv": 6.0 + 10 * shares[1]}
+    early_a, early_b = blocks.apertures(figures, tau, b_after_a)
+    assert early_a == pytest.approx(truth[0], abs=2e-12)
+    assert early_b == pytest.approx(truth[1], abs=2e-12)
+
+
+def test_offset_search_pinned_to_a_bound_fails():
+    assert blocks.searched_offset(CORE) == pytest.approx(2.5e-3)
+    with pytest.raises(ModelError):
+        blocks.searched_offset(dict(CORE, offset_lo_mv=10.5, offset_hi_mv=11.0))
+    with pytest.raises(ModelError):
+        blocks.searched_offset(dict(CORE, offset_lo_mv=-5.0, offset_hi_mv=-4.5))
+
+
+@pytest.mark.parametrize("low, worse", [(0.0, 1), (-8.0, -1)])
+def test_worse_polarity_from_the_zero_step_decision(low, worse):
+    assert blocks.worse_polarity({"offset_lo_mv": low, "offset_hi_mv": low + 8}) == worse
+
+
+def test_figures_parsed_from_ngspice_output():
+    text = "tran3.gate_up_mv = 7.004000e+00\ncnode_ff = 4.58e+02,0.000000e+00\nnoise: fine\n"
+    figures = blocks.parse_figures(text, ["gate_up_mv", "cnode_ff"])
+    assert figures == {"gate_up_mv": 7.004, "cnode_ff": 458.0}
+
+
+@pytest.mark.parametrize("text", ["gate_up_mv = 7\n", "gate_up_mv = 7\ncnode_ff = nan\n",
+                                  "gate_up_mv = 7\ncnode_ff = 1\nError: measure out of interval\n",
+                                  "gate_up_mv = seven\ncnode_ff = 1\n"])
+def test_missing_or_garbled_figures_fail(text):
+    with pytest.raises(ModelError):
+        blocks.parse_figures(text, ["gate_up_mv", "cnode_ff"])
+
+
+def test_agreement_needs_a_transistor_figure():
+    assert bench.error_pct(0.09, 0.1) == pytest.approx(10.0)
+    assert bench.error_pct(0.11, 0.1) == pytest.approx(10.0)
+    with pytest.raises(ModelError):
+        bench.error_pct(0.1, float("nan"))
+
+
+def test_bench_without_its_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main(["model"]) == 1
+    assert bench.main(["agree"]) == 1
+    assert "swing_ua" not in capsys.readouterr().out
+
+
+def test_bench_with_a_missing_netlist_fails(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* nokit\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert bench.main(["model"]) == 1
