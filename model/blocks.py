@@ -5,9 +5,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import least_squares
 
-from .channel import EDGE_S, ModelError, Parameters, Servo, window_response
+from .channel import BIT_S, ModelError, Parameters, Servo, window_response
 
 DECKS = Path(__file__).resolve().parent / "decks"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -15,9 +15,6 @@ FIGURE = re.compile(r"^(?:[a-z]+[0-9]*\.)?([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)
 
 PHASE_S = 0.1e-9
 FRAME_S = 4e-9
-LEAD_FAR_S = 0.25e-9
-LEAD_NEAR_S = 0.05e-9
-STEP_WIDTH_S = EDGE_S
 
 
 @dataclass(frozen=True)
@@ -110,91 +107,62 @@ def run_deck(env, deck, required):
 # parameters from the block runs
 
 CORE_FIGURES = ["step_mv", "hold_a_ns", "hold_b_ns", "fire_ns", "retrack_ns", "gate_up_mv", "gate_down_mv",
-                "gate_far_mv", "gate_near_mv", "lead_far_ps", "lead_near_ps", "latch_up_mv", "latch_down_mv", "charge_up_fc", "charge_down_fc", "lag_up_mv",
-                "lag_down_mv", "offset_lo_mv", "offset_hi_mv", "bound_mv", "center_mv", "pair_noise_uv"]
-WINDOW_FIGURES = ["base_gate_mv", "pulse_gate_mv", "first_gate_mv", "second_gate_mv"]
+                "latch_up_mv", "latch_down_mv", "charge_up_fc", "charge_down_fc", "lag_up_mv", "lag_down_mv",
+                "offset_lo_mv", "offset_hi_mv", "bound_mv", "center_mv", "pair_noise_uv"]
+WINDOW_FIGURES = ["base_gate_mv", "pulse_gate_mv", "first_gate_mv", "second_gate_mv", "near_gate_mv"]
+WINDOW_SHARES = ["first_gate_mv", "second_gate_mv", "near_gate_mv"]
 
-# light of the window runs, in seconds from A's gate crossing: none, a short pulse in the
-# middle of the bit, the light from well before A to the middle, and from the middle to
-# well after B
-WINDOW_RUNS = [(0.0, 0.3e-9, 0.5e-9), (40e-6, 0.3e-9, 0.5e-9), (10e-6, -1.2e-9, 0.4e-9), (10e-6, 0.4e-9, 1.3e-9)]
+
+def window_runs(b_after_a):
+    """Light of the window runs as (current, on, off) in seconds from A's gate crossing, each
+    inside one bit whose edges sit on A's crossings as in the channel: none, a short pulse in
+    the middle, the first half, the second half, and the second half cut short 150 ps before
+    B's gate crossing. Light before A holds is left out, because it moves the held
+    difference by more than its charge does."""
+    return [(0.0, 0.3e-9, 0.5e-9), (40e-6, 0.3e-9, 0.5e-9), (10e-6, 0.0, 0.4e-9),
+            (10e-6, 0.4e-9, BIT_S), (10e-6, 0.4e-9, b_after_a - 0.15e-9)]
+
 
 NODE_FIGURES = ["gms_us", "gota_us", "cnode_ff", "filter_k", "filter_pole_mhz", "rz_kohm", "co_pf"]
 
 
-def late_fraction(tau, lead, width=STEP_WIDTH_S):
-    """Share of a step that a sampler of time constant tau holds when the step's linear edge
-    ends lead before the hold; the part of the edge after the hold is lost."""
-    start, end = -(lead + width), min(-lead, 0.0)
-    if start >= 0:
-        return 0.0
-    return ((end - start) - tau * (np.exp(end / tau) - np.exp(start / tau))) / width
-
-
-def tracking(far, near, lead_far=LEAD_FAR_S, lead_near=LEAD_NEAR_S):
-    """Time constant and aperture (how long before its gate's half-supply crossing a sampler
-    holds) that give the shares of the far and the near late step that it holds."""
-    def tau_for(early):
-        lead = lead_far - early
-        low, high = 1e-12, 2e-9
-        if not late_fraction(high, lead) < far < late_fraction(low, lead):
-            return None
-        return brentq(lambda tau: late_fraction(tau, lead) - far, low, high)
-
-    def mismatch(early):
-        tau = tau_for(early)
-        if tau is None:
-            return np.nan
-        return late_fraction(tau, lead_near - early) - near
-
-    earlies = np.linspace(-0.2e-9, lead_far - 0.01e-9, 200)
-    values = np.array([mismatch(early) for early in earlies])
-    for index in range(len(earlies) - 1):
-        if np.isfinite(values[index]) and np.isfinite(values[index + 1]) and values[index] * values[index + 1] <= 0:
-            early = brentq(mismatch, earlies[index], earlies[index + 1])
-            return tau_for(early), early
-    raise ModelError(f"late-step shares {far:.3f} and {near:.3f} fit no sampler")
-
-
-def apertures(figures, tau, b_after_a):
-    """Apertures of A and B (how long before their gates' half-supply crossings they hold, on
-    a node that light charges) from the window runs: the held share of the first and of the
-    second half of a bit, each against the pulse in the middle."""
+def window_fit(figures, b_after_a):
+    """Tracking time constant and apertures of A and B (how long before their gates'
+    half-supply crossings they hold, on a node that light charges) that best give the held
+    shares of the window runs against the pulse in the middle of the bit: the first half of
+    the bit bears on A's aperture, the second half on B's, and the second half cut short on
+    the time constant. A fit that misses a share by more than 0.05 fails."""
     pulse = figures["pulse_gate_mv"] - figures["base_gate_mv"]
     if pulse <= 0:
         raise ModelError("the window runs' pulse did not move the held difference")
-    measured = [(figures[name] - figures["base_gate_mv"]) / pulse for name in ("first_gate_mv", "second_gate_mv")]
+    measured = np.array([(figures[name] - figures["base_gate_mv"]) / pulse for name in WINDOW_SHARES])
+    runs = window_runs(b_after_a)
 
-    def shares(early_a, early_b):
-        reference = window_response([WINDOW_RUNS[1]], tau, early_a, early_b, b_after_a)
-        return [window_response([run], tau, early_a, early_b, b_after_a) / reference for run in WINDOW_RUNS[2:]]
+    def residuals(point):
+        tau, early_a, early_b = point * 1e-12
+        reference = window_response([runs[1]], tau, early_a, early_b, b_after_a)
+        shares = [window_response([run], tau, early_a, early_b, b_after_a) / reference for run in runs[2:]]
+        return np.array(shares) - measured
 
-    def solve(index, other):
-        def mismatch(early):
-            pair = (early, other) if index == 0 else (other, early)
-            return shares(*pair)[index] - measured[index]
-        low, high = -0.35e-9, 0.35e-9
-        if mismatch(low) * mismatch(high) > 0:
-            raise ModelError(f"window share {measured[index]:.3f} gives no aperture")
-        return brentq(mismatch, low, high, xtol=1e-13)
-
-    early_a, early_b = 0.0, 0.0
-    for _ in range(4):
-        early_a = solve(0, early_b)
-        early_b = solve(1, early_a)
-    return early_a, early_b
+    fit = least_squares(residuals, x0=[50.0, 0.0, 50.0], bounds=([2.0, -300.0, -300.0], [400.0, 300.0, 300.0]),
+                        diff_step=1e-3)
+    if np.max(np.abs(fit.fun)) > 0.05:
+        raise ModelError(f"no sampler gives the window shares {np.round(measured, 3).tolist()}")
+    tau, early_a, early_b = fit.x * 1e-12
+    return tau, early_a, early_b
 
 
 def window_settings(core):
     hold_a, hold_b, fire = (core[name] * 1e-9 for name in ("hold_a_ns", "hold_b_ns", "fire_ns"))
+    runs = window_runs(hold_b - hold_a)
     return {"hold_a": hold_a, "hold_b": hold_b, "fire": fire, "quiet_before": hold_a - 0.3e-9,
-            "quiet_after": hold_b + 0.3e-9, "runs": [run[0] for run in WINDOW_RUNS],
-            "on": [hold_a + run[1] for run in WINDOW_RUNS], "off": [hold_a + run[2] for run in WINDOW_RUNS]}
+            "quiet_after": hold_b + 0.3e-9, "runs": [run[0] for run in runs],
+            "on": [hold_a + run[1] for run in runs], "off": [hold_a + run[2] for run in runs]}
 
 
 def core_parameters(figures):
-    """Transfer, gain, re-track capacitance, hold capacitance and tracking time constant from
-    the core deck's steps of both signs and its late step."""
+    """Transfer, gain, re-track capacitance and hold capacitance from the core deck's steps of
+    both signs, and its hold, latch and re-track instants."""
     step = figures["step_mv"] * 1e-3
     gate_up, gate_down = figures["gate_up_mv"] * 1e-3, figures["gate_down_mv"] * 1e-3
     latch_up, latch_down = figures["latch_up_mv"] * 1e-3, figures["latch_down_mv"] * 1e-3
@@ -205,11 +173,6 @@ def core_parameters(figures):
     if lag == 0:
         raise ModelError("the held samples did not move with the step")
     transfer = (gate_up - gate_down) / (2 * step)
-    gate_zero = (gate_up + gate_down) / 2
-
-    def share(name):
-        return (figures[name] * 1e-3 - gate_zero) / (transfer * step)
-
     return {
         "transfer": transfer,
         "gain": (latch_up - latch_down) / (2 * step),
@@ -217,8 +180,6 @@ def core_parameters(figures):
         # the node moved by the step since A held and not since B held
         "c_x": charge / (2 * step),
         "c_hold": charge / lag,
-        "tracking": tracking(share("gate_far_mv"), share("gate_near_mv"),
-                             figures["lead_far_ps"] * 1e-12, figures["lead_near_ps"] * 1e-12),
         "retrack_after_a": (figures["retrack_ns"] - figures["hold_a_ns"]) * 1e-9,
         "b_after_a": (figures["hold_b_ns"] - figures["hold_a_ns"]) * 1e-9,
 
@@ -255,8 +216,7 @@ def parameters(core, node, window, offset, temp_c):
     the held gate follows part of the node's later moves."""
     derived = core_parameters(core)
     servo = servo_parameters(node)
-    tau = derived["tracking"][0]
-    early_a, early_b = apertures(window, tau, derived["b_after_a"])
+    tau, early_a, early_b = window_fit(window, derived["b_after_a"])
     params = Parameters(
         c_in=servo.c_eff - 4 * derived["c_x"],
         c_hold=derived["c_hold"],
@@ -280,8 +240,7 @@ def parameters(core, node, window, offset, temp_c):
 def measure(env, bisection_steps=4):
     """Block runs at this corner and sample: the drawn core (steps, late step and, with
     bisection_steps, the offset search) and the node with the servo."""
-    settings = {"vdd_value": env.vdd, "transfer_runs": 1, "bisection_steps": bisection_steps,
-                "lead_far": LEAD_FAR_S, "lead_near": LEAD_NEAR_S, "fire_given": 0}
+    settings = {"vdd_value": env.vdd, "transfer_runs": 1, "bisection_steps": bisection_steps, "fire_given": 0}
     core_deck = write_deck(env, "core", "core.sp", settings, includes=["benches/fixture.spice"])
     core = run_deck(env, core_deck, CORE_FIGURES)
     node = run_deck(env, write_deck(env, "node", "node.sp", {}), NODE_FIGURES)
@@ -298,8 +257,7 @@ def measure(env, bisection_steps=4):
 def polarity(env, fire):
     """The polarity that the systematic offset makes worse, from one decision of the core
     without mismatch on a zero step, read after the latch instant fire of the core deck."""
-    settings = {"vdd_value": env.vdd, "transfer_runs": 0, "bisection_steps": 1,
-                "lead_far": LEAD_FAR_S, "lead_near": LEAD_NEAR_S, "fire_given": fire}
+    settings = {"vdd_value": env.vdd, "transfer_runs": 0, "bisection_steps": 1, "fire_given": fire}
     deck = write_deck(env, "polarity", "core.sp", settings, header=nominal_header(env),
                       includes=["benches/fixture.spice"])
     return worse_polarity(run_deck(env, deck, ["offset_lo_mv", "offset_hi_mv"]))

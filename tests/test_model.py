@@ -152,41 +152,44 @@ def test_parameters_refuse_a_negative_capacitance():
 CORE = {"step_mv": 10, "hold_a_ns": 4.4, "hold_b_ns": 5.2, "fire_ns": 5.9, "retrack_ns": 6.5,
         "gate_up_mv": 7.0, "gate_down_mv": -9.0, "latch_up_mv": 30.0, "latch_down_mv": -70.0,
         "charge_up_fc": -35.6, "charge_down_fc": -35.4, "lag_up_mv": -25.0, "lag_down_mv": -35.0,
-        "offset_lo_mv": 2.0, "offset_hi_mv": 3.0, "bound_mv": 8.0, "center_mv": 3.0, "pair_noise_uv": 2500.0,
-        "lead_far_ps": 250.0, "lead_near_ps": 50.0}
-
-
-def with_late_steps(figures, tau, early):
-    figures = dict(figures)
-    transfer = (figures["gate_up_mv"] - figures["gate_down_mv"]) / 20
-    zero = (figures["gate_up_mv"] + figures["gate_down_mv"]) / 2
-    for name, lead in (("gate_far_mv", 250e-12), ("gate_near_mv", 50e-12)):
-        figures[name] = zero + transfer * 10 * blocks.late_fraction(tau, lead - early)
-    return figures
+        "offset_lo_mv": 2.0, "offset_hi_mv": 3.0, "bound_mv": 8.0, "center_mv": 3.0, "pair_noise_uv": 2500.0}
 
 
 def test_core_figures_give_transfer_gain_and_capacitances():
-    derived = blocks.core_parameters(with_late_steps(CORE, 100e-12, 30e-12))
+    derived = blocks.core_parameters(CORE)
     assert derived["transfer"] == pytest.approx(0.8)
     assert derived["gain"] == pytest.approx(5.0)
     assert derived["latch_zero"] == pytest.approx(-0.02)
     assert derived["c_x"] == pytest.approx(10e-15)
     assert derived["c_hold"] == pytest.approx(20e-15)
-    assert derived["tracking"][0] == pytest.approx(100e-12, rel=0.02)
-    assert derived["tracking"][1] == pytest.approx(30e-12, abs=2e-12)
     assert derived["b_after_a"] == pytest.approx(0.8e-9)
+    assert derived["retrack_after_a"] == pytest.approx(2.1e-9)
 
 
-def test_apertures_recovered_from_window_shares():
-    tau, b_after_a = 100e-12, 0.78e-9
-    truth = (-60e-12, 40e-12)
-    pulse = channel.window_response([blocks.WINDOW_RUNS[1]], tau, *truth, b_after_a)
-    shares = [channel.window_response([run], tau, *truth, b_after_a) / pulse for run in blocks.WINDOW_RUNS[2:]]
-    figures = {"base_gate_mv": 6.0, "pulse_gate_mv": 16.0, "first_gate_mv": 6.0 + 10 * shares[0],
-               "second_gate_mv": 6.0 + 10 * shares[1]}
-    early_a, early_b = blocks.apertures(figures, tau, b_after_a)
-    assert early_a == pytest.approx(truth[0], abs=2e-12)
-    assert early_b == pytest.approx(truth[1], abs=2e-12)
+def window_figures(tau, early_a, early_b, b_after_a):
+    runs = blocks.window_runs(b_after_a)
+    pulse = channel.window_response([runs[1]], tau, early_a, early_b, b_after_a)
+    figures = {"base_gate_mv": 6.0, "pulse_gate_mv": 16.0}
+    for name, run in zip(blocks.WINDOW_SHARES, runs[2:]):
+        figures[name] = 6.0 + 10 * channel.window_response([run], tau, early_a, early_b, b_after_a) / pulse
+    return figures
+
+
+def test_window_fit_recovers_a_known_sampler():
+    truth = (60e-12, -40e-12, 70e-12)
+    tau, early_a, early_b = blocks.window_fit(window_figures(*truth, 0.78e-9), 0.78e-9)
+    assert tau == pytest.approx(truth[0], abs=5e-12)
+    assert early_a == pytest.approx(truth[1], abs=5e-12)
+    assert early_b == pytest.approx(truth[2], abs=5e-12)
+
+
+def test_window_fit_fails_on_shares_no_sampler_gives():
+    figures = window_figures(60e-12, 0.0, 50e-12, 0.78e-9)
+    figures["near_gate_mv"] = figures["second_gate_mv"] + 3.0
+    with pytest.raises(ModelError):
+        blocks.window_fit(figures, 0.78e-9)
+    with pytest.raises(ModelError):
+        blocks.window_fit(dict(figures, pulse_gate_mv=5.0), 0.78e-9)
 
 
 def test_offset_search_pinned_to_a_bound_fails():

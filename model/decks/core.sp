@@ -3,7 +3,6 @@
 .param tbit=0.8n
 .param tph=0.1n
 .param dv=0
-.param tedge=4.6n
 
 vdd vdd 0 {vdd}
 vref vref 0 1.0
@@ -16,8 +15,8 @@ cw0 phb0 0 15f
 cw1 phb1 0 15f
 cw2 phb2 0 15f
 
-* the node steps by dv with a 100 ps edge centred on tedge
-vin vins 0 dc 1.0 ac 1 pwl(0 1.0 {tedge-50p} 1.0 {tedge+50p} {1.0+dv})
+* the node steps by dv between the two samples of the second frame
+vin vins 0 dc 1.0 ac 1 pwl(0 1.0 4.55n 1.0 4.65n {1.0+dv})
 rin vins vin 100
 cpd vin 0 150f
 cwin vin 0 20f
@@ -31,8 +30,7 @@ cload d 0 2f
 
 .control
 set num_threads=1
-* the runner defines vdd_value, transfer_runs, bisection_steps, lead_far, lead_near and
-* fire_given after .control
+* the runner defines vdd_value, transfer_runs, bisection_steps and fire_given after .control
 let half = 0.5 * vdd_value
 let step_mv = 10
 let step_v = 10e-3
@@ -48,9 +46,6 @@ let charge_up = 0
 let charge_down = 0
 let lag_up = 0
 let lag_down = 0
-let gate_near = 0
-let gate_far = 0
-let edge = 0
 let window_start = 0
 let window_end = 0
 let read_at = 0
@@ -118,37 +113,16 @@ if transfer_runs > 0
   let latch_down = latch_p - latch_n
   let charge_down = charge
   let lag_down = 2 * before_node - before_a - before_b
-
-  * late steps, whose edges end lead_far and lead_near before B holds, for the tracking
-  * time constant
-  let step_v = 10e-3
-  alterparam dv = $&step_v
-  let edge = hold_b - lead_far - 50e-12
-  alterparam tedge = $&edge
-  reset
-  tran 20p 6.0n
-  meas tran gate_b find v(xcore.xseg_xsample_hb) at=$&fire
-  meas tran gate_a find v(xcore.xseg_xsample_ha) at=$&fire
-  let gate_far = gate_b - gate_a
-  let edge = hold_b - lead_near - 50e-12
-  alterparam tedge = $&edge
-  reset
-  tran 20p 6.0n
-  meas tran gate_b find v(xcore.xseg_xsample_hb) at=$&fire
-  meas tran gate_a find v(xcore.xseg_xsample_ha) at=$&fire
-  let gate_near = gate_b - gate_a
-  let edge = 4.6e-9
-  alterparam tedge = $&edge
 end
 
-* signed offset by bisection of the decision, read 1.2 ns after the latch fires, round the
+* signed offset by bisection of the decision, read 1.8 ns after the latch fires, round the
 * pair's share from the steps; the latch's own offset is within the bound by far
 if transfer_runs > 0
-  let center = -(latch_up + latch_down) / (latch_up - latch_down) * step_v
+  let center = -(latch_up + latch_down) / (latch_up - latch_down) * step_mv * 1e-3
 end
 let lo = center - bound
 let hi = center + bound
-let read_at = fire + 1.2e-9
+let read_at = fire + 1.8e-9
 let read_end = read_at + 0.1e-9
 while count < bisection_steps
   let mid = (lo + hi) / 2
@@ -174,18 +148,14 @@ let bound_mv = bound * 1e3
 let center_mv = center * 1e3
 let gate_up_mv = gate_up * 1e3
 let gate_down_mv = gate_down * 1e3
-let gate_near_mv = gate_near * 1e3
-let gate_far_mv = gate_far * 1e3
-let lead_far_ps = lead_far * 1e12
-let lead_near_ps = lead_near * 1e12
 let latch_up_mv = latch_up * 1e3
 let latch_down_mv = latch_down * 1e3
 let charge_up_fc = charge_up * 1e15
 let charge_down_fc = charge_down * 1e15
 let lag_up_mv = lag_up * 1e3
 let lag_down_mv = lag_down * 1e3
-print step_mv hold_a_ns hold_b_ns fire_ns retrack_ns lead_far_ps lead_near_ps
-print gate_up_mv gate_down_mv gate_far_mv gate_near_mv latch_up_mv latch_down_mv
+print step_mv hold_a_ns hold_b_ns fire_ns retrack_ns
+print gate_up_mv gate_down_mv latch_up_mv latch_down_mv
 print charge_up_fc charge_down_fc lag_up_mv lag_down_mv offset_lo_mv offset_hi_mv bound_mv center_mv
 .endc
 .end

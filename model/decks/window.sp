@@ -38,11 +38,11 @@ set num_threads=1
 * ton and toff (runs, on, off) after .control
 let k = 0
 let value = 0
-let slot = vector(4)
+let slot = vector(5)
 let gate = 0 * slot
 let node = 0 * slot
 let stop = fire + 50e-12
-while k < 4
+while k < 5
   let value = runs[k]
   alterparam ilight = $&value
   let value = on[k]
@@ -63,8 +63,9 @@ let base_gate_mv = 1e3 * gate[0]
 let pulse_gate_mv = 1e3 * gate[1]
 let first_gate_mv = 1e3 * gate[2]
 let second_gate_mv = 1e3 * gate[3]
+let near_gate_mv = 1e3 * gate[4]
 let base_node_mv = 1e3 * node[0]
 let pulse_node_mv = 1e3 * node[1]
-print base_gate_mv pulse_gate_mv first_gate_mv second_gate_mv base_node_mv pulse_node_mv
+print base_gate_mv pulse_gate_mv first_gate_mv second_gate_mv near_gate_mv base_node_mv pulse_node_mv
 .endc
 .end
