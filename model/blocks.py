@@ -111,6 +111,7 @@ CORE_FIGURES = ["step_mv", "hold_a_ns", "hold_b_ns", "fire_ns", "retrack_ns", "g
                 "offset_lo_mv", "offset_hi_mv", "bound_mv", "center_mv", "pair_noise_uv"]
 WINDOW_FIGURES = ["base_gate_mv", "pulse_gate_mv", "first_gate_mv", "second_gate_mv", "near_gate_mv"]
 WINDOW_SHARES = ["first_gate_mv", "second_gate_mv", "near_gate_mv"]
+NODE_FIGURES = ["gms_us", "gota_us", "cnode_ff", "filter_k", "filter_pole_mhz", "rz_kohm", "co_pf"]
 
 
 def window_runs(b_after_a):
@@ -121,9 +122,6 @@ def window_runs(b_after_a):
     difference by more than its charge does."""
     return [(0.0, 0.3e-9, 0.5e-9), (40e-6, 0.3e-9, 0.5e-9), (10e-6, 0.0, 0.4e-9),
             (10e-6, 0.4e-9, BIT_S), (10e-6, 0.4e-9, b_after_a - 0.15e-9)]
-
-
-NODE_FIGURES = ["gms_us", "gota_us", "cnode_ff", "filter_k", "filter_pole_mhz", "rz_kohm", "co_pf"]
 
 
 def window_fit(figures, b_after_a):
@@ -182,7 +180,6 @@ def core_parameters(figures):
         "c_hold": charge / lag,
         "retrack_after_a": (figures["retrack_ns"] - figures["hold_a_ns"]) * 1e-9,
         "b_after_a": (figures["hold_b_ns"] - figures["hold_a_ns"]) * 1e-9,
-
         "hold_delay": figures["hold_a_ns"] * 1e-9 - FRAME_S - PHASE_S,
     }
 
@@ -238,13 +235,14 @@ def parameters(core, node, window, offset, temp_c):
 
 
 def measure(env, bisection_steps=4):
-    """Block runs at this corner and sample: the drawn core (steps, late step and, with
-    bisection_steps, the offset search) and the node with the servo."""
+    """Block runs at this corner and sample: the drawn core with its node held by a source
+    (steps of both signs, pair noise and, with bisection_steps, the offset search), the node
+    with the servo, and the drawn core on a node that light charges (window runs)."""
     settings = {"vdd_value": env.vdd, "transfer_runs": 1, "bisection_steps": bisection_steps, "fire_given": 0}
     core_deck = write_deck(env, "core", "core.sp", settings, includes=["benches/fixture.spice"])
     core = run_deck(env, core_deck, CORE_FIGURES)
     node = run_deck(env, write_deck(env, "node", "node.sp", {}), NODE_FIGURES)
-    # the rest of the node besides the photodiode, the spine and this segment
+    # the other four segments' share of the node besides the photodiode and the spine
     rest = 0.8 * (node["cnode_ff"] - 170.0) * 1e-15
     window_deck = write_deck(env, "window", "window.sp", window_settings(core), includes=["benches/fixture.spice"],
                              params={"crest": rest})
