@@ -10,7 +10,7 @@ from .channel import BIT_S, ModelError, bathtub, noise, opening, simulate, swing
 
 PATTERN = Path("tests/cases/pattern40.txt")
 PASSES = 3
-PHASES_UI = np.arange(-0.45, 0.4501, 0.0375)
+PHASES_UI = np.arange(-0.75, 0.7501, 0.0375)
 
 # a lone one, then a run of five ones and the lone zero after it; the channel deck starts the
 # light at 16.2 ns as the link bench does, so bit i is taken by segment i mod 5
