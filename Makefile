@@ -12,7 +12,7 @@ PATTERN := tests/cases/pattern40.txt
 
 STEP_CORNERS := ff_cold ss_hot
 
-.PHONY: all netlist rtl stim layout layout-png link test unit signoff pending plots servo-step crossed crossed-runs crossed-doc wake-sweep clean FORCE
+.PHONY: all netlist rtl stim layout layout-png link test unit signoff pending plots servo-step crossed crossed-runs crossed-doc wake-sweep model clean FORCE
 
 all: link
 
@@ -144,6 +144,23 @@ $(SWEEP_RUNS)/sweep_%.toml: Makefile
 # on a log that has no line for its level
 $(SWEEP_RUNS)/%.log: $(SWEEP_RUNS)/light_%.spice $(SWEEP_RUNS)/wake_%.sp $(SWEEP_RUNS)/sweep_%.toml FORCE
 	-signoff sim $(SWEEP_RUNS)/sweep_$*.toml wake_$* --corner tt --samples 0 -j 1 --out $(SWEEP_RUNS)/$* > $@ 2>&1
+
+# the model and its comparison with the transistors, outside CI (model/model.toml): one
+# model run at tt and at ss_hot, and the agree bench at the five corners
+MODEL_RUNS := build/model_runs
+AGREE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+model: netlist rtl layout
+	@mkdir -p $(MODEL_RUNS)
+	$(MAKE) --no-print-directory -j 2 $(MODEL_RUNS)/model_tt.log $(MODEL_RUNS)/model_ss_hot.log $(AGREE_CORNERS:%=$(MODEL_RUNS)/agree_%.log)
+	@cat $(MODEL_RUNS)/*.log | grep -E '^(model|agree) '
+
+# signoff sim exits 1 on a missed row, so its status is ignored here
+$(MODEL_RUNS)/model_%.log: FORCE
+	-signoff sim model/model.toml model --corner $* --samples 0 -j 1 --out $(MODEL_RUNS)/model_$* > $@ 2>&1
+
+$(MODEL_RUNS)/agree_%.log: FORCE
+	-signoff sim model/model.toml agree --corner $* --samples 0 -j 1 --out $(MODEL_RUNS)/agree_$* > $@ 2>&1
 
 # datasheet plots from the last whole run and the recorded sweeps
 plots:

@@ -35,9 +35,9 @@ The figures below are from the run of .ci/run in a clean clone on 2026-12-20 at 
 | power-down current | 2 uA | 0.35 uA | ff_hot | met |
 | active power | 3.5 mW | 2.55 mW | tt | met |
 | servo phase margin | 50 deg | 60.6 deg | ss_cold | met |
-| swing for BER 1e-12 (model) | 18 uA | | | model not built, pending |
-| bathtub opening (model, stretch) | 0.25 UI | | | model not built |
-| model agreement on the latch-input dv | 10 % | | | model not built, pending |
+| swing for BER 1e-12 (model) | 18 uA | 17.6 uA without mismatch | ss_hot, design run of make model | model misses the transistors, pending |
+| bathtub opening (model, stretch) | 0.25 UI | 0.41 UI without mismatch | tt, design run of make model | model misses the transistors |
+| model agreement on the latch-input dv | 10 % | 54.1 % | ss_cold (9.4 to 54.1 % over the corners), design runs of make model | missed, pending |
 | sequencer, failed checks against its model | 0 | 0 | RTL in Icarus | met |
 | sequencer, unknown outputs after reset | 0 | 0 | RTL in Icarus | met |
 | sequencer, routing DRC and antenna violations | 0 | 0 | stock flow, sky130hd | met |
@@ -54,7 +54,7 @@ CPU time of each bench in that run, from the start and end of each run's files (
 
 `make` netlists the cells, draws the layouts and runs the link bench at tt on the extracted segments without mismatch samples, which took 3.1 minutes in a fresh clone on 2026-12-20 and prints the bit errors, the power, the smallest latch-input difference and the measured hold delay. `make test` runs what CI runs: it builds every netlist, the layouts of hg_segment and hg_core, the sequencer and the stimuli from source, runs the unit tests of the project's measurements, among them those of the sequencer's bench and flow scripts, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
-Longer runs are make targets whose results are recorded in doc/: `make crossed` runs the short benches at the crossed corners of the specification's ranges (corners/crossed.toml, doc/crossed_corners.md), and `make servo-step` applies a step of average photocurrent to the channel (doc/servo_step.md). `make layout` writes the layouts under build/layout/, and `make layout-png` the pictures in doc/.
+Longer runs are make targets whose results are recorded in doc/: `make crossed` runs the short benches at the crossed corners of the specification's ranges (corners/crossed.toml, doc/crossed_corners.md), `make servo-step` applies a step of average photocurrent to the channel (doc/servo_step.md), and `make wake-sweep` runs the wake bench at averages from 0.75 to 1.25 of the nominal photocurrent (doc/wake_sweep.md). `make model` runs the Python model and its comparison with the transistors (model/model.toml), which stay out of CI until the model agrees with the transistors. `make layout` writes the layouts under build/layout/, and `make layout-png` the pictures in doc/.
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with the SKY130 kit under `$PDK_ROOT`, xschem, ngspice, Magic, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD and Yosys, and Python 3 with numpy, scipy and pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not met yet and every part not built yet.
 
@@ -67,6 +67,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | rtl/ | hg_seq and its co-simulation wrapper |
 | layout/ | Magic scripts of hg_core, hg_segment and their blocks |
 | flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow, and its timing session |
+| model/ | the Python model of the channel, its block decks, its benches and their configuration (make model) |
 | benches/ | ngspice decks and the scripts that read their waveforms |
 | signoff/ | sign-off configurations of the channel and of hg_core, the specification's limits, the pending list |
 | corners/ | the crossed corners, outside CI |
