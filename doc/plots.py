@@ -97,14 +97,18 @@ def step_plot(runs, output):
 
 
 def sweep_plot(runs, output):
-    levels, wakes, datas = [], [], []
+    levels, wakes, datas, failed = [], [], [], []
     for log in sorted(runs.glob("*.log"), key=lambda path: int(path.stem)):
         wake, data, _ = wake_sweep.read_run(log, int(log.stem))
-        if wake is not None:
+        if wake is None:
+            failed.append(int(log.stem))
+        else:
             levels.append(int(log.stem))
             wakes.append(wake)
             datas.append(data)
     figure, axis = plt.subplots(1, 1, figsize=(7, 3))
+    if failed:
+        axis.plot(failed, [1050] * len(failed), "x", color="red", label="no correct stretch with dvalid before the run ends")
     axis.plot(levels, wakes, "o-", color="black", label="first correct bit with dvalid high")
     axis.plot(levels, datas, "s--", color="grey", label="first bit of the correct stretch")
     axis.axhline(1000, color="red", linewidth=0.5)

@@ -82,7 +82,7 @@ In power-down the bias is off and IREF is open, the pair tails and the OTA are o
 | latch clocks on | 60 | len 1 |
 | data valid | 100 | dvalid 1 |
 
-When pd rises, every output takes its power-down state at once, and the sequencer's own clock stops at the next rising edge of PH0. The clock passes through an OR gate that PH0 meets first, and the gate's stop signal is a flop that only a rising edge of the gated clock can set, while PH0 is high, and that a release clears at once, so stopping the clock never makes an edge that PH0 did not make.
+When pd rises, every output takes its power-down state at once, and the sequencer's own clock stops at the next rising edge of PH0. The clock passes through an OR gate that PH0 meets first, and the gate's stop signal is a flop that only a rising edge of the gated clock can set, while PH0 is high, and that a release clears at once, so stopping the clock never makes an edge that PH0 did not make. The wake time holds for an average photocurrent near I_nom = 4 x IREF = 40 uA, because the preset sets the sink for I_nom: with the pattern around 35 to 45 uA the data is right by 402.5 ns after the release at tt, but around 30 and 50 uA the node runs 0.8 to 1.2 V from VREF after the clamps open and no correct stretch with dvalid high comes within 434 ns (doc/wake_sweep.md, make wake-sweep, extracted segments).
 
 hg_seq is checked in Icarus against a behavioural model of the table above (benches/seq_tb.sv). The bench covers pd rising in every cycle of a wake with PH0 running and with PH0 stopped, a release with PH0 stopped, pd pulses shorter than a cycle, reset pulses and runt first edges, and a second bench (benches/seq_reset.sv) counts unknown outputs from reset onward. The block is placed and routed by the stock OpenROAD flow on sky130hd (flow/, benches/seq_flow.py). PH0 meets an or2 gate first and nothing else, and the gate's enable is timed against both edges of PH0, because it may change only while PH0 is high.
 
@@ -153,5 +153,7 @@ The crossed corners of the supply and temperature ranges are in doc/crossed_corn
 ![wake transient at tt](wake_tt.png)
 
 ![step of average photocurrent](servo_step.png)
+
+![wake time against the average photocurrent](wake_sweep.png)
 
 The plots are made by doc/plots.py (`make plots`) from the waveforms of the run above and of `make servo-step`: the node and the decisions (filled: one, open: zero, red: error) on the last pass of the pattern at tt, the servo loop gain at the five corners, the wake transient at tt, and the node's mean over a pass after a 2 uA step of average photocurrent at ff_cold and ss_hot (schematic, runs on commit de4f26a; doc/servo_step.md). After the step the mean rises by 139 and 163 mV and is back within 10 mV of its earlier mean 581 and 784 ns after the step, the latter projected along the tail's time constant.

@@ -76,6 +76,8 @@ Side runs that were not kept: lvt samplers with the dummies off gave 5.6 mV with
 
 **Slow recovery from a step of average photocurrent.** In the step bench (`make servo-step`, with Co at 9 pF and the first-cut segments), a 2 uA step took the node's mean 161 mV up at ff_cold and 199 mV at ss_hot, and it was back within 10 mV only about 465 and 628 ns after the step. The node capacitance at the loop's frequencies was 291 and 296 fF, about 30 fF above the lone-bit C_in, because the hold capacitances are refreshed once per frame. With Co back at 5.4 pF and the segment as built (schematic, runs on commit de4f26a), the step takes the mean 139 and 163 mV up and it is back within 10 mV 581 and 784 ns after the step (projected along the tail), with 331 and 343 fF at the loop's frequencies (doc/servo_step.md). No row of the specification bounds it.
 
+**Wake off the nominal photocurrent.** The wake bench at tt with the pattern around 30, 35, 40, 45 and 50 uA (0.75 to 1.25 of I_nom = 4 x IREF) read a wake time of 398.5 ns at 40 and 45 uA, 402.5 ns at 35 uA with the data right only 4 ns after dvalid rose, and no correct stretch with dvalid high before the end of the run, 434 ns after the release, at 30 and 50 uA (make wake-sweep on commit 701361b, extracted segments). The preset sets the sink for I_nom, so after the clamps open the difference charges the node: it ran 0.78 V below VREF at 30 uA and 1.2 V above it at 50 uA, where the pMOS clamp's junction holds it, and about 0.3 V either way at 35 and 45 uA, while the OTA's 0.3 uA slews Co at about 56 mV/us. Not fixed: the preset would have to follow the photocurrent, for example by measuring it during PRE, and that change needs its own review (signoff/pending, wake_light_range).
+
 ## Sequencer
 
 **pd did not always force power-down.** In an Icarus run of hg_seq, pd fell at 20 ns and rose again at 25 ns with PH0 low, in the second cycle after the release. The clock enable fell at once with pd, so the OR gate made a rising edge that PH0 had not made, and that edge loaded pdb = 1 from the synchroniser's old state. With PH0 running, pdb and hold then carried a half-cycle runt. With PH0 stopped after pd, pdb stayed 1 for the 225 ns that pd was high, and the bias and every block that it feeds stayed on. Fix: pd and reset set every output to the power-down state asynchronously, so pdb, hold and pre fall together with len and dvalid. The gate's enable is a flop that only a rising edge of the gated clock can stop, while PH0 is high, and a release restarts it at once. The sequencer bench (benches/seq_tb.sv, against a behavioural model of the sequence) covers this case in every cycle of a wake with PH0 running and stopped, a release with PH0 stopped, pd pulses shorter than a cycle and a runt first edge; the earlier RTL fails it.
