@@ -85,3 +85,22 @@ proc draw_tracks {} {
         rect m2 [tcl::mathfunc::min {*}$span($key)] [expr {$y - 0.15}] [tcl::mathfunc::max {*}$span($key)] [expr {$y + 0.15}]
     }
 }
+
+# a port on a child's metal gets a copy of that metal in the top cell
+proc top_port {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    port_label $name $layer $x1 $y1 $x2 $y2
+}
+
+# the segment's ports, for hg_segment and for hg_core, which places it at the origin
+proc segment_ports {clk latch_x latch_y} {
+    top_port VDD m1 18 50 18.6 51
+    top_port VSS m1 -21 0 -20.4 1
+    top_port VIN m2 -0.2 46.2 0.2 46.6
+    top_port LEN m2 20 47.05 21 47.35
+    top_port PHA m2 -0.4 [expr {$clk + 1.95}] 0.4 [expr {$clk + 2.25}]
+    top_port PHB m2 6.9 [expr {$clk + 1.35}] 7.2 [expr {$clk + 1.65}]
+    top_port PHL m2 8.4 [expr {$clk + 1.95}] 8.7 [expr {$clk + 2.25}]
+    top_port VBN m2 -12 25.97 -11.6 26.27
+    top_port D m2 [expr {$latch_x + 16.9}] [expr {$latch_y + 9.75}] [expr {$latch_x + 17.18}] [expr {$latch_y + 10.05}]
+}

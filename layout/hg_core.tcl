@@ -44,19 +44,7 @@ foreach {x y1 y2} [list -8 66.8 67.4 [expr {$node(x) - 4.9}] 54.45 55.05] {
 }
 
 # ports on the cells' own metal get a copy of it in the top cell
-proc top_port {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    port_label $name $layer $x1 $y1 $x2 $y2
-}
-top_port VDD m1 18 50 18.6 51
-top_port VSS m1 -21 0 -20.4 1
-top_port VIN m2 -0.2 46.2 0.2 46.6
-top_port LEN m2 20 47.05 21 47.35
-top_port PHA m2 -0.4 [expr {$clk + 1.95}] 0.4 [expr {$clk + 2.25}]
-top_port PHB m2 6.9 [expr {$clk + 1.35}] 7.2 [expr {$clk + 1.65}]
-top_port PHL m2 8.4 [expr {$clk + 1.95}] 8.7 [expr {$clk + 2.25}]
-top_port VBN m2 -12 25.97 -11.6 26.27
-top_port D m2 [expr {$latch(x) + 16.9}] [expr {$latch(y) + 9.75}] [expr {$latch(x) + 17.18}] [expr {$latch(y) + 10.05}]
+segment_ports $clk $latch(x) $latch(y)
 top_port VREF m3 [expr {$node(x) - 2.65}] 36 [expr {$node(x) - 2.35}] 37
 top_port VG m2 $node(x) [expr {$node(y) + 0.75}] [expr {$node(x) + 0.3}] [expr {$node(y) + 1.05}]
 top_port HOLD m2 [expr {$node(x) - 4.4}] [expr {$node(y) + 1.35}] [expr {$node(x) - 4.1}] [expr {$node(y) + 1.65}]

@@ -90,20 +90,7 @@ rect m1 14 66.8 18.6 67.4
 rect m1 18 45.4 18.6 67.4
 rect m1 18.6 45 20.1 45.4
 
-# ports on the cells' own metal get a copy of it in the top cell
-proc top_port {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    port_label $name $layer $x1 $y1 $x2 $y2
-}
-port_label VDD m1 18 50 18.6 51
-port_label VSS m1 -21 0 -20.4 1
-port_label VIN m2 -0.2 46.2 0.2 46.6
-port_label LEN m2 20 47.05 21 47.35
-top_port PHA m2 -0.4 [expr {$clk + 1.95}] 0.4 [expr {$clk + 2.25}]
-top_port PHB m2 6.9 [expr {$clk + 1.35}] 7.2 [expr {$clk + 1.65}]
-top_port PHL m2 8.4 [expr {$clk + 1.95}] 8.7 [expr {$clk + 2.25}]
-top_port VBN m2 -12 25.97 -11.6 26.27
-top_port D m2 [expr {$latch(x) + 16.9}] [expr {$latch(y) + 9.75}] [expr {$latch(x) + 17.18}] [expr {$latch(y) + 10.05}]
+segment_ports $clk $latch(x) $latch(y)
 
 select top cell
 gds write build/layout/hg_segment.gds
