@@ -41,8 +41,8 @@ The figures below are from the run of .ci/run in a clean clone on 2026-12-20 at 
 | sequencer, failed checks against its model | 0 | 0 | RTL in Icarus | met |
 | sequencer, unknown outputs after reset | 0 | 0 | RTL in Icarus | met |
 | sequencer, routing DRC and antenna violations | 0 | 0 | stock flow, sky130hd | met |
-| sequencer, worst slack at the slow corner, 5 % derate | 0 ns | SEQ_SLOW ns | ss_100C_1v60, routed | met |
-| sequencer, worst slack at the fast corner, 5 % derate | 0 ns | SEQ_FAST ns | ff_n40C_1v95, routed | met |
+| sequencer, worst slack at the slow corner, 5 % derate | 0 ns | 0.166 ns | ss_100C_1v60, routed | met |
+| sequencer, worst slack at the fast corner, 5 % derate | 0 ns | 0.180 ns | ff_n40C_1v95, routed | met |
 
 hg_segment (5463 um2) and hg_core (5556 um2) are drawn by layout/hg_segment.tcl and layout/hg_core.tcl, and `signoff run signoff/hg_core.toml` ends SIGNOFF PASS: no DRC error in either deck, a layout-versus-schematic match for both cells, its own row (no wrong decision on a 6 mV node step of either sign at tt, ss_cold and ff_hot, extracted layout) and the crossed-drains fault caught by LVS.
 
