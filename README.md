@@ -23,7 +23,7 @@ hourglass-receiver is an optical receiver front-end macro for SKY130, built from
 
 ## Results
 
-The figures below are from the run of .ci/run in a clean clone on 2026-12-20 at commit de4f26a. Every segment is simulated extracted (hg_core for segment 0 with the input node, hg_segment for segments 1 to 4), and the other blocks are schematics with estimated wire loads; signoff labels such a run "on the schematic" because some cells have no layout. The worst corner is given; the datasheet has each corner.
+The figures below are from the run of .ci/run in a clean clone on 2026-12-20 at commit 698dac3; the runs at de4f26a and 889153c gave the same figures. Every segment is simulated extracted (hg_core for segment 0 with the input node, hg_segment for segments 1 to 4), and the other blocks are schematics with estimated wire loads; signoff labels such a run "on the schematic" because some cells have no layout. The worst corner is given; the datasheet has each corner.
 
 | row of the specification | limit | figure | where | status |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ hg_segment (5463 um2) and hg_core (5556 um2) are drawn by layout/hg_segment.tcl 
 
 The project's own rows: the smallest latch-input difference of any bit is 30.9 to 46.2 mV over the corners against 11 mV (met); the node's mean over the last pass stays within 29.8 mV of VREF in every mismatch sample against 50 mV (met); the segment's gain at 0.9 V of node falls by 25.7 % at ss_cold against 10 % (pending); the transfer is 0.81 to 0.84 against 0.9 to 1.1 and the systematic offset +0.6 to +3.6 mV against 1 mV (both pending).
 
-CPU time of each bench in that run, from the start and end of each run's files (each ngspice run is single-threaded): link 64 min for 25 runs (three passes of the pattern each), offset 12 min for 35 runs, wake 92 min for 5 runs (about 18 min each, with the light at a fixed phase and the run stopped 40 bits after dvalid), pd 1.3 min, range 0.6 min, servo 0.1 min, and hg_core's configuration with its layout fault about 1 min; 170 CPU-minutes in all (user and system time of .ci/run), and 29.6 minutes on 8 cores. On 2 cores the same work takes about 90 minutes.
+CPU time of each bench in that run, from the start and end of each run's files (each ngspice run is single-threaded): wake 98.5 min for 5 runs (about 20 min each, with the light at a fixed phase and the run stopped 40 bits after dvalid), link 70.3 min for 25 runs (three passes of the pattern each), offset 11.4 min for 35 runs, seq_flow 2.4 min (the stock flow on two threads), pd 1.3 min, range 0.6 min, servo and seq_tb under 0.1 min each, and hg_core's configuration with its layout fault about 1 min; 183.5 CPU-minutes in all (user and system time of .ci/run) and 32.7 minutes on 8 cores. The same work took 170 and 200.5 CPU-minutes, and 29.6 and 35.8 minutes, in the runs at de4f26a and 889153c, because the five wake runs start only after the link runs and their own time varies with the load. On 2 cores it takes about 95 minutes.
 
 ## Use
 

@@ -113,7 +113,7 @@ Every segment of the channel is simulated extracted: hg_core for segment 0 and h
 
 ## Results
 
-Every segment is simulated extracted (hg_core for segment 0, hg_segment for segments 1 to 4), and the other blocks are schematics with the estimated wire loads of hg_rx. The figures are from the run of .ci/run in a clean clone on 2026-12-20 at commit de4f26a, without mismatch unless a row says otherwise. The link bench judges the last of three passes of the 40-bit pattern.
+Every segment is simulated extracted (hg_core for segment 0, hg_segment for segments 1 to 4), and the other blocks are schematics with the estimated wire loads of hg_rx. The figures are from the run of .ci/run in a clean clone on 2026-12-20 at commit 698dac3 (the same as at de4f26a), without mismatch unless a row says otherwise. The link bench judges the last of three passes of the 40-bit pattern.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
