@@ -35,9 +35,9 @@ The figures below are from the run of .ci/run in a clean clone on 2026-12-20 at 
 | power-down current | 2 uA | 0.35 uA | ff_hot | met |
 | active power | 3.5 mW | 2.55 mW | tt | met |
 | servo phase margin | 50 deg | 60.6 deg | ss_cold | met |
-| swing for BER 1e-12 (model) | 18 uA | 17.6 uA without mismatch | ss_hot, design run of make model | model misses the transistors, pending |
-| bathtub opening (model, stretch) | 0.25 UI | 0.41 UI without mismatch | tt, design run of make model | model misses the transistors |
-| model agreement on the latch-input dv | 10 % | 54.1 % | ss_cold (9.4 to 54.1 % over the corners), design runs of make model | missed, pending |
+| swing for BER 1e-12 (model) | 18 uA | 17.6 uA without mismatch | ss_hot, make model on commit 5d65663 | model misses the transistors, pending |
+| bathtub opening (model, stretch) | 0.25 UI | 0.41 UI without mismatch | tt, make model on commit 5d65663 | model misses the transistors |
+| model agreement on the latch-input dv | 10 % | 54.1 % | ss_cold (9.4 to 54.1 % over the corners), make model on commit 5d65663 | missed, pending |
 | sequencer, failed checks against its model | 0 | 0 | RTL in Icarus | met |
 | sequencer, unknown outputs after reset | 0 | 0 | RTL in Icarus | met |
 | sequencer, routing DRC and antenna violations | 0 | 0 | stock flow, sky130hd | met |

@@ -106,7 +106,7 @@ Side runs that were not kept: lvt samplers with the dummies off gave 5.6 mV with
 
 Fix: the chains of GA and GB are wider (final stage pfet_01v8_hvt 3.5 um and nfet 1.2 um, the two before 2.9 and 2.0 um of pfet with 1.0 um nfets, first gates' nfets 1.0 and 2.0 um), with hg_segclk's n-well ring moved up to make room, which brings GA of the extracted core to 106 ps after the schematic's at tt; the segment is drawn as a cell of its own (layout/hg_segment.tcl), which hg_core places beside hg_node, so all five segments of the channel are extracted alike; the samplers' well is drawn tight round the diffusion with one tap on the spine (0.51 fF from GA into VIN); and the pair outputs rise beside the latch and run side by side on met4 to taps either side of its axis. The last change did not reduce the segments' offset: with every segment extracted the latch-input offset read 3 mV larger with it at tt and ss_hot, and it stays for its symmetry, not as a fix. With the first two changes the channel made no error at any corner (link bench, extracted hg_core and hg_segment). The extracted hold delays are 261 to 488 ps after the phase crossings over the corners, so the wake bench's fixed light edges moved from 0.27 to 0.375 ns after them, the middle of that range.
 
-**Systematic offset of the extracted segment.** The extracted segment read +5.6 mV on the offset bench at tt against +2.1 mV for its schematic, and in the channel the latch-input differences of ones were 26 to 32 mV against 61 to 68 mV for zeros at tt, ss_cold and ss_hot; 5 of 10 mismatch samples at ss_hot made errors, all on ones. Converting groups of the extracted couplings to ground one at a time (offset bench at tt, ngspice on edited copies of the extracted netlist) left +3.1 mV without the gate lines' couplings, +3.4 mV without the hold nodes', and -0.6 and +10.4 mV without those of the A side or of the B side alone: GA puts 0.20 fF into HA against 0.12 fF from GAB (the same on the B side), and a kick on HA moves the decision about 1.3 times as far as the same kick on HB. The dummies' length (0.15 to 0.25 um) moved the offset by less than 0.5 mV. Added symmetric coupling from GAB to HA and from GBB to HB moved the offset bench's figure by -10 to -15 mV per fF over the five corners, and the channel's balance about twice as fast: with 0.30 fF the offset bench read +0.6 mV at tt and -1.6 to +1.4 mV at the other corners, but the zeros became the weak side on the link bench (ones 50.4 mV, zeros 20.2 mV at ss_cold) and 7 of 10 mismatch samples at ss_cold made errors. Fix: each dummy's gate line comes down on met3 over its hold node's strap, 0.18 fF more on each side, which puts ones and zeros within 4 mV of each other at tt and ss_cold and within 8 mV at ss_hot (link bench, design runs: 49.7 and 46.2 mV at tt, 37.0 and 35.9 mV at ss_cold, 44.2 and 51.6 mV at ss_hot; at ff_cold and ff_hot 49.2 and 32.3, 41.6 and 30.9 mV). The offset bench, whose node does not move, is left off centre by this choice; its figures are in the README.
+**Systematic offset of the extracted segment.** The extracted segment read +5.6 mV on the offset bench at tt against +2.1 mV for its schematic, and in the channel the latch-input differences of ones were 26 to 32 mV against 61 to 68 mV for zeros at tt, ss_cold and ss_hot; 5 of 10 mismatch samples at ss_hot made errors, all on ones. Converting groups of the extracted couplings to ground one at a time (offset bench at tt, ngspice on edited copies of the extracted netlist) left +3.1 mV without the gate lines' couplings, +3.4 mV without the hold nodes', and -0.6 and +10.4 mV without those of the A side or of the B side alone: GA puts 0.20 fF into HA against 0.12 fF from GAB (the same on the B side), and a kick on HA moves the decision about 1.3 times as far as the same kick on HB. The dummies' length (0.15 to 0.25 um) moved the offset by less than 0.5 mV. Added symmetric coupling from GAB to HA and from GBB to HB moved the offset bench's figure by -10 to -15 mV per fF over the five corners, and the channel's balance about twice as fast: with 0.30 fF the offset bench read +0.6 mV at tt and -1.6 to +1.4 mV at the other corners, but the zeros became the weak side on the link bench (ones 50.4 mV, zeros 20.2 mV at ss_cold) and 7 of 10 mismatch samples at ss_cold made errors. Fix: each dummy's gate line comes down on met3 over its hold node's strap, 0.18 fF more on each side, which puts ones and zeros within 4 mV of each other at tt and ss_cold and within 8 mV at ss_hot (link bench, extracted segments, CI run at de4f26a: 49.7 and 46.2 mV at tt, 37.0 and 35.9 mV at ss_cold, 44.2 and 51.6 mV at ss_hot; at ff_cold and ff_hot 49.2 and 32.3, 41.6 and 30.9 mV). The offset bench, whose node does not move, is left off centre by this choice; its figures are in the README.
 
 **Well junction of the drawn segments.** Magic extracts only the area capacitance of the samplers' well on VIN, and the reference netlist of the drawn cells carries no diode. The channel (spice/hg_rx.spice) therefore carries the kit's substrate to n-well diode for each of the five segments with the drawn well's 17 um of edge and no area, so that the sidewall junction that the extraction lacks still loads VIN.
 
