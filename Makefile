@@ -145,8 +145,8 @@ $(SWEEP_RUNS)/sweep_%.toml: Makefile
 $(SWEEP_RUNS)/%.log: $(SWEEP_RUNS)/light_%.spice $(SWEEP_RUNS)/wake_%.sp $(SWEEP_RUNS)/sweep_%.toml FORCE
 	-signoff sim $(SWEEP_RUNS)/sweep_$*.toml wake_$* --corner tt --samples 0 -j 1 --out $(SWEEP_RUNS)/$* > $@ 2>&1
 
-# the model and its comparison with the transistors, outside CI (model/model.toml): one
-# model run at tt and at ss_hot, and the agree bench at the five corners
+# the model and its comparison with the transistors while designing: one model run at tt
+# and at ss_hot, and the agree bench at the five corners, without mismatch
 MODEL_RUNS := build/model_runs
 AGREE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
@@ -157,10 +157,10 @@ model: netlist rtl layout
 
 # signoff sim exits 1 on a missed row, so its status is ignored here
 $(MODEL_RUNS)/model_%.log: FORCE
-	-signoff sim model/model.toml model --corner $* --samples 0 -j 1 --out $(MODEL_RUNS)/model_$* > $@ 2>&1
+	-signoff sim signoff/hourglass.toml model --corner $* --samples 0 -j 1 --out $(MODEL_RUNS)/model_$* > $@ 2>&1
 
 $(MODEL_RUNS)/agree_%.log: FORCE
-	-signoff sim model/model.toml agree --corner $* --samples 0 -j 1 --out $(MODEL_RUNS)/agree_$* > $@ 2>&1
+	-signoff sim signoff/hourglass.toml agree --corner $* --samples 0 -j 1 --out $(MODEL_RUNS)/agree_$* > $@ 2>&1
 
 # datasheet plots from the last whole run and the recorded sweeps
 plots:

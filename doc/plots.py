@@ -18,7 +18,12 @@ import wake_post  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import wake_sweep  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import bench as model_bench  # noqa: E402
+from model import channel  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+SUPPLY = {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "ff_cold": 1.98, "ff_hot": 1.98}
 
 
 def link_plot(run, output):
@@ -121,6 +126,91 @@ def sweep_plot(runs, output):
     figure.savefig(output, dpi=90)
 
 
+def model_runs(run, corner):
+    """Parameters of the model runs at a corner: the run without mismatch first, then the samples."""
+    folders = [run / f"spec/model/{corner}"] + sorted((run / "spec/model").glob(f"{corner}_sample_*"),
+                                                      key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    loaded = [model_bench.load_parameters(folder / model_bench.PARAMETERS) for folder in folders]
+    if len(loaded) < 2:
+        raise SystemExit(f"no mismatch samples of the model at {corner} in {run}")
+    return loaded
+
+
+def last_pass(bits, params):
+    result = channel.simulate(bits * model_bench.PASSES, params)
+    return result.step[-len(bits):]
+
+
+def ber_plot(run, output):
+    bits = link_post.read_pattern("tests/cases/pattern40.txt")
+    swings = np.linspace(4e-6, 30e-6, 200)
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    crossing = []
+    for index, (params, worse) in enumerate(model_runs(run, "ss_hot")):
+        sigma = channel.noise(params)["total"]
+        step = last_pass(bits, params)
+        rate = channel.worst_bit_rate(swings, step, bits, worse, params.offset, sigma)
+        axes.semilogy(swings * 1e6, rate, color="black" if index == 0 else "grey",
+                      linewidth=1.2 if index == 0 else 0.4)
+        if index:
+            crossing.append(channel.swing_for(1e-12, step, bits, worse, params.offset, sigma))
+    three_sigma = np.mean(crossing) + 3 * np.std(crossing, ddof=1)
+    axes.axhline(1e-12, color="grey", linewidth=0.5)
+    axes.axvline(18, color="red", linewidth=0.6)
+    axes.axvline(three_sigma * 1e6, color="black", linestyle="--", linewidth=0.6)
+    axes.set_ylim(1e-16, 1)
+    axes.set_xlabel("photocurrent swing, peak to peak (uA)")
+    axes.set_ylabel("BER of the worst bit")
+    axes.set_title(f"model at ss_hot: no mismatch (black), {len(crossing)} samples (grey), "
+                   f"mean + 3 sigma at 1e-12 {three_sigma * 1e6:.1f} uA (dashed)", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def bits_plot(run, output, corner="ss_hot"):
+    """Latch-input difference of every bit of the pattern's last pass: link bench and model."""
+    bits = link_post.read_pattern("tests/cases/pattern40.txt")
+    time, waves = link_post.read_wrdata(run / f"spec/link/{corner}/link.dat", link_post.COLUMNS)
+    hold_delay = link_post.rising_delay(time, waves["ga0"], SUPPLY[corner], link_post.PHASE_NS)
+    latch_delay = link_post.rising_delay(time, waves["lck0"], SUPPLY[corner], link_post.LCK_PHASE_NS)
+    _, _, latch = link_post.signed_steps(time, waves, bits, hold_delay, latch_delay)
+    transistors = np.array([latch[p] for p in range(len(bits))])
+    params, _ = model_runs(run, corner)[0]
+    result = channel.simulate(bits * model_bench.PASSES, params)
+    signs = np.where(np.array(bits) > 0, 1.0, -1.0)
+    model = 1e3 * signs * result.latch[-len(bits):]
+    figure, axes = plt.subplots(figsize=(7, 3.2))
+    positions = np.arange(len(bits))
+    axes.plot(positions, transistors, "o", color="black", markersize=4, label="link bench (extracted segments)")
+    axes.plot(positions, model, "x", color="red", markersize=5, label="model")
+    axes.set_xlabel("bit of the pattern")
+    axes.set_ylabel("latch input, right sign positive (mV)")
+    axes.set_ylim(0, None)
+    axes.legend(fontsize=7)
+    axes.set_title(f"every bit at {corner}: smallest {transistors.min():.1f} mV (link), {model.min():.1f} mV (model)",
+                   fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def bathtub_plot(run, output):
+    bits = link_post.read_pattern("tests/cases/pattern40.txt")
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    phases = model_bench.PHASES_UI
+    for index, (params, _) in enumerate(model_runs(run, "tt")):
+        sigma = channel.noise(params)["total"]
+        rates = channel.bathtub(bits, params, sigma, params.offset, phases * channel.BIT_S, model_bench.PASSES)
+        axes.semilogy(phases, np.maximum(rates, 1e-30), color="black" if index == 0 else "grey",
+                      linewidth=1.2 if index == 0 else 0.4)
+    axes.axhline(1e-12, color="grey", linewidth=0.5)
+    axes.set_ylim(1e-20, 1)
+    axes.set_xlabel("phase of the light against the hold instants (UI)")
+    axes.set_ylabel("BER")
+    axes.set_title("model at tt, 20 uA pp: no mismatch (black) and mismatch samples (grey)", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", default="build/signoff/hourglass")
@@ -131,6 +221,9 @@ def main():
     link_plot(run, "doc/link_tt.png")
     servo_plot(run, "doc/servo_loop.png")
     wake_plot(run, "doc/wake_tt.png")
+    ber_plot(run, "doc/ber_swing.png")
+    bits_plot(run, "doc/model_bits.png")
+    bathtub_plot(run, "doc/bathtub_tt.png")
     if args.step_runs:
         step_plot(Path(args.step_runs), "doc/servo_step.png")
     if args.sweep_runs:

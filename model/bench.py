@@ -1,3 +1,5 @@
+import dataclasses
+import json
 import sys
 from pathlib import Path
 
@@ -6,17 +8,20 @@ import numpy as np
 from benches import link_post, stimulus
 
 from . import blocks
-from .channel import BIT_S, ModelError, bathtub, noise, opening, simulate, swing_for
+from .channel import BIT_S, ModelError, Parameters, Servo, bathtub, noise, opening, simulate, swing_for
 
 PATTERN = Path("tests/cases/pattern40.txt")
+PARAMETERS = "model_parameters.json"
 PASSES = 3
 PHASES_UI = np.arange(-0.75, 0.7501, 0.0375)
 
-# a lone one, then a run of five ones and the lone zero after it; the channel deck starts the
-# light at 16.2 ns as the link bench does, so bit i is taken by segment i mod 5
-AGREE_BITS = [0, 0, 1, 0, 0, 1, 1, 1, 1, 1, 0, 1, 1]
-AGREE_LONE = 2
-AGREE_RUN_END = 9
+# a lone one in segment 2 and one in segment 0, whose parameters the model takes, then a run of
+# five ones and the lone zero after it; the channel deck starts the light at 16.2 ns as the
+# link bench does, so bit i is taken by segment i mod 5
+AGREE_BITS = [0, 0, 1, 0, 0, 1, 0, 0, 1, 1, 1, 1, 1, 0, 1, 1]
+AGREE_OTHER = 2
+AGREE_LONE = 5
+AGREE_RUN_END = 12
 AGREE_START_NS = 16.2
 
 
@@ -28,17 +33,39 @@ def run_of_five_end(bits):
     return starts[0] + 4
 
 
+def save_parameters(path, params, worse):
+    """The run's parameters for the datasheet's curves (doc/plots.py)."""
+    values = dataclasses.asdict(params)
+    values["worse_polarity"] = worse
+    path.write_text(json.dumps(values, indent=1) + "\n")
+
+
+def load_parameters(path):
+    """Parameters and worse polarity that a model run saved; a missing or garbled file fails."""
+    try:
+        values = json.loads(Path(path).read_text())
+        worse = values.pop("worse_polarity")
+        servo = Servo(**values.pop("servo"))
+        params = Parameters(servo=servo, **values)
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ModelError(f"{path}: no model parameters ({error})") from error
+    params.check()
+    return params, worse
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 
 
 def model_figures(bits, params, sigma, worse):
-    """Swing for BER 1e-12 and 1e-10 at this sample's offset in the worse polarity, and the
-    bathtub's opening at 20 uA pp, at 1e-12 and 1e-9."""
+    """Swing for BER 1e-12 and 1e-10 at this sample's offset in the worse polarity, the
+    bathtub's opening at 20 uA pp, at 1e-12 and 1e-9, and the smallest latch-input difference
+    of the pattern, which the link bench also prints."""
     result = simulate(bits * PASSES, params)
     last = slice(len(bits) * (PASSES - 1), None)
     step = result.step[last]
+    signs = np.where(np.asarray(bits) > 0, 1.0, -1.0)
     run_end = run_of_five_end(bits)
     rates = bathtub(bits, params, sigma, params.offset, PHASES_UI * BIT_S, PASSES)
     return {
@@ -46,6 +73,7 @@ def model_figures(bits, params, sigma, worse):
         "swing_1e10_ua": 1e6 * swing_for(1e-10, step, bits, worse, params.offset, sigma),
         "bathtub_ui": opening(PHASES_UI, rates, 1e-12),
         "bathtub_1e9_ui": opening(PHASES_UI, rates, 1e-9),
+        "latch_min_mv": 1e3 * float(np.min(signs * result.latch[last])),
         "run_end_step_mv": 1e3 * step[run_end] * (1 if bits[run_end] else -1),
         "run_end_retrack_mv": 1e3 * result.retrack[last][run_end] * (1 if bits[run_end] else -1),
         "run_end_wander_mv": 1e3 * result.wander[last][run_end] * (1 if bits[run_end] else -1),
@@ -76,12 +104,13 @@ def parameter_figures(params, hold_delay, parts):
 def model_main():
     env = blocks.environment()
     bits = link_post.read_pattern(env.root / PATTERN)
-    params, hold_delay, core, _ = blocks.measure(env)
-    worse = blocks.polarity(env, core["fire_ns"] * 1e-9)
+    params, hold_delay, core, _, _, still = blocks.measure(env)
+    worse = blocks.polarity(env, core["fire_ns"] * 1e-9, still)
     parts = noise(params)
     figures = model_figures(bits, params, parts["total"], worse)
     figures["worse_polarity"] = worse
     figures.update(parameter_figures(params, hold_delay, parts))
+    save_parameters(env.folder / PARAMETERS, params, worse)
     return figures
 
 
@@ -112,13 +141,14 @@ def error_pct(model, transistors):
 
 def agree_main():
     env = blocks.environment()
-    params, hold_delay, _, _ = blocks.measure(env, bisection_steps=0)
+    params, hold_delay, _, _, bank, _ = blocks.measure(env, bisection_steps=0)
     model = simulate(AGREE_BITS, params, periodic=False).latch
     last_fire_ns = link_post.bit_times(AGREE_RUN_END + 1)[2]
     transistors = transistor_latch(env, AGREE_BITS, last_fire_ns + 0.5)
     figures = {
         "dv_err_pct": error_pct(model[AGREE_LONE], transistors[AGREE_LONE]),
         "run_end_err_pct": error_pct(model[AGREE_RUN_END], transistors[AGREE_RUN_END]),
+        "lone_segment2_err_pct": error_pct(model[AGREE_OTHER], transistors[AGREE_OTHER]),
         "lone_model_mv": model[AGREE_LONE] * 1e3,
         "lone_transistors_mv": transistors[AGREE_LONE] * 1e3,
         "run_end_model_mv": model[AGREE_RUN_END] * 1e3,
@@ -128,6 +158,10 @@ def agree_main():
         "c_in_ff": params.c_in * 1e15,
         "hold_delay_ps": hold_delay * 1e12,
     }
+    figures.update({name: value for name, value in bank.items() if name.startswith("zero")})
+    figures.update({"bank_late_ps": bank["bank_late_ps"], "tau_ps": params.tau * 1e12,
+                    "aperture_a_ps": params.early_a * 1e12, "aperture_b_ps": params.early_b * 1e12,
+                    "gain": params.gain})
     return figures
 
 

@@ -109,7 +109,6 @@ def run_deck(env, deck, required):
 CORE_FIGURES = ["step_mv", "hold_a_ns", "hold_b_ns", "fire_ns", "retrack_ns", "gate_up_mv", "gate_down_mv",
                 "latch_up_mv", "latch_down_mv", "charge_up_fc", "charge_down_fc", "lag_up_mv", "lag_down_mv",
                 "offset_lo_mv", "offset_hi_mv", "bound_mv", "center_mv", "pair_noise_uv"]
-WINDOW_FIGURES = ["base_gate_mv", "pulse_gate_mv", "first_gate_mv", "second_gate_mv", "near_gate_mv"]
 WINDOW_SHARES = ["first_gate_mv", "second_gate_mv", "near_gate_mv"]
 NODE_FIGURES = ["gms_us", "gota_us", "cnode_ff", "filter_k", "filter_pole_mhz", "rz_kohm", "co_pf"]
 
@@ -124,17 +123,18 @@ def window_runs(b_after_a):
             (10e-6, 0.4e-9, BIT_S), (10e-6, 0.4e-9, b_after_a - 0.15e-9)]
 
 
-def window_fit(figures, b_after_a):
+def window_fit(figures, b_after_a, late=0.0):
     """Tracking time constant and apertures of A and B (how long before their gates'
     half-supply crossings they hold, on a node that light charges) that best give the held
     shares of the window runs against the pulse in the middle of the bit: the first half of
     the bit bears on A's aperture, the second half on B's, and the second half cut short on
-    the time constant. A fit that misses a share by more than 0.05 fails."""
+    the time constant. The runs' light sat late before A's crossing. A fit that misses a
+    share by more than 0.05 fails."""
     pulse = figures["pulse_gate_mv"] - figures["base_gate_mv"]
     if pulse <= 0:
         raise ModelError("the window runs' pulse did not move the held difference")
     measured = np.array([(figures[name] - figures["base_gate_mv"]) / pulse for name in WINDOW_SHARES])
-    runs = window_runs(b_after_a)
+    runs = [(current, on - late, off - late) for current, on, off in window_runs(b_after_a)]
 
     def residuals(point):
         tau, early_a, early_b = point * 1e-12
@@ -150,12 +150,73 @@ def window_fit(figures, b_after_a):
     return tau, early_a, early_b
 
 
-def window_settings(core):
-    hold_a, hold_b, fire = (core[name] * 1e-9 for name in ("hold_a_ns", "hold_b_ns", "fire_ns"))
-    runs = window_runs(hold_b - hold_a)
-    return {"hold_a": hold_a, "hold_b": hold_b, "fire": fire, "quiet_before": hold_a - 0.3e-9,
-            "quiet_after": hold_b + 0.3e-9, "runs": [run[0] for run in runs],
-            "on": [hold_a + run[1] for run in runs], "off": [hold_a + run[2] for run in runs]}
+BANK_FRAMES = ["base", "pulse", "first", "second", "near"]
+BANK_COLUMNS = ["vin", "ga0", "lck0", "gate0", "x0", "x1", "x2", "x3", "x4"]
+FRAME_NS = 4.0
+
+
+def bank_light(b_after_a):
+    """Pieces of light as (current, on, off) in seconds from segment 0's A crossing of the
+    second frame: each window run in a frame of its own, from the second frame on, and after
+    each piece the same piece negative two bits later, so that the node's level returns; the
+    first frame has no light and gives every segment's latch input on a still node."""
+    pieces = []
+    for frame, (current, on, off) in enumerate(window_runs(b_after_a)[1:], start=1):
+        start = frame * FRAME_NS * 1e-9
+        pieces.append((current, start + on, start + off))
+        pieces.append((-current, start + 2 * BIT_S + on, start + 2 * BIT_S + off))
+    return pieces
+
+
+def light_points(pieces, edge=0.1e-9):
+    """Corner points (seconds, amperes) of the sum of the pieces, each with linear edges."""
+    corners = sorted({0.0} | {t + sign * edge / 2 for _, on, off in pieces for t in (on, off) for sign in (-1, 1)})
+    points = []
+    for instant in corners:
+        value = 0.0
+        for current, on, off in pieces:
+            value += current * np.interp(instant, [on - edge / 2, on + edge / 2, off - edge / 2, off + edge / 2],
+                                         [0, 1, 1, 0], left=0, right=0)
+        points.append((instant, value))
+    return points
+
+
+def bank_subcircuit(points, delay):
+    """The light of the bank deck, every corner point moved by delay."""
+    body = " ".join(f"{t + delay:.6e} {i:.6e}" for t, i in points)
+    return "\n".join([".subckt hg_bank_light VIN VSS", "cpd VIN VSS 150f", f"ipd VSS VIN pwl(0 0 {body})",
+                       ".ends hg_bank_light"])
+
+
+def crossing(time, wave, level, after):
+    """First rising crossing of level after the instant after, interpolated."""
+    above = wave > level
+    for index in np.nonzero(~above[:-1] & above[1:])[0]:
+        if time[index + 1] > after:
+            t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise ModelError(f"no rising crossing after {after * 1e9:.2f} ns")
+
+
+def bank_figures(time, waves, placed, vdd):
+    """A's crossing of segment 0 in the still frame next to the instant placed, and the held
+    difference and latch input of segment 0 in each frame of the bank run and every segment's
+    latch input in the still frame, at the latch instants."""
+    hold = crossing(time, waves["ga0"], vdd / 2, placed - 0.3e-9)
+    if abs(hold - placed) > 0.2e-9:
+        raise ModelError(f"A holds {(hold - placed) * 1e12:.0f} ps from where the light was placed")
+    fire = crossing(time, waves["lck0"], vdd / 2, hold)
+    figures = {"bank_hold_ns": hold * 1e9, "bank_late_ps": (hold - placed) * 1e12, "bank_fire_ns": fire * 1e9}
+    for frame, name in enumerate(BANK_FRAMES):
+        instant = fire + frame * FRAME_NS * 1e-9
+        if instant > time[-1]:
+            raise ModelError(f"the bank run ends before the {name} frame's latch instant")
+        figures[f"{name}_gate_mv"] = 1e3 * float(np.interp(instant, time, waves["gate0"]))
+        figures[f"{name}_latch_mv"] = 1e3 * float(np.interp(instant, time, waves["x0"]))
+    for segment in range(5):
+        instant = fire + segment * BIT_S
+        figures[f"zero{segment}_mv"] = 1e3 * float(np.interp(instant, time, waves[f"x{segment}"]))
+    return figures
 
 
 def core_parameters(figures):
@@ -194,9 +255,9 @@ def searched_offset(figures):
 
 
 def worse_polarity(figures):
-    """+1 where the mismatch-free core decides zero on a zero step, so that ones need more
-    signal, and -1 where it decides one."""
-    return 1 if figures["offset_lo_mv"] >= 0 else -1
+    """+1 where the mismatch-free core decides zero on a step at the search's centre, so that
+    ones need more signal, and -1 where it decides one."""
+    return 1 if figures["offset_lo_mv"] >= figures["center_mv"] else -1
 
 
 def servo_parameters(figures):
@@ -205,15 +266,22 @@ def servo_parameters(figures):
                  co=figures["co_pf"] * 1e-12, c_eff=figures["cnode_ff"] * 1e-15)
 
 
-def parameters(core, node, window, offset, temp_c):
+def parameters(core, node, bank, offset, temp_c, core_nominal=None):
     """The model's parameters. Every sampler tracks in the node deck, while four of the ten
     hold at any instant of a bit, so C_in is the node's capacitance less four times the charge
     that a re-tracking side takes per volt that the node moved since it held (C_x). The
     re-track step itself takes the hold capacitance times the held node's own lag, because
-    the held gate follows part of the node's later moves."""
+    the held gate follows part of the node's later moves. The latch input on a still node
+    comes from the bank run, where the other segments' clocks and re-tracks reach the node as
+    in the channel; its difference from the core deck's latch input at zero step, both
+    without mismatch, is the node step (still) that a still node in the channel stands for,
+    and the offset moves by it."""
     derived = core_parameters(core)
+    nominal = core_parameters(core_nominal or core)
     servo = servo_parameters(node)
-    tau, early_a, early_b = window_fit(window, derived["b_after_a"])
+    tau, early_a, early_b = window_fit(bank, derived["b_after_a"], bank["bank_late_ps"] * 1e-12)
+    latch_zero = bank["zero0_mv"] * 1e-3
+    still = (latch_zero - nominal["latch_zero"]) / nominal["gain"]
     params = Parameters(
         c_in=servo.c_eff - 4 * derived["c_x"],
         c_hold=derived["c_hold"],
@@ -224,38 +292,70 @@ def parameters(core, node, window, offset, temp_c):
         retrack_after_a=derived["retrack_after_a"],
         transfer=derived["transfer"],
         gain=derived["gain"],
-        latch_zero=derived["latch_zero"],
-        offset=offset,
+        latch_zero=latch_zero,
+        offset=offset - still,
         pair_noise=core["pair_noise_uv"] * 1e-6,
         temp_k=temp_c + 273.15,
         servo=servo,
     )
     params.check()
-    return params, derived["hold_delay"]
+    return params, derived["hold_delay"], still
+
+
+def bank_run(env, core, header):
+    """The bank deck with its light, and its figures from the waveforms it wrote."""
+    b_after_a = (core["hold_b_ns"] - core["hold_a_ns"]) * 1e-9
+    light = env.folder / "light_bank.spice"
+    placed = core["hold_a_ns"] * 1e-9
+    light.write_text(bank_subcircuit(light_points(bank_light(b_after_a)), placed) + "\n")
+    stop_ns = core["fire_ns"] + (len(BANK_FRAMES) - 1) * FRAME_NS + 0.3
+    deck = write_deck(env, "bank", "bank.sp", {"vdd_value": env.vdd, "stop_ns": stop_ns}, header=header,
+                      includes=["benches/fixture.spice", light])
+    path = env.folder / "bank.dat"
+    path.unlink(missing_ok=True)
+    run_deck(env, deck, [])
+    if not path.is_file():
+        raise ModelError("the bank run wrote no waveforms")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ModelError(f"bank.dat: unreadable ({error})") from error
+    if data.shape[0] < 10 or data.shape[1] != 2 * len(BANK_COLUMNS):
+        raise ModelError(f"bank.dat: expected {2 * len(BANK_COLUMNS)} columns")
+    waves = {name: data[:, 2 * index + 1] for index, name in enumerate(BANK_COLUMNS)}
+    return bank_figures(data[:, 0], waves, placed, env.vdd)
 
 
 def measure(env, bisection_steps=4):
     """Block runs at this corner and sample: the drawn core with its node held by a source
     (steps of both signs, pair noise and, with bisection_steps, the offset search), the node
-    with the servo, and the drawn core on a node that light charges (window runs)."""
-    settings = {"vdd_value": env.vdd, "transfer_runs": 1, "bisection_steps": bisection_steps, "fire_given": 0}
+    with the servo, and the five drawn segments on a node that light charges (bank run). Each
+    deck draws its own mismatch, so the bank runs without it, and the core's steps are run
+    again without it for the bank's still node to be set against."""
+    settings = {"vdd_value": env.vdd, "transfer_runs": 1, "bisection_steps": bisection_steps, "fire_given": 0,
+                "center_given": 0}
     core_deck = write_deck(env, "core", "core.sp", settings, includes=["benches/fixture.spice"])
     core = run_deck(env, core_deck, CORE_FIGURES)
     node = run_deck(env, write_deck(env, "node", "node.sp", {}), NODE_FIGURES)
-    # the other four segments' share of the node besides the photodiode and the spine
-    rest = 0.8 * (node["cnode_ff"] - 170.0) * 1e-15
-    window_deck = write_deck(env, "window", "window.sp", window_settings(core), includes=["benches/fixture.spice"],
-                             params={"crest": rest})
-    window = run_deck(env, window_deck, WINDOW_FIGURES)
+    header = nominal_header(env)
+    core_nominal = core
+    if header.read_text() != env.header.read_text():
+        settings = dict(settings, bisection_steps=0)
+        deck = write_deck(env, "core_nominal", "core.sp", settings, header=header, includes=["benches/fixture.spice"])
+        core_nominal = run_deck(env, deck, CORE_FIGURES)
+    bank = bank_run(env, core_nominal, header)
     offset = searched_offset(core) if bisection_steps else 0.0
-    params, hold_delay = parameters(core, node, window, offset, env.temp_c)
-    return params, hold_delay, core, node
+    params, hold_delay, still = parameters(core, node, bank, offset, env.temp_c, core_nominal)
+    return params, hold_delay, core, node, bank, still
 
 
-def polarity(env, fire):
+def polarity(env, fire, center):
     """The polarity that the systematic offset makes worse, from one decision of the core
-    without mismatch on a zero step, read after the latch instant fire of the core deck."""
-    settings = {"vdd_value": env.vdd, "transfer_runs": 0, "bisection_steps": 1, "fire_given": fire}
+    without mismatch, read after the latch instant fire of the core deck, on the node step
+    center that stands for a still node in the channel (the bank's latch input on a still
+    node less the core's, over the gain)."""
+    settings = {"vdd_value": env.vdd, "transfer_runs": 0, "bisection_steps": 1, "fire_given": fire,
+                "center_given": center}
     deck = write_deck(env, "polarity", "core.sp", settings, header=nominal_header(env),
                       includes=["benches/fixture.spice"])
-    return worse_polarity(run_deck(env, deck, ["offset_lo_mv", "offset_hi_mv"]))
+    return worse_polarity(run_deck(env, deck, ["offset_lo_mv", "offset_hi_mv", "center_mv"]))

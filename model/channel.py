@@ -271,6 +271,15 @@ def swing_for(ber, step, bits, worse, offset, sigma, swing=SWING_A):
     return swing * (worse * offset + q_for(ber) * sigma) / margin
 
 
+def worst_bit_rate(swing, step, bits, worse, offset, sigma, reference=SWING_A):
+    """Error probability of the worst bit of the worse polarity at the given swing, with the
+    node steps taken at the reference swing; the inverse of swing_for."""
+    if sigma <= 0:
+        raise ModelError("noise sigma must be positive")
+    margin = worst_margin(step, bits, worse)
+    return ndtr(-(margin * np.asarray(swing, dtype=float) / reference - worse * offset) / sigma)
+
+
 def opening(phases, rates, ber):
     """Width of the stretch of phases round the best one where the error rate is at most ber,
     with its ends interpolated on the logarithm of the rate."""

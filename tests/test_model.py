@@ -200,9 +200,103 @@ def test_offset_search_pinned_to_a_bound_fails():
         blocks.searched_offset(dict(CORE, offset_lo_mv=-5.0, offset_hi_mv=-4.5))
 
 
-@pytest.mark.parametrize("low, worse", [(0.0, 1), (-8.0, -1)])
-def test_worse_polarity_from_the_zero_step_decision(low, worse):
-    assert blocks.worse_polarity({"offset_lo_mv": low, "offset_hi_mv": low + 8}) == worse
+@pytest.mark.parametrize("center, low, worse", [(0.0, 0.0, 1), (0.0, -8.0, -1), (-1.5, -1.5, 1), (1.5, -6.5, -1)])
+def test_worse_polarity_from_the_decision_at_the_centre(center, low, worse):
+    assert blocks.worse_polarity({"offset_lo_mv": low, "offset_hi_mv": low + 8, "center_mv": center}) == worse
+
+
+# bank run
+
+def test_bank_light_returns_the_node_to_its_level():
+    pieces = blocks.bank_light(0.78e-9)
+    assert len(pieces) == 2 * (len(blocks.BANK_FRAMES) - 1)
+    assert sum(current * (off - on) for current, on, off in pieces) == pytest.approx(0, abs=1e-22)
+    # the pulse sits in the middle of segment 0's bit one frame after the still frame, its
+    # return two bits later
+    assert pieces[0] == pytest.approx((40e-6, 4.3e-9, 4.5e-9))
+    assert pieces[1] == pytest.approx((-40e-6, 5.9e-9, 6.1e-9))
+
+
+def test_light_points_of_one_piece_and_of_two_that_meet():
+    points = np.array(blocks.light_points([(10e-6, 1e-9, 2e-9)]))
+    expected = [(0, 0), (0.95e-9, 0), (1.05e-9, 10e-6), (1.95e-9, 10e-6), (2.05e-9, 0)]
+    assert np.allclose(points, expected, rtol=1e-9, atol=1e-15)
+    joined = np.array(blocks.light_points([(10e-6, 1e-9, 2e-9), (-10e-6, 2e-9, 3e-9)]))
+    assert np.interp(1.95e-9, *joined.T) == pytest.approx(10e-6)
+    assert np.interp(2.05e-9, *joined.T) == pytest.approx(-10e-6)
+
+
+def bank_waves(hold, fire, gates, latches, zeros):
+    """Waveforms of a bank run that hold each frame's figures for 0.4 ns round its latch instant."""
+    time = np.arange(0, 30e-9, 10e-12)
+    waves = {name: np.zeros_like(time) for name in blocks.BANK_COLUMNS}
+    waves["lck0"] = np.where(np.mod(time - fire, 4e-9) < 1e-9, 1.8, 0.0)
+    waves["lck0"][time < 1e-9] = 0.0
+    waves["ga0"] = np.where(np.mod(time - hold, 4e-9) < 2e-9, 1.8, 0.0)
+    waves["ga0"][time < 1e-9] = 0.0
+    for frame, (gate, latch) in enumerate(zip(gates, latches)):
+        near = np.abs(time - (fire + frame * 4e-9)) < 0.2e-9
+        waves["gate0"][near] = gate
+        waves["x0"][near] = latch
+    for segment, zero in enumerate(zeros[1:], start=1):
+        near = np.abs(time - (fire + segment * 0.8e-9)) < 0.2e-9
+        waves[f"x{segment}"][near] = zero
+    return time, waves
+
+
+def test_bank_figures_read_each_frame_at_its_latch_instant():
+    gates = [-1.6e-3, 14.4e-3, 6.0e-3, 4.3e-3, 2.8e-3]
+    latches = [-7.6e-3, 87.4e-3, 39.4e-3, 23.7e-3, 16.0e-3]
+    zeros = [-7.6e-3, -5.3e-3, -0.8e-3, -1.8e-3, -5.1e-3]
+    time, waves = bank_waves(4.45e-9, 5.9e-9, gates, latches, zeros)
+    figures = blocks.bank_figures(time, waves, 4.43e-9, 1.8)
+    assert figures["bank_late_ps"] == pytest.approx(20, abs=6)
+    assert figures["bank_fire_ns"] == pytest.approx(5.9, abs=0.011)
+    assert [figures[f"{name}_gate_mv"] for name in blocks.BANK_FRAMES] == pytest.approx([1e3 * g for g in gates])
+    assert [figures[f"{name}_latch_mv"] for name in blocks.BANK_FRAMES] == pytest.approx([1e3 * v for v in latches])
+    assert [figures[f"zero{k}_mv"] for k in range(5)] == pytest.approx([1e3 * z for z in zeros])
+
+
+def test_bank_figures_fail_on_a_short_run_or_no_latch_clock():
+    time, waves = bank_waves(4.43e-9, 5.9e-9, [0] * 5, [0] * 5, [0] * 5)
+    short = time < 20e-9
+    with pytest.raises(ModelError):
+        blocks.bank_figures(time[short], {k: v[short] for k, v in waves.items()}, 4.43e-9, 1.8)
+    with pytest.raises(ModelError):
+        blocks.bank_figures(time, dict(waves, lck0=np.zeros_like(time)), 4.43e-9, 1.8)
+    # light placed half a bit away from A's crossing
+    with pytest.raises(ModelError):
+        blocks.bank_figures(time, waves, 4.83e-9, 1.8)
+
+
+def test_window_fit_takes_the_light_late_against_the_crossing():
+    truth = (60e-12, -40e-12, 70e-12)
+    figures = window_figures(*truth, 0.78e-9)
+    tau, early_a, early_b = blocks.window_fit(figures, 0.78e-9, late=0.0)
+    # the same shares with the light 20 ps ahead of the crossing put both holds 20 ps earlier
+    late = blocks.window_fit(figures, 0.78e-9, late=20e-12)
+    assert late[1] == pytest.approx(early_a + 20e-12, abs=3e-12)
+    assert late[2] == pytest.approx(early_b + 20e-12, abs=3e-12)
+
+
+def test_still_node_moves_the_offset_by_the_latch_zeros_over_the_gain():
+    node = {"gms_us": 200.0, "gota_us": 3.0, "cnode_ff": 458.0, "filter_k": 0.33, "filter_pole_mhz": 60.0,
+            "rz_kohm": 40.0, "co_pf": 5.4}
+    bank = window_figures(60e-12, -40e-12, 70e-12, 0.8e-9)
+    # the core's latch zero is -20 mV; the bank's still node gives -10 mV, so the channel's
+    # threshold is 2 mV lower than the core's searched 2.5 mV
+    bank["bank_late_ps"] = 0.0
+    params, _, still = blocks.parameters(CORE, node, dict(bank, zero0_mv=-10.0), 2.5e-3, 27.0)
+    assert params.latch_zero == pytest.approx(-0.01)
+    assert still == pytest.approx(2e-3)
+    assert params.offset == pytest.approx(0.5e-3)
+    params, _, _ = blocks.parameters(CORE, node, dict(bank, zero0_mv=-30.0), 2.5e-3, 27.0)
+    assert params.offset == pytest.approx(4.5e-3)
+    # the still node is set against the core without mismatch, whose latch zero is -15 mV
+    nominal = dict(CORE, latch_up_mv=35.0, latch_down_mv=-65.0)
+    params, _, still = blocks.parameters(CORE, node, dict(bank, zero0_mv=-10.0), 2.5e-3, 27.0, nominal)
+    assert still == pytest.approx(1e-3)
+    assert params.offset == pytest.approx(1.5e-3)
 
 
 def test_figures_parsed_from_ngspice_output():
@@ -243,3 +337,30 @@ def test_bench_with_a_missing_netlist_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert bench.main(["model"]) == 1
+
+
+def test_saved_parameters_load_back(tmp_path):
+    path = tmp_path / "parameters.json"
+    bench.save_parameters(path, ideal(offset=-1.5e-3), -1)
+    params, worse = bench.load_parameters(path)
+    assert params == ideal(offset=-1.5e-3)
+    assert worse == -1
+
+
+@pytest.mark.parametrize("text", [None, "", "{\"c_in\": 4e-13}", "not json"])
+def test_missing_or_garbled_parameters_fail(tmp_path, text):
+    path = tmp_path / "parameters.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ModelError):
+        bench.load_parameters(path)
+
+
+@pytest.mark.parametrize("worse, offset", [(1, 2e-3), (-1, -1e-3), (1, -1e-3)])
+def test_worst_bit_rate_is_the_inverse_of_the_swing(worse, offset):
+    step = np.array([12e-3, -15e-3, 20e-3, -9e-3])
+    bits = [1, 0, 1, 0]
+    swing = channel.swing_for(1e-12, step, bits, worse, offset, 1e-3)
+    assert channel.worst_bit_rate(swing, step, bits, worse, offset, 1e-3) == pytest.approx(1e-12, rel=1e-6)
+    # a larger swing lowers the rate
+    assert channel.worst_bit_rate(1.2 * swing, step, bits, worse, offset, 1e-3) < 1e-12

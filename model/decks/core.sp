@@ -30,7 +30,8 @@ cload d 0 2f
 
 .control
 set num_threads=1
-* the runner defines vdd_value, transfer_runs, bisection_steps and fire_given after .control
+* the runner defines vdd_value, transfer_runs, bisection_steps, fire_given and center_given
+* after .control
 let half = 0.5 * vdd_value
 let step_mv = 10
 let step_v = 10e-3
@@ -51,7 +52,7 @@ let window_end = 0
 let read_at = 0
 let read_end = 0
 let bound = 8e-3
-let center = 0
+let center = center_given
 let lo = 0
 let hi = 0
 let mid = 0
@@ -116,7 +117,8 @@ if transfer_runs > 0
 end
 
 * signed offset by bisection of the decision, read 1.8 ns after the latch fires, round the
-* pair's share from the steps; the latch's own offset is within the bound by far
+* pair's share from the steps or round the runner's centre; the latch's own offset is
+* within the bound by far
 if transfer_runs > 0
   let center = -(latch_up + latch_down) / (latch_up - latch_down) * step_mv * 1e-3
 end

@@ -82,6 +82,12 @@ Side runs that were not kept: lvt samplers with the dummies off gave 5.6 mV with
 
 **pd did not always force power-down.** In an Icarus run of hg_seq, pd fell at 20 ns and rose again at 25 ns with PH0 low, in the second cycle after the release. The clock enable fell at once with pd, so the OR gate made a rising edge that PH0 had not made, and that edge loaded pdb = 1 from the synchroniser's old state. With PH0 running, pdb and hold then carried a half-cycle runt. With PH0 stopped after pd, pdb stayed 1 for the 225 ns that pd was high, and the bias and every block that it feeds stayed on. Fix: pd and reset set every output to the power-down state asynchronously, so pdb, hold and pre fall together with len and dvalid. The gate's enable is a flop that only a rising edge of the gated clock can stop, while PH0 is high, and a release restarts it at once. The sequencer bench (benches/seq_tb.sv, against a behavioural model of the sequence) covers this case in every cycle of a wake with PH0 running and stopped, a release with PH0 stopped, pd pulses shorter than a cycle and a runt first edge; the earlier RTL fails it.
 
+## Model
+
+**Model's lone bit 30 to 55 % short of the transistors.** The model's first cut took the latch input at zero step from the core deck, whose node is held by a source, and read -15.9 mV at tt. Its sampling window came from segment 0 alone on a node where a capacitor stood in for the other four segments, and the fit gave a tracking time constant of 95 ps with A holding 77 ps before its gate crossing, so a lone one kept only 0.68 of its charge. A lone one then reached the latch with 37 to 59 mV in the model against 65 to 81 mV on the transistors (dv_err_pct 9.4 to 54.1 %). In the channel the other segments' clock edges and re-tracks reach the node between a segment's two samples, and this step, the same in every bit, balances ones and zeros at the latch. Fix: the bank deck (model/decks/bank.sp) runs the five drawn segments, clocked as in the channel, on a node that light charges, with the servo left out, the sink off and 1 MOhm to 1.0 V. One frame without light gives every segment's latch input on a still node (-7.6 mV for segment 0 and -0.8 to -5.3 mV for the others at tt), and four more frames give the window's shares. Each ngspice deck draws its own mismatch, so the bank runs without it, and the offset found on the core moves by the bank's still-node input less the core's, over the gain. The single-bit transition of the agree bench is now taken by segment 0, whose parameters the model takes. Segment 2's lone one is also compared and printed.
+
+**Window fit at its bound.** With the bank's shares the fit puts the tracking time constant at its lower bound of 2 ps at ss_cold, ss_hot, ff_cold and ff_hot, and at 35 ps at tt, so the apertures alone carry the window there. The last bit of a 5-bit run, which the tracking lag bears on most, then differs from the transistors by 4 to 26 % (ss_cold worst, the model above the transistors), while the lone bit agrees within 10 %. The model's smallest latch-input difference on the pattern is therefore compared with the link bench's at the same corner in the datasheet.
+
 ## Layout
 
 **Split pair halves in series.** The first hg_sample layout tied each pair half only to the cascode half above it, so LVS saw two A chains and two B chains instead of one device each. Fix: met2 straps join the two XA halves and the two XB halves.
