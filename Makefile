@@ -12,7 +12,7 @@ PATTERN := tests/cases/pattern40.txt
 
 STEP_CORNERS := ff_cold ss_hot
 
-.PHONY: all netlist rtl stim layout layout-png link test unit signoff pending plots servo-step crossed crossed-runs crossed-doc wake-sweep model clean FORCE
+.PHONY: all netlist rtl stim layout layout-png link test unit signoff pending plots servo-step crossed crossed-runs crossed-doc wake-sweep model seq-netlist clean FORCE
 
 all: link
 
@@ -59,6 +59,11 @@ rtl: $(COSIM)
 $(COSIM): rtl/hg_seq.sv rtl/hg_seq_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/hg_seq_cosim.sv rtl/hg_seq.sv
+
+# spice/hg_seq_routed.spice from a fresh run of the stock flow, for the pd bench; the
+# seq_flow bench fails while the committed file differs from its own run's
+seq-netlist:
+	$(PYTHON) benches/seq_flow.py --out build/seq_netlist --renew
 
 stim: $(STIMULI)
 

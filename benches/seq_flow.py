@@ -8,12 +8,15 @@ import subprocess
 import sys
 from pathlib import Path
 
+import seq_netlist
+from seq_netlist import OUTPUT_PINS
+
 FLOW_TIMEOUT_S = 3600
 STA_TIMEOUT_S = 600
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{}.lib"
 CORNERS = {"slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}
-OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "SUM", "COUT", "HI", "LO"}
 STA_FIGURES = ["setup_ns", "hold_ns", "gating_setup_ns", "gating_hold_ns"]
+ROUTED_SPICE = "spice/hg_seq_routed.spice"
 
 
 class FlowError(Exception):
@@ -92,6 +95,18 @@ def worst_slack(text):
     return min(values)
 
 
+def spice_difference(fresh, committed):
+    """None where the committed SPICE of the routed netlist equals the fresh one, else the first line that differs."""
+    if fresh == committed:
+        return None
+    old = committed.splitlines()
+    new = fresh.splitlines()
+    for number, (old_line, new_line) in enumerate(zip(old, new), 1):
+        if old_line != new_line:
+            return f"line {number} is {old_line!r} in {ROUTED_SPICE} and {new_line!r} from the flow"
+    return f"{ROUTED_SPICE} has {len(old)} lines and the flow's {len(new)}"
+
+
 def run(command, log, timeout, env=None):
     with open(log, "w") as output:
         status = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, timeout=timeout, env=env)
@@ -103,6 +118,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/seq_flow"))
     parser.add_argument("--cores", default="2")
+    parser.add_argument("--renew", action="store_true", help=f"write {ROUTED_SPICE} from this run")
     args = parser.parse_args(argv)
 
     root = Path.cwd().resolve()
@@ -119,8 +135,16 @@ def main(argv=None):
              f"WORK_HOME={work}", f"NUM_CORES={args.cores}", "finish"],
             work / "flow.log", FLOW_TIMEOUT_S, flow_env)
 
-        gate, gate_cell = clock_gate((results / "6_final.v").read_text())
+        routed = (results / "6_final.v").read_text()
+        gate, gate_cell = clock_gate(routed)
         print(f"PH0 meets {gate_cell} {gate} first")
+
+        # the pd bench simulates the committed SPICE, so it must be this run's
+        spice = seq_netlist.generate(routed, seq_netlist.kit_file().read_text())
+        (work / "hg_seq_routed.spice").write_text(spice)
+        if args.renew:
+            (root / ROUTED_SPICE).write_text(spice)
+        difference = spice_difference(spice, (root / ROUTED_SPICE).read_text())
 
         metrics = json.loads((work / "logs/sky130hd/hg_seq/base/5_2_route.json").read_text())
         violations = route_violations(metrics)
@@ -132,13 +156,17 @@ def main(argv=None):
             log = work / f"sta_{corner}.log"
             run(["openroad", "-no_init", "-exit", str(root / "flow/seq_sta.tcl")], log, STA_TIMEOUT_S, env)
             slacks[corner] = worst_slack(log.read_text())
-    except (FlowError, OSError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
+    except (FlowError, seq_netlist.NetlistError, OSError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"seq_flow: {error}", file=sys.stderr)
         return 1
 
     print(f"violations = {violations}")
     for corner, slack in slacks.items():
         print(f"slack_{corner}_ns = {slack:.4f}")
+    if difference:
+        print(f"seq_flow: the routed netlist's SPICE differs from {ROUTED_SPICE} ({difference}); the new one is "
+              f"{work / 'hg_seq_routed.spice'}, and make seq-netlist renews it", file=sys.stderr)
+        return 1
     return 0
 
 

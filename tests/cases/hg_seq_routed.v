@@ -1,5 +1,5 @@
 // Routed netlist of hg_seq (6_final.v) as the stock flow wrote it through benches/seq_flow.py,
-// kept as a test input of tests/test_seq_flow.py; rerun the flow to renew it
+// kept as a test input of tests/test_seq_flow.py and tests/test_seq_netlist.py; rerun the flow to renew it
 module hg_seq (clk,
     dvalid,
     hold,
