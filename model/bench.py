@@ -98,6 +98,7 @@ def parameter_figures(params, hold_delay, parts):
         "noise_shot_uv": parts["shot"] * 1e6,
         "noise_sink_uv": parts["sink"] * 1e6,
         "noise_pair_estimate_uv": parts["pair"] * 1e6,
+        "noise_latch_estimate_uv": parts["latch"] * 1e6,
     }
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from .channel import BIT_S, ModelError, Parameters, Servo, window_response
+from .channel import BIT_S, ModelError, Parameters, Servo, integrated_noise, window_response
 
 DECKS = Path(__file__).resolve().parent / "decks"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -108,7 +108,7 @@ def run_deck(env, deck, required):
 
 CORE_FIGURES = ["step_mv", "hold_a_ns", "hold_b_ns", "fire_ns", "retrack_ns", "gate_up_mv", "gate_down_mv",
                 "latch_up_mv", "latch_down_mv", "charge_up_fc", "charge_down_fc", "lag_up_mv", "lag_down_mv",
-                "offset_lo_mv", "offset_hi_mv", "bound_mv", "center_mv", "pair_noise_uv"]
+                "offset_lo_mv", "offset_hi_mv", "bound_mv", "center_mv", "pair_noise_uv", "latch_p", "latch_n"]
 WINDOW_SHARES = ["first_gate_mv", "second_gate_mv", "near_gate_mv"]
 NODE_FIGURES = ["gms_us", "gota_us", "cnode_ff", "filter_k", "filter_pole_mhz", "rz_kohm", "co_pf"]
 
@@ -266,7 +266,28 @@ def servo_parameters(figures):
                  co=figures["co_pf"] * 1e-12, c_eff=figures["cnode_ff"] * 1e-15)
 
 
-def parameters(core, node, bank, offset, temp_c, core_nominal=None):
+def latch_noise(env, core):
+    """Input-referred noise of the latch (schematic) over the time that its input pair
+    integrates, with its inputs at the common mode that the core deck's pair gives."""
+    common = (core["latch_p"] + core["latch_n"]) / 2
+    settings = {"vdd_value": env.vdd, "vcm": common}
+    timing = run_deck(env, write_deck(env, "latch_time", "latch_time.sp", settings), ["integrate_ps"])
+    path = env.folder / "latch_noise.dat"
+    path.unlink(missing_ok=True)
+    run_deck(env, write_deck(env, "latch_noise", "latch_noise.sp", settings), ["latch_inoise_uv"])
+    if not path.is_file():
+        raise ModelError("the latch's noise run wrote no spectrum")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ModelError(f"latch_noise.dat: unreadable ({error})") from error
+    if data.shape[1] != 2:
+        raise ModelError("latch_noise.dat: expected a frequency and a density")
+    window = timing["integrate_ps"] * 1e-12
+    return integrated_noise(data[:, 0], data[:, 1], window), window
+
+
+def parameters(core, node, bank, offset, temp_c, core_nominal=None, latch=(1e-9, 1e-12)):
     """The model's parameters. Every sampler tracks in the node deck, while four of the ten
     hold at any instant of a bit, so C_in is the node's capacitance less four times the charge
     that a re-tracking side takes per volt that the node moved since it held (C_x). The
@@ -295,6 +316,7 @@ def parameters(core, node, bank, offset, temp_c, core_nominal=None):
         latch_zero=latch_zero,
         offset=offset - still,
         pair_noise=core["pair_noise_uv"] * 1e-6,
+        latch_noise=latch[0],
         temp_k=temp_c + 273.15,
         servo=servo,
     )
@@ -344,8 +366,10 @@ def measure(env, bisection_steps=4):
         deck = write_deck(env, "core_nominal", "core.sp", settings, header=header, includes=["benches/fixture.spice"])
         core_nominal = run_deck(env, deck, CORE_FIGURES)
     bank = bank_run(env, core_nominal, header)
+    latch = latch_noise(env, core)
     offset = searched_offset(core) if bisection_steps else 0.0
-    params, hold_delay, still = parameters(core, node, bank, offset, env.temp_c, core_nominal)
+    params, hold_delay, still = parameters(core, node, bank, offset, env.temp_c, core_nominal, latch)
+    core["latch_window_ps"] = latch[1] * 1e12
     return params, hold_delay, core, node, bank, still
 
 

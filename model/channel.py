@@ -47,6 +47,7 @@ class Parameters:
     latch_zero: float
     offset: float
     pair_noise: float
+    latch_noise: float
     temp_k: float
     servo: Servo
 
@@ -56,7 +57,7 @@ class Parameters:
                 continue
             if not np.isfinite(value):
                 raise ModelError(f"{name} is not a number")
-        for name in ("c_in", "c_hold", "tau", "b_after_a", "transfer", "gain", "pair_noise", "temp_k"):
+        for name in ("c_in", "c_hold", "tau", "b_after_a", "transfer", "gain", "pair_noise", "latch_noise", "temp_k"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive, not {getattr(self, name):.4g}")
         for name, value in vars(self.servo).items():
@@ -226,15 +227,29 @@ def simulate(bits, params, phase=0.0, swing=SWING_A, periodic=True):
 
 # noise, node-referred
 
+def integrated_noise(frequency, density, window):
+    """RMS of noise of the given one-sided density (per root hertz) averaged over a window of
+    the given length, as an integrating stage sees it: the density weighted by sinc squared."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if window <= 0 or len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)):
+        raise ModelError("no noise spectrum to integrate")
+    weight = np.sinc(frequency * window) ** 2
+    power = density ** 2 * weight
+    return float(np.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequency))))
+
+
 def noise(params):
-    """Node-referred noise sigma of one decision, by source. The pair's share is an estimate
-    from .noise at the tracking operating point, because ngspice has no periodic noise."""
+    """Node-referred noise sigma of one decision, by source. The pair's and the latch's shares
+    are estimates from .noise, the pair at the tracking operating point and the latch's input
+    pair at the start of its integration, because ngspice has no periodic noise."""
     kt = BOLTZMANN * params.temp_k
     parts = {
         "ktc": np.sqrt(2 * kt / params.c_hold) / params.transfer,
         "shot": np.sqrt(ELECTRON * MEAN_A * BIT_S) / params.c_in,
         "sink": np.sqrt(2 * kt * SINK_GAMMA * params.servo.gms * BIT_S) / params.c_in,
         "pair": params.pair_noise / params.gain,
+        "latch": params.latch_noise / params.gain,
     }
     parts["total"] = float(np.sqrt(sum(value ** 2 for value in parts.values())))
     return parts

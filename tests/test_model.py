@@ -13,7 +13,7 @@ def ideal(**changes):
     servo = Servo(gms=1e-9, gota=1e-9, divider=0.3, filter_pole_hz=20e6, rz=40e3, co=5e-12, c_eff=400e-15)
     params = Parameters(c_in=400e-15, c_hold=1e-21, tau=1e-12, early_a=0.0, early_b=0.0, b_after_a=BIT_S,
                         retrack_after_a=2.5 * BIT_S, transfer=0.8, gain=5.0, latch_zero=0.0, offset=0.0,
-                        pair_noise=1e-3, temp_k=300.0, servo=servo)
+                        pair_noise=1e-3, latch_noise=0.2e-3, temp_k=300.0, servo=servo)
     return dataclasses.replace(params, **changes)
 
 
@@ -99,7 +99,9 @@ def test_noise_sources_in_quadrature():
     kt = channel.BOLTZMANN * 300.0
     assert parts["ktc"] == pytest.approx(np.sqrt(2 * kt / 20e-15) / 0.8, rel=1e-6)
     assert parts["pair"] == pytest.approx(1e-3 / 5.0)
-    assert parts["total"] == pytest.approx(np.sqrt(sum(parts[name] ** 2 for name in ("ktc", "shot", "sink", "pair"))))
+    assert parts["latch"] == pytest.approx(0.2e-3 / 5.0)
+    names = ("ktc", "shot", "sink", "pair", "latch")
+    assert parts["total"] == pytest.approx(np.sqrt(sum(parts[name] ** 2 for name in names)))
 
 
 @pytest.mark.parametrize("steps", [[0.012, 0.008, -0.01, -0.015], [0.008, 0.012, -0.015, -0.01]])
@@ -152,7 +154,8 @@ def test_parameters_refuse_a_negative_capacitance():
 CORE = {"step_mv": 10, "hold_a_ns": 4.4, "hold_b_ns": 5.2, "fire_ns": 5.9, "retrack_ns": 6.5,
         "gate_up_mv": 7.0, "gate_down_mv": -9.0, "latch_up_mv": 30.0, "latch_down_mv": -70.0,
         "charge_up_fc": -35.6, "charge_down_fc": -35.4, "lag_up_mv": -25.0, "lag_down_mv": -35.0,
-        "offset_lo_mv": 2.0, "offset_hi_mv": 3.0, "bound_mv": 8.0, "center_mv": 3.0, "pair_noise_uv": 2500.0}
+        "offset_lo_mv": 2.0, "offset_hi_mv": 3.0, "bound_mv": 8.0, "center_mv": 3.0, "pair_noise_uv": 2500.0,
+        "latch_p": 1.29, "latch_n": 1.27}
 
 
 def test_core_figures_give_transfer_gain_and_capacitances():
@@ -364,3 +367,19 @@ def test_worst_bit_rate_is_the_inverse_of_the_swing(worse, offset):
     assert channel.worst_bit_rate(swing, step, bits, worse, offset, 1e-3) == pytest.approx(1e-12, rel=1e-6)
     # a larger swing lowers the rate
     assert channel.worst_bit_rate(1.2 * swing, step, bits, worse, offset, 1e-3) < 1e-12
+
+
+def test_white_noise_over_a_window_is_its_density_over_twice_the_window():
+    frequency = np.logspace(3, 13, 4000)
+    rms = channel.integrated_noise(frequency, np.full(len(frequency), 3e-9), 50e-12)
+    assert rms == pytest.approx(3e-9 / np.sqrt(2 * 50e-12), rel=0.01)
+    # twice the window, a root two less noise
+    assert channel.integrated_noise(frequency, np.full(len(frequency), 3e-9), 100e-12) == pytest.approx(
+        rms / np.sqrt(2), rel=0.01)
+
+
+@pytest.mark.parametrize("frequency, density, window", [([1e3], [1e-9], 5e-11), ([1e3, 1e4], [1e-9, np.nan], 5e-11),
+                                                        ([1e4, 1e3], [1e-9, 1e-9], 5e-11), ([1e3, 1e4], [1e-9, 1e-9], 0)])
+def test_noise_integration_refuses_a_broken_spectrum(frequency, density, window):
+    with pytest.raises(ModelError):
+        channel.integrated_noise(frequency, density, window)
