@@ -22,9 +22,9 @@ xiref iref vbench bench_iref
 
 xphases ph0 ph1 ph2 ph3 ph4 bench_phases
 
-* sequencer on PH0, reset at 1 ns, pd raised at 1 ns and released at 50 ns
+* sequencer on PH0, reset at 1 ns, pd raised at 1 ns and released at 18 ns
 vrst rsts 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 5n 0 5.05n {vdd})
-vpd pds 0 pwl(0 0 1n 0 1.05n {vdd} 50n {vdd} 50.05n 0)
+vpd pds 0 pwl(0 0 1n 0 1.05n {vdd} 18n {vdd} 18.05n 0)
 aadc [rsts pds ph0 pors] [drst dpd dclk dpor] seqin
 .model seqin adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
 aseq [drst dpd dclk] [dval dlen dpre dhold dpdb] seq
@@ -60,10 +60,11 @@ xloads d0 d1 d2 d3 d4 vbench bench_loads
 .save v(vin) v(d0) v(d1) v(d2) v(d3) v(d4) v(dvalid) v(pre) v(xrx.vc) v(xrx.vrep) v(xrx.vg)
 
 .control
-* dvalid rises at PH0 edge VALID_CYCLE after the release (48.1 ns + VALID_CYCLE x 4 ns), and the
-* run stops 36 ns later, when 40 bits with dvalid high have been captured
-tran 20p 484n
-meas tran vc_start find v(xrx.vc) at=50n
+* dvalid rises at PH0 edge VALID_CYCLE after the release (16.1 ns + VALID_CYCLE x 4 ns), and the
+* run stops 36 ns later, when 40 bits with dvalid high have been captured. The bench judges
+* whole bits, so it steps at up to 100 ps; the link bench reads mV at the latch and keeps 20 ps
+tran 100p 452n
+meas tran vc_start find v(xrx.vc) at=18n
 meas tran t_pre_end when v(pre)=0.9 fall=1
 let t_probe = t_pre_end - 0.2e-9
 meas tran vc_pre find v(xrx.vc) at=$&t_probe

@@ -111,6 +111,26 @@ Every segment of the channel is simulated extracted: hg_core for segment 0 and h
 
 ![hg_core layout](hg_core.png)
 
+## Model
+
+The Python model in model/ predicts every bit of a pattern from its history. The light less the sink's current integrates on C_in, and each sampler follows the node with its tracking time constant and holds an aperture before its gate crosses half supply. A segment that re-tracks hands back its hold capacitance times the lag of what it held, and that step lands in another segment's window. The held difference reaches the latch through the node-to-latch gain, on top of the latch input of a still node. The servo takes its share of the light through the loop of g_ms, g_ota, the filter, Rz, Co and C_eff, which gives the wander after long runs. Each decision sees kT/C of the hold capacitance, shot noise of the photocurrent, the sink's thermal noise and the pair's and the latch's input-referred noise. The last two are estimates from .noise, because ngspice has no periodic noise analysis: the pair's at its tracking operating point, and the latch's for its input pair at the start of integration, weighted over the 42 ps (tt) that the pair integrates. The BER of a bit is the Gaussian tail of its margin against the sample's signed offset, and the swing for a BER is that of the worst bit of the polarity that the systematic offset makes worse.
+
+Every parameter comes from block runs at the corner and sample being judged (the model bench): the drawn core with its node held by a source gives the gain, the transfer, the hold and re-track charge and, in mismatch samples, the signed offset by bisection. The node with the servo closed gives C_eff and the loop. The five drawn segments on a node that light charges (the bank deck) give the latch input of a still node and the window's shares. The latch on its own gives its noise. The bank and the core's steps for the still node run without mismatch, because each deck draws its own.
+
+PARAMETER_TABLE
+
+The agree bench runs a short pattern on the whole channel (extracted segments) and in the model with the same corner's parameters, and compares the latch-input difference of a lone one taken by segment 0, whose parameters the model takes.
+
+AGREE_TABLE
+
+MODEL_FIGURES
+
+![BER against swing at ss_hot](ber_swing.png)
+
+![bathtub at tt](bathtub_tt.png)
+
+![model and link bench, every bit at ss_hot](model_bits.png)
+
 ## Results
 
 Every segment is simulated extracted (hg_core for segment 0, hg_segment for segments 1 to 4), and the other blocks are schematics with the estimated wire loads of hg_rx. The figures are from the run of .ci/run in a clean clone on 2026-12-20 at commit 698dac3 (the same as at de4f26a), without mismatch unless a row says otherwise. The link bench judges the last of three passes of the 40-bit pattern.
