@@ -169,7 +169,7 @@ $(MODEL_RUNS)/agree_%.log: FORCE
 
 # datasheet plots from the last whole run and the recorded sweeps
 plots:
-	$(PYTHON) doc/plots.py build/signoff/hourglass --step-runs build/servo_step --sweep-runs $(SWEEP_RUNS)
+	$(PYTHON) doc/plots.py build/signoff/hourglass --step-runs build/servo_step --sweep-runs $(SWEEP_RUNS) --model-runs $(MODEL_RUNS)
 
 # crossed corners, outside CI: one run of each short bench at each corner of
 # corners/crossed.toml, and of the wake bench at the few that stress the bias and

@@ -126,14 +126,14 @@ def sweep_plot(runs, output):
     figure.savefig(output, dpi=90)
 
 
-def model_runs(run, corner):
-    """Parameters of the model runs at a corner: the run without mismatch first, then the samples."""
-    folders = [run / f"spec/model/{corner}"] + sorted((run / "spec/model").glob(f"{corner}_sample_*"),
-                                                      key=lambda path: int(path.name.rsplit("_", 1)[1]))
-    loaded = [model_bench.load_parameters(folder / model_bench.PARAMETERS) for folder in folders]
-    if len(loaded) < 2:
+def model_runs(run, nominal, corner):
+    """Parameters of the model at a corner: the run without mismatch of make model first, then
+    the mismatch samples of the sign-off run."""
+    folders = [nominal / f"model_{corner}/spec/model/{corner}"]
+    folders += sorted((run / "spec/model").glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if len(folders) < 2:
         raise SystemExit(f"no mismatch samples of the model at {corner} in {run}")
-    return loaded
+    return [model_bench.load_parameters(folder / model_bench.PARAMETERS) for folder in folders]
 
 
 def last_pass(bits, params):
@@ -141,12 +141,12 @@ def last_pass(bits, params):
     return result.step[-len(bits):]
 
 
-def ber_plot(run, output):
+def ber_plot(run, nominal, output):
     bits = link_post.read_pattern("tests/cases/pattern40.txt")
     swings = np.linspace(4e-6, 30e-6, 200)
     figure, axes = plt.subplots(figsize=(6, 3.6))
     crossing = []
-    for index, (params, worse) in enumerate(model_runs(run, "ss_hot")):
+    for index, (params, worse) in enumerate(model_runs(run, nominal, "ss_hot")):
         sigma = channel.noise(params)["total"]
         step = last_pass(bits, params)
         rate = channel.worst_bit_rate(swings, step, bits, worse, params.offset, sigma)
@@ -161,13 +161,13 @@ def ber_plot(run, output):
     axes.set_ylim(1e-16, 1)
     axes.set_xlabel("photocurrent swing, peak to peak (uA)")
     axes.set_ylabel("BER of the worst bit")
-    axes.set_title(f"model at ss_hot: no mismatch (black), {len(crossing)} samples (grey), "
-                   f"mean + 3 sigma at 1e-12 {three_sigma * 1e6:.1f} uA (dashed)", fontsize=8)
+    axes.set_title(f"model, ss_hot: no mismatch (black), {len(crossing)} samples (grey),\n"
+                   f"mean + 3 sigma at 1e-12 {three_sigma * 1e6:.1f} uA (dashed), limit 18 uA (red)", fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
 
-def bits_plot(run, output, corner="ss_hot"):
+def bits_plot(run, nominal, output, corner="ss_hot"):
     """Latch-input difference of every bit of the pattern's last pass: link bench and model."""
     bits = link_post.read_pattern("tests/cases/pattern40.txt")
     time, waves = link_post.read_wrdata(run / f"spec/link/{corner}/link.dat", link_post.COLUMNS)
@@ -175,7 +175,7 @@ def bits_plot(run, output, corner="ss_hot"):
     latch_delay = link_post.rising_delay(time, waves["lck0"], SUPPLY[corner], link_post.LCK_PHASE_NS)
     _, _, latch = link_post.signed_steps(time, waves, bits, hold_delay, latch_delay)
     transistors = np.array([latch[p] for p in range(len(bits))])
-    params, _ = model_runs(run, corner)[0]
+    params, _ = model_runs(run, nominal, corner)[0]
     result = channel.simulate(bits * model_bench.PASSES, params)
     signs = np.where(np.array(bits) > 0, 1.0, -1.0)
     model = 1e3 * signs * result.latch[-len(bits):]
@@ -187,17 +187,17 @@ def bits_plot(run, output, corner="ss_hot"):
     axes.set_ylabel("latch input, right sign positive (mV)")
     axes.set_ylim(0, None)
     axes.legend(fontsize=7)
-    axes.set_title(f"every bit at {corner}: smallest {transistors.min():.1f} mV (link), {model.min():.1f} mV (model)",
-                   fontsize=8)
+    axes.set_title(f"every bit at {corner}, no mismatch: smallest {transistors.min():.1f} mV (link),"
+                   f" {model.min():.1f} mV (model)", fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
 
-def bathtub_plot(run, output):
+def bathtub_plot(run, nominal, output):
     bits = link_post.read_pattern("tests/cases/pattern40.txt")
     figure, axes = plt.subplots(figsize=(6, 3.6))
     phases = model_bench.PHASES_UI
-    for index, (params, _) in enumerate(model_runs(run, "tt")):
+    for index, (params, _) in enumerate(model_runs(run, nominal, "tt")):
         sigma = channel.noise(params)["total"]
         rates = channel.bathtub(bits, params, sigma, params.offset, phases * channel.BIT_S, model_bench.PASSES)
         axes.semilogy(phases, np.maximum(rates, 1e-30), color="black" if index == 0 else "grey",
@@ -206,7 +206,7 @@ def bathtub_plot(run, output):
     axes.set_ylim(1e-20, 1)
     axes.set_xlabel("phase of the light against the hold instants (UI)")
     axes.set_ylabel("BER")
-    axes.set_title("model at tt, 20 uA pp: no mismatch (black) and mismatch samples (grey)", fontsize=8)
+    axes.set_title("model at tt, 20 uA pp: no mismatch (black) and 12 mismatch samples (grey)", fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
@@ -216,14 +216,15 @@ def main():
     parser.add_argument("run", nargs="?", default="build/signoff/hourglass")
     parser.add_argument("--step-runs", help="run folders of make servo-step")
     parser.add_argument("--sweep-runs", help="run folders of make wake-sweep")
+    parser.add_argument("--model-runs", default="build/model_runs", help="run folders of make model")
     args = parser.parse_args()
     run = Path(args.run)
     link_plot(run, "doc/link_tt.png")
     servo_plot(run, "doc/servo_loop.png")
     wake_plot(run, "doc/wake_tt.png")
-    ber_plot(run, "doc/ber_swing.png")
-    bits_plot(run, "doc/model_bits.png")
-    bathtub_plot(run, "doc/bathtub_tt.png")
+    ber_plot(run, Path(args.model_runs), "doc/ber_swing.png")
+    bits_plot(run, Path(args.model_runs), "doc/model_bits.png")
+    bathtub_plot(run, Path(args.model_runs), "doc/bathtub_tt.png")
     if args.step_runs:
         step_plot(Path(args.step_runs), "doc/servo_step.png")
     if args.sweep_runs:

@@ -23,7 +23,7 @@ hourglass-receiver is an optical receiver front-end macro for SKY130, built from
 
 ## Results
 
-The figures below are from the run of .ci/run in a clean clone on 2026-12-20 at commit 698dac3; the runs at de4f26a and 889153c gave the same figures. Every segment is simulated extracted (hg_core for segment 0 with the input node, hg_segment for segments 1 to 4), and the other blocks are schematics with estimated wire loads; signoff labels such a run "on the schematic" because some cells have no layout. The worst corner is given; the datasheet has each corner.
+The figures below are from the run of .ci/run in a clean clone on 2026-12-20 at commit f88b8c8; the transistor figures are the same as in the runs at 698dac3, de4f26a and 889153c, apart from the power-down current, which now includes the routed sequencer. Every segment is simulated extracted (hg_core for segment 0 with the input node, hg_segment for segments 1 to 4), and the other blocks are schematics with estimated wire loads; signoff labels such a run "on the schematic" because some cells have no layout. The worst corner is given; the datasheet has each corner.
 
 | row of the specification | limit | figure | where | status |
 |---|---|---|---|---|
@@ -32,12 +32,12 @@ The figures below are from the run of .ci/run in a clean clone on 2026-12-20 at 
 | bit errors, every mismatch sample at 1.62 V slow, 0 C and 100 C | 0 | 2 | ss_cold sample 10 (8 of 20 samples fail) | missed, pending |
 | offset sigma of one segment | 4 mV | 3.51 mV | tt, 30 samples, extracted segment | met |
 | power-down release to the first correct bit with dvalid high | 1000 ns | 398.5 ns | all five corners (data correct from 236.1 to 245.7 ns) | met |
-| power-down current | 2 uA | 0.35 uA | ff_hot | met |
+| power-down current | 2 uA | 0.39 uA | ff_hot, with the routed sequencer and PH0 running | met |
 | active power | 3.5 mW | 2.55 mW | tt | met |
 | servo phase margin | 50 deg | 60.6 deg | ss_cold | met |
-| swing for BER 1e-12 (model) | 18 uA | 17.6 uA without mismatch | ss_hot, make model on commit 5d65663 | model misses the transistors, pending |
-| bathtub opening (model, stretch) | 0.25 UI | 0.41 UI without mismatch | tt, make model on commit 5d65663 | model misses the transistors |
-| model agreement on the latch-input dv | 10 % | 54.1 % | ss_cold (9.4 to 54.1 % over the corners), make model on commit 5d65663 | missed, pending |
+| swing for BER 1e-12 with three sigmas of offset (model) | 18 uA | 36.9 uA | ss_hot, mean plus three sigmas of 30 samples (15.1 uA without mismatch) | missed, pending |
+| bathtub opening (model, stretch) | 0.25 UI | -0.33 UI | tt, mean less three sigmas of 12 samples (0.52 UI without mismatch) | missed, gates nothing |
+| model agreement on the latch-input dv of a lone bit | 10 % | 7.2 % | ff_hot (0.07 to 7.2 % over the corners) | met |
 | sequencer, failed checks against its model | 0 | 0 | RTL in Icarus | met |
 | sequencer, unknown outputs after reset | 0 | 0 | RTL in Icarus | met |
 | sequencer, routing DRC and antenna violations | 0 | 0 | stock flow, sky130hd | met |
@@ -48,13 +48,15 @@ hg_segment (5463 um2) and hg_core (5556 um2) are drawn by layout/hg_segment.tcl 
 
 The project's own rows: the smallest latch-input difference of any bit is 30.9 to 46.2 mV over the corners against 11 mV (met); the node's mean over the last pass stays within 29.8 mV of VREF in every mismatch sample against 50 mV (met); the segment's gain at 0.9 V of node falls by 25.7 % at ss_cold against 10 % (pending); the transfer is 0.81 to 0.84 against 0.9 to 1.1 and the systematic offset +0.6 to +3.6 mV against 1 mV (both pending).
 
-CPU time of each bench in that run, from the start and end of each run's files (each ngspice run is single-threaded): wake 98.5 min for 5 runs (about 20 min each, with the light at a fixed phase and the run stopped 40 bits after dvalid), link 70.3 min for 25 runs (three passes of the pattern each), offset 11.4 min for 35 runs, seq_flow 2.4 min (the stock flow on two threads), pd 1.3 min, range 0.6 min, servo and seq_tb under 0.1 min each, and hg_core's configuration with its layout fault about 1 min; 183.5 CPU-minutes in all (user and system time of .ci/run) and 32.7 minutes on 8 cores. The same work took 170 and 200.5 CPU-minutes, and 29.6 and 35.8 minutes, in the runs at de4f26a and 889153c, because the five wake runs start only after the link runs and their own time varies with the load. On 2 cores it takes about 95 minutes.
+signoff/pending lists what is open, and CI prints it. The five rows of the specification and the project that are missed have their attempts recorded in doc/design_notes.md: errors_mismatch, transfer, offset_systematic and gain_range rest on the four segments of the attempts at the offset and mismatch rows and the budget of the changed segment, and swing_ber rests on the same four attempts, because its figure is set by the segment's offset sigma (the datasheet's model section gives the analysis). Two items of the project's own are open besides: the wake time off the nominal photocurrent (wake_light_range, whose fix changes the preset and needs its own review) and the CPU time of CI (ci_time).
+
+CPU time of the whole run at f88b8c8 was 229.9 CPU-minutes (user and system time of .ci/run) and 39.4 minutes on 8 cores, while two other single-threaded simulations shared the machine for about 20 of those minutes. Wall time of each bench's runs, added up from the start and end of each run's files, is larger than their CPU time on a loaded machine, so the CPU time of each bench is taken from runs on an unloaded machine where one exists: wake about 75 min for 5 runs (14 to 16 min each, with 100 ps steps, the release at 18 ns and the run stopped 40 bits after dvalid), link about 70 min for 25 runs (three passes of the pattern each), model about 48 min for 42 samples (about 64 s each, of which 38 s is the bank deck), agree about 9 min for 5 runs, the clamp_wide fault about 4 min, offset about 12 min for 35 runs, pd about 5 min (the routed sequencer makes its operating point slow), seq_flow 2.2 min (the stock flow on two threads), range, servo and seq_tb about 1 min together, and hg_core's configuration with its layout fault about 1 min. This is over the 200 CPU-minutes that keep a 2-core machine within 120 minutes (about 115 minutes there), and over 35 minutes on 8 cores. It is listed as ci_time in signoff/pending.
 
 ## Use
 
 `make` netlists the cells, draws the layouts and runs the link bench at tt on the extracted segments without mismatch samples, which took 3.1 minutes in a fresh clone on 2026-12-20 and prints the bit errors, the power, the smallest latch-input difference and the measured hold delay. `make test` runs what CI runs: it builds every netlist, the layouts of hg_segment and hg_core, the sequencer and the stimuli from source, runs the unit tests of the project's measurements, among them those of the sequencer's bench and flow scripts, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
-Longer runs are make targets whose results are recorded in doc/: `make crossed` runs the short benches at the crossed corners of the specification's ranges (corners/crossed.toml, doc/crossed_corners.md), `make servo-step` applies a step of average photocurrent to the channel (doc/servo_step.md), and `make wake-sweep` runs the wake bench at averages from 0.75 to 1.25 of the nominal photocurrent (doc/wake_sweep.md). `make model` runs the Python model and its comparison with the transistors (model/model.toml), which stay out of CI until the model agrees with the transistors. `make layout` writes the layouts under build/layout/, and `make layout-png` the pictures in doc/.
+Longer runs are make targets whose results are recorded in doc/: `make crossed` runs the short benches at the crossed corners of the specification's ranges (corners/crossed.toml, doc/crossed_corners.md), `make servo-step` applies a step of average photocurrent to the channel (doc/servo_step.md), and `make wake-sweep` runs the wake bench at averages from 0.75 to 1.25 of the nominal photocurrent (doc/wake_sweep.md). `make model` runs the model bench at tt and ss_hot and the agree bench at the five corners without mismatch, as a quick look while designing; both benches run in CI with their samples. `make seq-netlist` reruns the stock flow and rewrites spice/hg_seq_routed.spice, which the seq_flow bench compares with its own run. `make layout` writes the layouts under build/layout/, and `make layout-png` the pictures in doc/.
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with the SKY130 kit under `$PDK_ROOT`, xschem, ngspice, Magic, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD and Yosys, and Python 3 with numpy, scipy and pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not met yet and every part not built yet.
 
@@ -63,11 +65,11 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | folder | content |
 |---|---|
 | cells/ | leaf schematics (xschem) |
-| spice/ | hg_segment, hg_core and hg_rx as SPICE |
+| spice/ | hg_segment, hg_core and hg_rx as SPICE, and the routed hg_seq on the kit's cells, generated by benches/seq_netlist.py |
 | rtl/ | hg_seq and its co-simulation wrapper |
 | layout/ | Magic scripts of hg_core, hg_segment and their blocks |
 | flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow, and its timing session |
-| model/ | the Python model of the channel, its block decks, its benches and their configuration (make model) |
+| model/ | the Python model of the channel, its block decks and its two benches (model, agree) |
 | benches/ | ngspice decks and the scripts that read their waveforms |
 | signoff/ | sign-off configurations of the channel and of hg_core, the specification's limits, the pending list |
 | corners/ | the crossed corners, outside CI |

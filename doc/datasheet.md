@@ -84,7 +84,7 @@ In power-down the bias is off and IREF is open, the pair tails and the OTA are o
 
 When pd rises, every output takes its power-down state at once, and the sequencer's own clock stops at the next rising edge of PH0. The clock passes through an OR gate that PH0 meets first, and the gate's stop signal is a flop that only a rising edge of the gated clock can set, while PH0 is high, and that a release clears at once, so stopping the clock never makes an edge that PH0 did not make. The wake time holds for an average photocurrent near I_nom = 4 x IREF = 40 uA, because the preset sets the sink for I_nom: with the pattern around 35 to 45 uA the data is right by 402.5 ns after the release at tt, but around 30 and 50 uA the node runs 0.8 to 1.2 V from VREF after the clamps open and no correct stretch with dvalid high comes within 434 ns (doc/wake_sweep.md, make wake-sweep, extracted segments).
 
-hg_seq is checked in Icarus against a behavioural model of the table above (benches/seq_tb.sv). The bench covers pd rising in every cycle of a wake with PH0 running and with PH0 stopped, a release with PH0 stopped, pd pulses shorter than a cycle, reset pulses and runt first edges, and a second bench (benches/seq_reset.sv) counts unknown outputs from reset onward. The block is placed and routed by the stock OpenROAD flow on sky130hd (flow/, benches/seq_flow.py). PH0 meets an or2 gate first and nothing else, and the gate's enable is timed against both edges of PH0, because it may change only while PH0 is high.
+hg_seq is checked in Icarus against a behavioural model of the table above (benches/seq_tb.sv). The bench covers pd rising in every cycle of a wake with PH0 running and with PH0 stopped, a release with PH0 stopped, pd pulses shorter than a cycle, reset pulses and runt first edges, and a second bench (benches/seq_reset.sv) counts unknown outputs from reset onward. The block is placed and routed by the stock OpenROAD flow on sky130hd (flow/, benches/seq_flow.py). PH0 meets an or2 gate first and nothing else, and the gate's enable is timed against both edges of PH0, because it may change only while PH0 is high. The routed netlist is simulated in the pd bench as SPICE of the kit's cells (spice/hg_seq_routed.spice, written by benches/seq_netlist.py), which the seq_flow bench keeps equal to the flow's own result.
 
 | figure | value | source |
 |---|---|---|
@@ -117,13 +117,50 @@ The Python model in model/ predicts every bit of a pattern from its history. The
 
 Every parameter comes from block runs at the corner and sample being judged (the model bench): the drawn core with its node held by a source gives the gain, the transfer, the hold and re-track charge and, in mismatch samples, the signed offset by bisection. The node with the servo closed gives C_eff and the loop. The five drawn segments on a node that light charges (the bank deck) give the latch input of a still node and the window's shares. The latch on its own gives its noise. The bank and the core's steps for the still node run without mismatch, because each deck draws its own.
 
-PARAMETER_TABLE
+The parameters at tt and ss_hot without mismatch (model bench, `make model` on commit f88b8c8; the drawn core and segments extracted, the latch, the node and the servo's blocks as schematics):
+
+| parameter | tt | ss_hot |
+|---|---|---|
+| C_in, node less four re-tracking sides, fF | 416.8 | 425.7 |
+| C_eff seen by the servo, fF | 458.4 | 482.2 |
+| hold capacitance seen at re-track, fF | 22.1 | 27.1 |
+| tracking time constant, ps | 3.5 | 2.0 |
+| A and B hold ahead of their gate crossings, ps | -22 and 84 | 29 and 82 |
+| node-to-pair transfer | 0.830 | 0.832 |
+| node-to-latch-input gain | 4.88 | 5.04 |
+| latch input on a still node (bank), mV | -7.6 | -13.6 |
+| offset, node-referred, mV | +1.06 | +2.19 |
+| noise of one decision, node-referred, uV rms | 955 | 954 |
+| of which kT/C, shot, sink | 739, 172, 83 | 741, 168, 83 |
+| of which pair and latch (estimates from .noise) | 522, 240 | 547, 166 |
+
+The tracking time constant sits at or near the fit's lower bound of 2 ps at every corner, so the apertures carry the window (design notes).
 
 The agree bench runs a short pattern on the whole channel (extracted segments) and in the model with the same corner's parameters, and compares the latch-input difference of a lone one taken by segment 0, whose parameters the model takes.
 
-AGREE_TABLE
+| corner | lone one, model (mV) | lone one, transistors (mV) | error (%) | lone one in segment 2, error (%) | last bit of a 5-bit run, error (%) |
+|---|---|---|---|---|---|
+| tt | 79.0 | 79.0 | 0.07 | 0.38 | 4.0 |
+| ss_cold | 75.1 | 70.5 | 6.4 | 5.1 | 25.9 |
+| ss_hot | 73.2 | 68.6 | 6.8 | 3.7 | 7.8 |
+| ff_cold | 74.7 | 74.3 | 0.56 | 4.2 | 11.0 |
+| ff_hot | 63.8 | 68.8 | 7.2 | 1.4 | 7.5 |
 
-MODEL_FIGURES
+These are from the CI run described under Results. The lone bit agrees within the specification's 10 % at every corner. Bit by bit over the 40-bit pattern without mismatch the model and the link bench differ by 13.3 mV rms and at most 36.9 mV at ss_hot (11.4 and 32.2 mV at tt), and they do not find the same worst bit, but their smallest latch inputs agree: 45.9 mV in the model against 44.2 mV on the link bench at ss_hot, and 50.6 against 46.1 mV at tt (make model and the CI run).
+
+| figure (model) | value | run |
+|---|---|---|
+| swing for BER 1e-12, mean plus three sigmas of 30 mismatch samples, ss_hot | 36.9 uA (limit 18 uA, missed) | CI |
+| swing for BER 1e-12 over those samples | 3.3 to 29.8 uA, mean 16.9 uA, sigma 6.7 uA | CI |
+| signed offset over those samples | -4.7 to +11.1 mV, mean +3.3 mV, sigma 4.0 mV | CI |
+| swing for BER 1e-12 without mismatch, ss_hot and tt | 15.1 and 13.0 uA | make model |
+| swing for BER 1e-10 without mismatch, ss_hot and tt | 14.0 and 12.0 uA | make model |
+| bathtub opening at 1e-12, 20 uA, mean less three sigmas of 12 samples, tt (stretch) | -0.33 UI (goal 0.25 UI); the samples give 0 to 0.56 UI | CI |
+| bathtub opening without mismatch at 1e-12 and 1e-9, tt | 0.52 and 0.57 UI | make model |
+
+Each sample's offset is its own, from the bisection on the drawn core with mismatch, less the still node's step from the bank, and it spreads with a sigma of 4.0 mV at ss_hot, against 3.5 mV on the offset bench at tt, whose search is finer. At about 1.7 uA of swing for each mV of offset, three sigmas of offset take the swing from about 15 uA to 37 uA. The model's BER curves are steep, so the swing for 1e-10 lies only about 1 uA below the swing for 1e-12.
+
+Roth et al., "An Optical Interconnect Transceiver at 1550 nm Using Low-Voltage Electroabsorption Modulators Directly Integrated to CMOS" (Table I of section IV, for the front end of section III-C), quote a sensitivity of -19.4 dBm of on-off power difference at 1.2 Gb/s for an estimated BER of 1e-10 and a bit timing margin of 0.63 UI at 1e-9. At an assumed photodiode responsivity of 1 A/W, which the reference does not give, -19.4 dBm is about 11.5 uA of swing, against 12.0 uA for this channel at tt without mismatch. The timing margin compares with the model's 0.57 UI at 1e-9 and tt without mismatch. Both of this channel's figures are without mismatch, while the reference's are measured on one chip with its own detector and clock recovery.
 
 ![BER against swing at ss_hot](ber_swing.png)
 
@@ -133,7 +170,7 @@ MODEL_FIGURES
 
 ## Results
 
-Every segment is simulated extracted (hg_core for segment 0, hg_segment for segments 1 to 4), and the other blocks are schematics with the estimated wire loads of hg_rx. The figures are from the run of .ci/run in a clean clone on 2026-12-20 at commit 698dac3 (the same as at de4f26a), without mismatch unless a row says otherwise. The link bench judges the last of three passes of the 40-bit pattern.
+Every segment is simulated extracted (hg_core for segment 0, hg_segment for segments 1 to 4), and the other blocks are schematics with the estimated wire loads of hg_rx. The figures are from the run of .ci/run in a clean clone on 2026-12-20 at commit f88b8c8 (the transistor figures are the same as in the runs at 698dac3 and de4f26a, apart from the power-down current, which now includes the routed sequencer), without mismatch unless a row says otherwise. The link bench judges the last of three passes of the 40-bit pattern.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -149,7 +186,7 @@ Every segment is simulated extracted (hg_core for segment 0, hg_segment for segm
 | systematic input-referred offset (offset), mV | +3.1 | +3.6 | +3.1 | +1.1 | +0.6 |
 | node-to-pair transfer (offset) | 0.83 | 0.81 | 0.84 | 0.83 | 0.84 |
 | gain at 0.9 V of node against 1.0 V (range), % | | -25.7 | -5.9 | | |
-| wake time, release to the first correct bit with dvalid high (wake), ns | 398.5 | 398.5 | 398.5 | 398.5 | 398.5 |
+| wake time, release to the first correct bit with dvalid high (wake, release at 18 ns), ns | 398.5 | 398.5 | 398.5 | 398.5 | 398.5 |
 | data time, release to the first bit of the correct stretch (wake), ns | 236.1 | 245.7 | 240.9 | 236.1 | 236.1 |
 | servo phase margin (servo), deg | 65.5 | 60.6 | 68.5 | 67.0 | 73.4 |
 | servo crossover (servo), MHz | 4.18 | 4.32 | 3.30 | 4.56 | 3.33 |
@@ -162,7 +199,8 @@ Every segment is simulated extracted (hg_core for segment 0, hg_segment for segm
 
 | power-down figure (pd, ff_hot, no light, phases running) | value |
 |---|---|
-| current, VDD plus the IREF and VREF pins | 0.35 uA |
+| current, VDD plus the IREF and VREF pins, with the routed hg_seq and its five output drivers on VDD | 0.39 uA |
+| sequencer outputs in power-down | pdb, pre, len and dvalid below 0.1 mV, hold at VDD |
 
 The crossed corners of the supply and temperature ranges are in doc/crossed_corners.md (`make crossed`, runs on commit de4f26a): no bit error at any of ten crossings, the smallest latch-input difference at least 18.2 mV (sf_cold, where the slow pMOS samplers leave a transfer of 0.73), the servo's phase margin at least 52.8 degrees, and at sf_cold, fs_cold and ss_hv_hot the wake bench reads 398.5 ns with the data correct from 236.1 ns. The systematic offset (+1.4 to +4.1 mV) and the transfer (0.73 to 0.84) miss the project's rows there too.
 
@@ -176,4 +214,4 @@ The crossed corners of the supply and temperature ranges are in doc/crossed_corn
 
 ![wake time against the average photocurrent](wake_sweep.png)
 
-The plots are made by doc/plots.py (`make plots`) from the waveforms of the run above and of `make servo-step`: the node and the decisions (filled: one, open: zero, red: error) on the last pass of the pattern at tt, the servo loop gain at the five corners, the wake transient at tt, and the node's mean over a pass after a 2 uA step of average photocurrent at ff_cold and ss_hot (schematic, runs on commit de4f26a; doc/servo_step.md). After the step the mean rises by 139 and 163 mV and is back within 10 mV of its earlier mean 581 and 784 ns after the step, the latter projected along the tail's time constant.
+The plots are made by doc/plots.py (`make plots`) from the waveforms of the run above and of `make servo-step`: the node and the decisions (filled: one, open: zero, red: error) on the last pass of the pattern at tt, the servo loop gain at the five corners, the wake transient at tt, and the node's mean over a pass after a 2 uA step of average photocurrent at ff_cold and ss_hot (schematic, runs on commit de4f26a; doc/servo_step.md). After the step the mean rises by 139 and 163 mV and is back within 10 mV of its earlier mean 581 and 784 ns after the step, the latter projected along the tail's time constant. The model's curves in the Model section come from the parameters that the model bench saves in the folder of each mismatch sample of the run above and of each run of `make model` without mismatch (commit f88b8c8).

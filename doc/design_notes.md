@@ -88,6 +88,8 @@ Side runs that were not kept: lvt samplers with the dummies off gave 5.6 mV with
 
 **Window fit at its bound.** With the bank's shares the fit puts the tracking time constant at or near its lower bound of 2 ps (2.0 to 3.5 ps over the five corners), so the apertures alone carry the window. The last bit of a 5-bit run, which the tracking lag bears on most, then differs from the transistors by 4 to 26 % (ss_cold worst, the model above the transistors), while the lone bit agrees within 10 %. The model's smallest latch-input difference on the pattern is therefore compared with the link bench's at the same corner in the datasheet.
 
+**Model and link bench bit by bit.** Over the 40-bit pattern without mismatch the model's latch input and the link bench's differ by 13.3 mV rms and at most 36.9 mV at ss_hot (11.4 and 32.2 mV at tt), and the two find different worst bits, although their smallest values agree within 1.7 mV at ss_hot and 4.5 mV at tt (make model and the CI run at f88b8c8, doc/model_bits.png). The lone bit agrees within 7.2 % at every corner. With the tracking time constant at its bound, the model carries the history of a bit only through the apertures, the re-track steps and the servo, so it does not rank the bits as the transistors do. The swing row rests on the smallest value, which agrees, and on the offset, which the model takes from the drawn core. Fix: none yet.
+
 **Bank runs packed into fewer frames.** To save a third of the bank deck's time, its four window runs were put into two frames, on segment 0 and on segment 2 or segment 4, with each frame's charge taken back in an unread bit. The shares then moved from 0.47, 0.37 and 0.28 to 0.62, 0.44 and 0.29 at tt, and the fit gave tracking time constants of 55 to 240 ps with apertures at their bounds, so the lone bit missed by 9 to 48 %. A segment re-tracks in the middle of the bit two after its own and hands back charge from what it held, so a run's charge and its return reach the other runs of the frame. Fix: none; the bank keeps one frame for each run, with each run's charge taken back two bits later.
 
 ## Layout
@@ -121,6 +123,8 @@ Fix: the chains of GA and GB are wider (final stage pfet_01v8_hvt 3.5 um and nfe
 ## Benches
 
 **Node's mean still settling in the second pass.** With the segments extracted, one of ten mismatch samples of the link bench at ss_hot put the node's mean over the second pass 60.1 mV from VREF, against 50 mV. The node was still settling: in the nominal run at ss_hot its mean over successive 16 ns windows was +44 mV before the pattern (the start of the clocks moves the node about 40 mV), +84 and +62 mV over the first pass (the pattern starts with its longest runs) and +40 and +16 mV over the second, and sample 3 sat a steady 31 to 32 mV above the nominal run in every window. Fix: the link bench runs three passes and judges the bits and the node's mean over the last; the ten samples at ss_hot then read 0.2 to 29.3 mV (extracted segments, before the gate-line trim above). Each run is 38 % longer.
+
+**Wake bench time.** Each wake run took 17 to 20 CPU-minutes with 20 ps steps and the release at 50 ns. The bench judges whole bits, so with steps of up to 100 ps and the release at 18 ns it took 14 to 16 minutes at tt and ss_cold with the same wake and data times (398.5 ns, and 236.1 and 245.7 ns) and the same V(VC) - VREP at the end of the preset within 0.02 mV. The link bench, which reads mV at the latch instant, kept 20 ps, because 50 and 100 ps moved its smallest latch-input difference by 8 and 10 mV at tt.
 
 **Offset bench time.** The offset bench ran twelve transients with 5 ps steps, about a minute a run, and takes 35 runs in the sign-off. With 20 ps steps the figures at tt, ss_hot and ff_hot moved by at most one step of the search (0.25 mV), the transfer by under 0.001 and the gate offset by under 0.13 mV, at a third of the time; the bench now uses 20 ps.
 
