@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
+from benches import link_post
+
 from .channel import BIT_S, ModelError, Parameters, Servo, integrated_noise, window_response
 
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -71,6 +73,17 @@ def write_deck(env, name, body, settings, header=None, includes=(), params=None)
     deck = env.folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
+
+
+def run_table(env, deck, required, table, columns):
+    """Figures of a deck and the table that it wrote with wrdata, a shared first column (in
+    seconds or hertz) and one column a vector; a missing or short table fails."""
+    path = env.folder / table
+    path.unlink(missing_ok=True)
+    figures = run_deck(env, deck, required)
+    # the reader takes the first column in seconds and gives it in nanoseconds
+    first, values = link_post.read_wrdata(path, columns)
+    return figures, first * 1e-9, values
 
 
 def parse_figures(text, required):
@@ -272,19 +285,10 @@ def latch_noise(env, core):
     common = (core["latch_p"] + core["latch_n"]) / 2
     settings = {"vdd_value": env.vdd, "vcm": common}
     timing = run_deck(env, write_deck(env, "latch_time", "latch_time.sp", settings), ["integrate_ps"])
-    path = env.folder / "latch_noise.dat"
-    path.unlink(missing_ok=True)
-    run_deck(env, write_deck(env, "latch_noise", "latch_noise.sp", settings), ["latch_inoise_uv"])
-    if not path.is_file():
-        raise ModelError("the latch's noise run wrote no spectrum")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ModelError(f"latch_noise.dat: unreadable ({error})") from error
-    if data.shape[1] != 2:
-        raise ModelError("latch_noise.dat: expected a frequency and a density")
+    deck = write_deck(env, "latch_noise", "latch_noise.sp", settings)
+    _, frequency, spectrum = run_table(env, deck, ["latch_inoise_uv"], "latch_noise.dat", ["density"])
     window = timing["integrate_ps"] * 1e-12
-    return integrated_noise(data[:, 0], data[:, 1], window), window
+    return integrated_noise(frequency, spectrum["density"], window), window
 
 
 def parameters(core, node, bank, offset, temp_c, core_nominal=None, latch=(1e-9, 1e-12)):
@@ -333,19 +337,8 @@ def bank_run(env, core, header):
     stop_ns = core["fire_ns"] + (len(BANK_FRAMES) - 1) * FRAME_NS + 0.3
     deck = write_deck(env, "bank", "bank.sp", {"vdd_value": env.vdd, "stop_ns": stop_ns}, header=header,
                       includes=["benches/fixture.spice", light])
-    path = env.folder / "bank.dat"
-    path.unlink(missing_ok=True)
-    run_deck(env, deck, [])
-    if not path.is_file():
-        raise ModelError("the bank run wrote no waveforms")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ModelError(f"bank.dat: unreadable ({error})") from error
-    if data.shape[0] < 10 or data.shape[1] != 2 * len(BANK_COLUMNS):
-        raise ModelError(f"bank.dat: expected {2 * len(BANK_COLUMNS)} columns")
-    waves = {name: data[:, 2 * index + 1] for index, name in enumerate(BANK_COLUMNS)}
-    return bank_figures(data[:, 0], waves, placed, env.vdd)
+    _, time, waves = run_table(env, deck, [], "bank.dat", BANK_COLUMNS)
+    return bank_figures(time, waves, placed, env.vdd)
 
 
 def measure(env, bisection_steps=4):

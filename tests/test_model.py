@@ -3,6 +3,7 @@ import dataclasses
 import numpy as np
 import pytest
 
+from benches import link_post
 from model import bench, blocks, channel
 from model.channel import BIT_S, ModelError, Parameters, Servo
 
@@ -383,3 +384,25 @@ def test_white_noise_over_a_window_is_its_density_over_twice_the_window():
 def test_noise_integration_refuses_a_broken_spectrum(frequency, density, window):
     with pytest.raises(ModelError):
         channel.integrated_noise(frequency, density, window)
+
+
+def test_table_of_a_deck_comes_back_in_its_own_units(tmp_path, monkeypatch):
+    env = blocks.Environment(tmp_path, tmp_path, tmp_path / "h", tmp_path / "n", 1.8, 27.0)
+    first = np.logspace(3, 11, 20)
+
+    def fake_run(env, deck, required):
+        np.savetxt(tmp_path / "table.dat", np.column_stack([first, 2 * first, first, -first]))
+        return {}
+
+    monkeypatch.setattr(blocks, "run_deck", fake_run)
+    _, column, values = blocks.run_table(env, "deck.sp", [], "table.dat", ["a", "b"])
+    assert np.allclose(column, first)
+    assert np.allclose(values["a"], 2 * first)
+    assert np.allclose(values["b"], -first)
+    # a deck that writes no table, or fewer columns than asked for, fails
+    monkeypatch.setattr(blocks, "run_deck", lambda env, deck, required: {})
+    with pytest.raises(link_post.BenchError):
+        blocks.run_table(env, "deck.sp", [], "table.dat", ["a", "b"])
+    monkeypatch.setattr(blocks, "run_deck", fake_run)
+    with pytest.raises(link_post.BenchError):
+        blocks.run_table(env, "deck.sp", [], "table.dat", ["a", "b", "c"])
