@@ -158,7 +158,7 @@ These are from the CI run described under Results. The lone bit agrees within th
 | bathtub opening at 1e-12, 20 uA, mean less three sigmas of 12 samples, tt (stretch) | -0.33 UI (goal 0.25 UI); the samples give 0 to 0.56 UI | CI |
 | bathtub opening without mismatch at 1e-12 and 1e-9, tt | 0.52 and 0.57 UI | make model |
 
-Each sample's offset is its own, from the bisection on the drawn core with mismatch, less the still node's step from the bank, and it spreads with a sigma of 4.0 mV at ss_hot, against 3.5 mV on the offset bench at tt, whose search is finer. At about 1.7 uA of swing for each mV of offset, three sigmas of offset take the swing from about 15 uA to 37 uA. The model's BER curves are steep, so the swing for 1e-10 lies only about 1 uA below the swing for 1e-12.
+Each sample's offset is its own, from the bisection on the drawn core with mismatch, less the still node's step from the bank, and it spreads with a sigma of 4.0 mV at ss_hot, against 3.5 mV on the offset bench, which searches more finely at tt. At about 1.7 uA of swing for each mV of offset, three sigmas of offset take the swing from about 15 uA to 37 uA. The model's BER curves are steep, so the swing for 1e-10 lies only about 1 uA below the swing for 1e-12.
 
 Roth et al., "An Optical Interconnect Transceiver at 1550 nm Using Low-Voltage Electroabsorption Modulators Directly Integrated to CMOS" (Table I of section IV, for the front end of section III-C), quote a sensitivity of -19.4 dBm of on-off power difference at 1.2 Gb/s for an estimated BER of 1e-10 and a bit timing margin of 0.63 UI at 1e-9. At an assumed photodiode responsivity of 1 A/W, which the reference does not give, -19.4 dBm is about 11.5 uA of swing, against 12.0 uA for this channel at tt without mismatch. The timing margin compares with the model's 0.57 UI at 1e-9 and tt without mismatch. Both of this channel's figures are without mismatch, while the reference's are measured on one chip with its own detector and clock recovery.
 

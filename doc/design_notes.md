@@ -124,7 +124,7 @@ Fix: the chains of GA and GB are wider (final stage pfet_01v8_hvt 3.5 um and nfe
 
 **Node's mean still settling in the second pass.** With the segments extracted, one of ten mismatch samples of the link bench at ss_hot put the node's mean over the second pass 60.1 mV from VREF, against 50 mV. The node was still settling: in the nominal run at ss_hot its mean over successive 16 ns windows was +44 mV before the pattern (the start of the clocks moves the node about 40 mV), +84 and +62 mV over the first pass (the pattern starts with its longest runs) and +40 and +16 mV over the second, and sample 3 sat a steady 31 to 32 mV above the nominal run in every window. Fix: the link bench runs three passes and judges the bits and the node's mean over the last; the ten samples at ss_hot then read 0.2 to 29.3 mV (extracted segments, before the gate-line trim above). Each run is 38 % longer.
 
-**Wake bench time.** Each wake run took 17 to 20 CPU-minutes with 20 ps steps and the release at 50 ns. The bench judges whole bits, so with steps of up to 100 ps and the release at 18 ns it took 14 to 16 minutes at tt and ss_cold with the same wake and data times (398.5 ns, and 236.1 and 245.7 ns) and the same V(VC) - VREP at the end of the preset within 0.02 mV. The link bench, which reads mV at the latch instant, kept 20 ps, because 50 and 100 ps moved its smallest latch-input difference by 8 and 10 mV at tt.
+**Wake bench time.** The wake bench took 17 to 20 CPU-minutes a run, and its five runs, which start after the link and offset runs, set the end of the whole run. When a circuit holds XSPICE devices (here the bridges and the co-simulated sequencer), ngspice lowers the truncation tolerance trtol from 7 to 1 for the whole circuit, so the wake run at tt took 57 000 time points, 10 400 of them rejected, and 202 600 Newton iterations. Fix: the deck sets xtrtol=7, the tolerance of every other bench, lets its steps reach 100 ps, and releases pd at 18 ns instead of 50 ns, one pattern length earlier, so that the light and PH0 meet the release as before. The iterations fell to 108 700 at tt and from 179 100 to 85 700 at ss_cold, and wake_ns (398.5 ns at the five corners), data_ns (236.1, 245.7, 240.9, 236.1 and 236.1 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot) and V(VC) - VREP at the end of PRE (within 0.03 mV) did not move (signoff sim on commits 96d5aa6 and 299d891, extracted segments). The link bench keeps its 20 ps steps, because its latch-input differences move by 2.8 mV between 20 and 10 ps and by 8 mV between 20 and 50 ps at tt.
 
 **Offset bench time.** The offset bench ran twelve transients with 5 ps steps, about a minute a run, and takes 35 runs in the sign-off. With 20 ps steps the figures at tt, ss_hot and ff_hot moved by at most one step of the search (0.25 mV), the transfer by under 0.001 and the gate offset by under 0.13 mV, at a third of the time; the bench now uses 20 ps.
 
