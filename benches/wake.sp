@@ -5,7 +5,7 @@ wake: release from power-down with the light on and the sequencer in co-simulati
 .include benches/fixture.spice
 .include build/stim/light_wake.spice
 
-* T = 0.8 ns; phase j crosses half supply at j T + 0.1 ns; pd is released at 50 ns
+* T = 0.8 ns; phase j crosses half supply at j T + 0.1 ns; pd is released at 18 ns
 * d_cosim cannot run a second transient, so the light is not aligned by a first run as on the link
 * bench: its edges sit 0.375 ns after the phase crossings, the middle of the hold delays that the
 * link bench measures on the extracted segments over the five corners (0.26 to 0.49 ns)
@@ -22,9 +22,10 @@ xiref iref vbench bench_iref
 
 xphases ph0 ph1 ph2 ph3 ph4 bench_phases
 
-* sequencer on PH0, reset at 1 ns, pd raised at 1 ns and released at 50 ns
+* sequencer on PH0, reset at 1 ns, pd raised at 1 ns and released at 18 ns, 1.8 ns into the
+* pattern and 2.1 ns before a rising PH0 edge
 vrst rsts 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 5n 0 5.05n {vdd})
-vpd pds 0 pwl(0 0 1n 0 1.05n {vdd} 50n {vdd} 50.05n 0)
+vpd pds 0 pwl(0 0 1n 0 1.05n {vdd} 18n {vdd} 18.05n 0)
 aadc [rsts pds ph0 pors] [drst dpd dclk dpor] seqin
 .model seqin adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
 aseq [drst dpd dclk] [dval dlen dpre dhold dpdb] seq
@@ -60,10 +61,15 @@ xloads d0 d1 d2 d3 d4 vbench bench_loads
 .save v(vin) v(d0) v(d1) v(d2) v(d3) v(d4) v(dvalid) v(pre) v(xrx.vc) v(xrx.vrep) v(xrx.vg)
 
 .control
-* dvalid rises at PH0 edge VALID_CYCLE after the release (48.1 ns + VALID_CYCLE x 4 ns), and the
+* ngspice lowers trtol from 7 to 1 for the whole circuit when it holds XSPICE devices, which
+* about doubles this run; xtrtol keeps the 7 of the other benches. Steps may reach 100 ps,
+* because the bench judges only bits and their times
+set xtrtol=7
+
+* dvalid rises at PH0 edge VALID_CYCLE after the release (16.1 ns + VALID_CYCLE x 4 ns), and the
 * run stops 36 ns later, when 40 bits with dvalid high have been captured
-tran 20p 484n
-meas tran vc_start find v(xrx.vc) at=50n
+tran 100p 452n
+meas tran vc_start find v(xrx.vc) at=18n
 meas tran t_pre_end when v(pre)=0.9 fall=1
 let t_probe = t_pre_end - 0.2e-9
 meas tran vc_pre find v(xrx.vc) at=$&t_probe

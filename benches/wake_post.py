@@ -6,7 +6,7 @@ from pathlib import Path
 
 from link_post import BenchError, at, bit_times, level, read_pattern, read_wrdata
 
-RELEASE_NS = 50.0
+RELEASE_NS = 18.0
 PROOF_BITS = 40         # correct bits that must follow the first one in the run
 COLUMNS = ["vin", "d0", "d1", "d2", "d3", "d4", "dvalid"]
 

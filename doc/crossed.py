@@ -33,7 +33,7 @@ FIGURES = {
     ],
 }
 
-# why a corner earns a wake run, which costs 15 to 20 CPU-minutes
+# why a corner earns a wake run, which costs about 10 CPU-minutes
 WAKE_REASONS = {
     "sf_cold": "The pMOS side of the bias and the preset is slow at 1.62 V and 0 C. The PB diode and its "
                "mirrors, the 16 x IREF feed of the replica with its series switch, and the pMOS half of the "
@@ -255,7 +255,7 @@ def render(config, results, cpu, netlists, corners, benches, wake_corners, comma
         lines += [f"- {text}" for text in reference]
 
     lines += ["", "## Wake corners", "",
-              "The wake bench takes 15 to 20 CPU-minutes a run, so make crossed runs it only at the corners "
+              "The wake bench takes about 10 CPU-minutes a run, so make crossed runs it only at the corners "
               "that stress the bias and the preset most (WAKE_CORNERS). By default these are:", ""]
     lines += [f"- {corner}: {reason}" for corner, reason in WAKE_REASONS.items()]
     lines.append("")

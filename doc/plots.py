@@ -74,7 +74,7 @@ def wake_plot(run, output):
     logic.legend(fontsize=7, loc="upper left")
     for axis in (node, logic):
         axis.axvline(wake_post.RELEASE_NS, color="grey", linewidth=0.5, linestyle="--")
-    node.set_title("wake bench, release from power-down at 50 ns, tt (extracted segments)", fontsize=9)
+    node.set_title(f"wake bench, release from power-down at {wake_post.RELEASE_NS:g} ns, tt (extracted segments)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

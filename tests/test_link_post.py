@@ -178,13 +178,13 @@ def test_main_fails_without_its_file(tmp_path, monkeypatch):
 def test_wake_time_follows_dvalid(bits, valid_ns):
     time, waves = synthetic(bits, end_ns=700.0, dvalid_ns=valid_ns)
     wake = wake_post.wake_time(time, waves, bits, VDD)
-    assert valid_ns - 50.0 < wake < valid_ns - 50.0 + 0.8
+    assert valid_ns - 18.0 < wake < valid_ns - 18.0 + 0.8
 
 
 def test_wake_time_waits_for_the_last_error(bits):
     time, waves = synthetic(bits, end_ns=700.0, dvalid_ns=300.0, flip={500})
     wake = wake_post.wake_time(time, waves, bits, VDD)
-    assert wake == pytest.approx(link_post.bit_times(501)[3] - 50.0)
+    assert wake == pytest.approx(link_post.bit_times(501)[3] - 18.0)
 
 
 def test_wake_fails_when_errors_reach_the_end(bits):
@@ -293,8 +293,8 @@ def test_data_time_starts_at_the_first_bit_of_the_last_correct_stretch(bits):
     # bits up to 180 are decided wrong, dvalid comes much later
     time, waves = synthetic(bits, end_ns=500.0, dvalid_ns=400.0, flip=set(range(181)))
     assert wake_post.data_time(time, waves, bits, VDD) == pytest.approx(capture_after_release(181))
-    assert capture_after_release(181) == pytest.approx(114.5)
-    assert 350.0 < wake_post.wake_time(time, waves, bits, VDD) < 350.8
+    assert capture_after_release(181) == pytest.approx(146.5)
+    assert 382.0 < wake_post.wake_time(time, waves, bits, VDD) < 382.8
 
 
 def test_data_time_ignores_a_lone_early_correct_stretch(bits):
@@ -339,8 +339,8 @@ def test_wake_main_prints_both_times(tmp_path, bits, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert wake_post.main([PATTERN]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[1] == "data_ns = 114.5"
-    assert lines[0].startswith("wake_ns = 350.")
+    assert lines[1] == "data_ns = 146.5"
+    assert lines[0].startswith("wake_ns = 382.")
 
 
 def test_wake_main_fails_without_its_file(tmp_path, monkeypatch):
