@@ -138,4 +138,4 @@ Fix: the chains of GA and GB are wider (final stage pfet_01v8_hvt 3.5 um and nfe
 **Wake time set by the data-valid count alone.** wake_ns was 638.5 ns at every corner, because the data was already correct when dvalid rose at cycle 160. The bench now also prints data_ns, the time from the release to the first bit of the stretch of correct bits that lasts to the end of the run. With the first-cut segment and the light not yet aligned it read 236.1 ns at tt, ss_hot, ff_cold and ff_hot and 304.1 ns at ss_cold (schematic), where one bit of the pattern was wrong in the first two passes after LEN. D is held at 0 until LEN rises, so the 236.1 ns figure starts 2 ns before LEN. The bench ran to 1100 ns, and on a loaded machine it reached signoff's 30-minute limit at tt, ss_cold and ss_hot. Fix: VALID_CYCLE is 100, so dvalid rises 398 ns after the release, 94 ns (31 %) after the latest data time, and the run stops 40 bits after dvalid, at 484 ns.
 
 
-**Wake bench time.** The wake bench took 17 to 20 CPU-minutes a run, and its five runs, which start after the link and offset runs, set the end of the whole run. When a circuit holds XSPICE devices (here the bridges and the co-simulated sequencer), ngspice lowers the truncation tolerance trtol from 7 to 1 for the whole circuit, so the wake run at tt took 57 000 time points, 10 400 of them rejected, and 202 600 Newton iterations. Fix: the deck sets xtrtol=7, the tolerance of every other bench, lets its steps reach 100 ps, and releases pd at 18 ns instead of 50 ns, one pattern length earlier, so that the light and PH0 meet the release as before. The iterations fell to 108 700 at tt and from 179 100 to 85 700 at ss_cold, and wake_ns (398.5 ns at the five corners), data_ns (236.1, 245.7, 240.9, 236.1 and 236.1 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot) and V(VC) - VREP at the end of PRE (within 0.03 mV) did not move (signoff sim on commit 96d5aa6 and with the changed deck, extracted segments). The link bench keeps its 20 ps steps, because its latch-input differences move by 2.8 mV between 20 and 10 ps and by 8 mV between 20 and 50 ps at tt.
+**Wake bench time.** The wake bench took 17 to 20 CPU-minutes a run, and its five runs, which start after the link and offset runs, set the end of the whole run. When a circuit holds XSPICE devices (here the bridges and the co-simulated sequencer), ngspice lowers the truncation tolerance trtol from 7 to 1 for the whole circuit, so the wake run at tt took 57 000 time points, 10 400 of them rejected, and 202 600 Newton iterations. Fix: the deck sets xtrtol=7, the tolerance of every other bench, lets its steps reach 100 ps, and releases pd at 18 ns instead of 50 ns, one pattern length earlier, so that the light and PH0 meet the release as before. The iterations fell to 108 700 at tt and from 179 100 to 85 700 at ss_cold, and wake_ns (398.5 ns at the five corners), data_ns (236.1, 245.7, 240.9, 236.1 and 236.1 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot) and V(VC) - VREP at the end of PRE (within 0.03 mV) did not move (signoff sim on commits 96d5aa6 and 299d891, extracted segments). The link bench keeps its 20 ps steps, because its latch-input differences move by 2.8 mV between 20 and 10 ps and by 8 mV between 20 and 50 ps at tt.
