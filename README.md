@@ -23,7 +23,7 @@ hourglass-receiver is an optical receiver front-end macro for SKY130, built from
 
 ## Results
 
-The figures below are from the run of .ci/run in a clean clone on 2026-12-20 at commit f88b8c8; the transistor figures are the same as in the runs at 698dac3, de4f26a and 889153c, apart from the power-down current, which now includes the routed sequencer. Every segment is simulated extracted (hg_core for segment 0 with the input node, hg_segment for segments 1 to 4), and the other blocks are schematics with estimated wire loads; signoff labels such a run "on the schematic" because some cells have no layout. The worst corner is given; the datasheet has each corner.
+The figures below are from the run of .ci/run in a clean clone on 2026-12-20 at commit 2906775; the transistor figures are the same as in the runs at 698dac3, de4f26a and 889153c, apart from the power-down current, which now includes the routed sequencer. Every segment is simulated extracted (hg_core for segment 0 with the input node, hg_segment for segments 1 to 4), and the other blocks are schematics with estimated wire loads; signoff labels such a run "on the schematic" because some cells have no layout. The worst corner is given; the datasheet has each corner.
 
 | row of the specification | limit | figure | where | status |
 |---|---|---|---|---|
@@ -48,9 +48,9 @@ hg_segment (5463 um2) and hg_core (5556 um2) are drawn by layout/hg_segment.tcl 
 
 The project's own rows: the smallest latch-input difference of any bit is 30.9 to 46.2 mV over the corners against 11 mV (met); the node's mean over the last pass stays within 29.8 mV of VREF in every mismatch sample against 50 mV (met); the segment's gain at 0.9 V of node falls by 25.7 % at ss_cold against 10 % (pending); the transfer is 0.81 to 0.84 against 0.9 to 1.1 and the systematic offset +0.6 to +3.6 mV against 1 mV (both pending).
 
-signoff/pending lists what is open, and CI prints it. The five rows of the specification and the project that are missed have their attempts recorded in doc/design_notes.md: errors_mismatch, transfer, offset_systematic and gain_range rest on the four segments of the attempts at the offset and mismatch rows and the budget of the changed segment, and swing_ber rests on the same four attempts, because its figure is set by the segment's offset sigma (the datasheet's model section gives the analysis). Two items of the project's own are open besides: the wake time off the nominal photocurrent (wake_light_range, whose fix changes the preset and needs its own review) and the CPU time of CI (ci_time).
+signoff/pending lists what is open, and CI prints it. The five rows of the specification and the project that are missed have their attempts recorded in doc/design_notes.md: errors_mismatch, transfer, offset_systematic and gain_range rest on the four segments of the attempts at the offset and mismatch rows and the budget of the changed segment, and swing_ber rests on the same four attempts, because its figure is set by the segment's offset sigma (the datasheet's model section gives the analysis). One item of the project's own is open besides: the wake time off the nominal photocurrent (wake_light_range, whose fix changes the preset and needs its own review).
 
-CPU time of the whole run at f88b8c8 was 229.9 CPU-minutes (user and system time of .ci/run) and 39.4 minutes on 8 cores, while two other single-threaded simulations shared the machine for about 20 of those minutes. Wall time of each bench's runs, added up from the start and end of each run's files, is larger than their CPU time on a loaded machine, so the CPU time of each bench is taken from runs on an unloaded machine where one exists: wake about 75 min for 5 runs (14 to 16 min each, with 100 ps steps, the release at 18 ns and the run stopped 40 bits after dvalid), link about 70 min for 25 runs (three passes of the pattern each), model about 48 min for 42 samples (about 64 s each, of which 38 s is the bank deck), agree about 9 min for 5 runs, the clamp_wide fault about 4 min, offset about 12 min for 35 runs, pd about 5 min (the routed sequencer makes its operating point slow), seq_flow 2.2 min (the stock flow on two threads), range, servo and seq_tb about 1 min together, and hg_core's configuration with its layout fault about 1 min. This is over the 200 CPU-minutes that keep a 2-core machine within 120 minutes (about 115 minutes there), and over 35 minutes on 8 cores. It is listed as ci_time in signoff/pending.
+CPU time of the whole run at 2906775 was 180.8 CPU-minutes (user and system time of .ci/run) and 30.9 minutes on 8 cores. signoff starts the runs in the order of the specification's rows, so the five wake runs start after the link and offset runs, and the fault runs after every row. From the span of each run's files: model 39.6 min for 42 samples (about 57 s each, of which the bank deck takes about 60 %), agree 6.9 min for 5 runs, offset 10.5 min for 35 runs, pd 4.5 min (the routed sequencer makes its operating point slow), the clamp_wide fault 4.5 min, seq_flow 2.0 min (the stock flow on two threads), range, servo and seq_tb under 1 min together. The spans of the link and wake runs include their wait in the queue, so runs of their own give their time: about 2.8 CPU-minutes a link run (25 runs) and 8.6 to 12.5 a wake run (5 runs, with xtrtol, steps up to 100 ps and the release at 18 ns, design notes). On 2 cores the whole run takes about 95 minutes.
 
 ## Use
 

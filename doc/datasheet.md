@@ -141,7 +141,7 @@ The agree bench runs a short pattern on the whole channel (extracted segments) a
 | corner | lone one, model (mV) | lone one, transistors (mV) | error (%) | lone one in segment 2, error (%) | last bit of a 5-bit run, error (%) |
 |---|---|---|---|---|---|
 | tt | 79.0 | 79.0 | 0.07 | 0.38 | 4.0 |
-| ss_cold | 75.1 | 70.5 | 6.4 | 5.1 | 25.9 |
+| ss_cold | 73.6 | 70.5 | 4.4 | 6.8 | 28.4 |
 | ss_hot | 73.2 | 68.6 | 6.8 | 3.7 | 7.8 |
 | ff_cold | 74.7 | 74.3 | 0.56 | 4.2 | 11.0 |
 | ff_hot | 63.8 | 68.8 | 7.2 | 1.4 | 7.5 |
@@ -170,7 +170,7 @@ Roth et al., "An Optical Interconnect Transceiver at 1550 nm Using Low-Voltage E
 
 ## Results
 
-Every segment is simulated extracted (hg_core for segment 0, hg_segment for segments 1 to 4), and the other blocks are schematics with the estimated wire loads of hg_rx. The figures are from the run of .ci/run in a clean clone on 2026-12-20 at commit f88b8c8 (the transistor figures are the same as in the runs at 698dac3 and de4f26a, apart from the power-down current, which now includes the routed sequencer), without mismatch unless a row says otherwise. The link bench judges the last of three passes of the 40-bit pattern.
+Every segment is simulated extracted (hg_core for segment 0, hg_segment for segments 1 to 4), and the other blocks are schematics with the estimated wire loads of hg_rx. The figures are from the run of .ci/run in a clean clone on 2026-12-20 at commit 2906775 (the transistor figures are the same as in the runs at 698dac3 and de4f26a, apart from the power-down current, which now includes the routed sequencer), without mismatch unless a row says otherwise. The link bench judges the last of three passes of the 40-bit pattern.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -214,4 +214,4 @@ The crossed corners of the supply and temperature ranges are in doc/crossed_corn
 
 ![wake time against the average photocurrent](wake_sweep.png)
 
-The plots are made by doc/plots.py (`make plots`) from the waveforms of the run above and of `make servo-step`: the node and the decisions (filled: one, open: zero, red: error) on the last pass of the pattern at tt, the servo loop gain at the five corners, the wake transient at tt, and the node's mean over a pass after a 2 uA step of average photocurrent at ff_cold and ss_hot (schematic, runs on commit de4f26a; doc/servo_step.md). After the step the mean rises by 139 and 163 mV and is back within 10 mV of its earlier mean 581 and 784 ns after the step, the latter projected along the tail's time constant. The model's curves in the Model section come from the parameters that the model bench saves in the folder of each mismatch sample of the run above and of each run of `make model` without mismatch (commit f88b8c8).
+The plots are made by doc/plots.py (`make plots`) from the waveforms of the run above and of `make servo-step`: the node and the decisions (filled: one, open: zero, red: error) on the last pass of the pattern at tt, the servo loop gain at the five corners, the wake transient at tt, and the node's mean over a pass after a 2 uA step of average photocurrent at ff_cold and ss_hot (schematic, runs on commit de4f26a; doc/servo_step.md). After the step the mean rises by 139 and 163 mV and is back within 10 mV of its earlier mean 581 and 784 ns after the step, the latter projected along the tail's time constant. The model's curves in the Model section come from the parameters that the model bench saves in the folder of each mismatch sample of the run above and of each run of `make model` without mismatch (commit f88b8c8), and the link bench's waveforms of the run above.
