@@ -362,7 +362,6 @@ def measure(env, bisection_steps=4):
     latch = latch_noise(env, core)
     offset = searched_offset(core) if bisection_steps else 0.0
     params, hold_delay, still = parameters(core, node, bank, offset, env.temp_c, core_nominal, latch)
-    core["latch_window_ps"] = latch[1] * 1e12
     return params, hold_delay, core, node, bank, still
 
 

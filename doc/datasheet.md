@@ -113,7 +113,7 @@ Every segment of the channel is simulated extracted: hg_core for segment 0 and h
 
 ## Model
 
-The Python model in model/ predicts every bit of a pattern from its history. The light less the sink's current integrates on C_in, and each sampler follows the node with its tracking time constant and holds an aperture before its gate crosses half supply. A segment that re-tracks hands back its hold capacitance times the lag of what it held, and that step lands in another segment's window. The held difference reaches the latch through the node-to-latch gain, on top of the latch input of a still node. The servo takes its share of the light through the loop of g_ms, g_ota, the filter, Rz, Co and C_eff, which gives the wander after long runs. Each decision sees kT/C of the hold capacitance, shot noise of the photocurrent, the sink's thermal noise and the pair's and the latch's input-referred noise. The last two are estimates from .noise, because ngspice has no periodic noise analysis: the pair's at its tracking operating point, and the latch's for its input pair at the start of integration, weighted over the 42 ps (tt) that the pair integrates. The BER of a bit is the Gaussian tail of its margin against the sample's signed offset, and the swing for a BER is that of the worst bit of the polarity that the systematic offset makes worse.
+The Python model in model/ predicts every bit of a pattern from its history. The light less the sink's current integrates on C_in, and each sampler follows the node with its tracking time constant and holds an aperture before its gate crosses half supply. A segment that re-tracks hands back its hold capacitance times the lag of what it held, and that step lands in another segment's window. The held difference reaches the latch through the node-to-latch gain, on top of the latch input of a still node. The servo takes its share of the light through the loop of g_ms, g_ota, the filter, Rz, Co and C_eff, which gives the wander after long runs. Each decision sees kT/C of the hold capacitance, shot noise of the photocurrent, the sink's thermal noise and the pair's and the latch's input-referred noise. The last two are estimates from .noise, because ngspice has no periodic noise analysis: the pair's at its tracking operating point, and the latch's for its input pair at the start of integration, weighted over the 42 ps that the pair integrates at tt (make model on commit f88b8c8, schematic latch). The BER of a bit is the Gaussian tail of its margin against the sample's signed offset, and the swing for a BER is that of the worst bit of the polarity that the systematic offset makes worse.
 
 Every parameter comes from block runs at the corner and sample being judged (the model bench): the drawn core with its node held by a source gives the gain, the transfer, the hold and re-track charge and, in mismatch samples, the signed offset by bisection. The node with the servo closed gives C_eff and the loop. The five drawn segments on a node that light charges (the bank deck) give the latch input of a still node and the window's shares. The latch on its own gives its noise. The bank and the core's steps for the still node run without mismatch, because each deck draws its own.
 
@@ -134,7 +134,7 @@ The parameters at tt and ss_hot without mismatch (model bench, `make model` on c
 | of which kT/C, shot, sink | 739, 172, 83 | 741, 168, 83 |
 | of which pair and latch (estimates from .noise) | 522, 240 | 547, 166 |
 
-The tracking time constant sits at or near the fit's lower bound of 2 ps at every corner, so the apertures carry the window (design notes).
+The tracking time constant sits at or near the fit's lower bound of 2 ps at every corner (2.0 to 4.1 ps, agree bench in the run described under Results), so the apertures carry the window (design notes).
 
 The agree bench runs a short pattern on the whole channel (extracted segments) and in the model with the same corner's parameters, and compares the latch-input difference of a lone one taken by segment 0, whose parameters the model takes.
 

@@ -84,13 +84,13 @@ Side runs that were not kept: lvt samplers with the dummies off gave 5.6 mV with
 
 ## Model
 
-**Model's lone bit 30 to 55 % short of the transistors.** The model's first cut took the latch input at zero step from the core deck, whose node is held by a source, and read -15.9 mV at tt. Its sampling window came from segment 0 alone on a node where a capacitor stood in for the other four segments, and the fit gave a tracking time constant of 95 ps with A holding 77 ps before its gate crossing, so a lone one kept only 0.68 of its charge. A lone one then reached the latch with 37 to 59 mV in the model against 65 to 81 mV on the transistors (dv_err_pct 9.4 to 54.1 %). In the channel the other segments' clock edges and re-tracks reach the node between a segment's two samples, and this step, the same in every bit, balances ones and zeros at the latch. Fix: the bank deck (model/decks/bank.sp) runs the five drawn segments, clocked as in the channel, on a node that light charges, with the servo left out, the sink off and 1 MOhm to 1.0 V. One frame without light gives every segment's latch input on a still node (-7.6 mV for segment 0 and -0.8 to -5.3 mV for the others at tt), and four more frames give the window's shares. Each ngspice deck draws its own mismatch, so the bank runs without it, and the offset found on the core moves by the bank's still-node input less the core's, over the gain. The single-bit transition of the agree bench is now taken by segment 0, whose parameters the model takes. Segment 2's lone one is also compared and printed.
+**Model's lone bit 30 to 55 % short of the transistors.** The model's first cut took the latch input at zero step from the core deck, whose node is held by a source, and read -15.9 mV at tt. Its sampling window came from segment 0 alone on a node where a capacitor stood in for the other four segments, and the fit gave a tracking time constant of 95 ps with A holding 77 ps before its gate crossing, so a lone one kept only 0.68 of its charge. A lone one then reached the latch with 37 to 59 mV in the model against 65 to 81 mV on the transistors (dv_err_pct 9.4 to 54.1 %, make model on commit 5d65663, extracted segments). In the channel the other segments' clock edges and re-tracks reach the node between a segment's two samples, and this step, the same in every bit, balances ones and zeros at the latch. Fix: the bank deck (model/decks/bank.sp) runs the five drawn segments, clocked as in the channel, on a node that light charges, with the servo left out, the sink off and 1 MOhm to 1.0 V. One frame without light gives every segment's latch input on a still node (-7.6 mV for segment 0 and -0.8 to -5.3 mV for the others at tt, agree bench in the CI run at 2906775, extracted segments), and four more frames give the window's shares. Each ngspice deck draws its own mismatch, so the bank runs without it, and the offset found on the core moves by the bank's still-node input less the core's, over the gain. The single-bit transition of the agree bench is now taken by segment 0, whose parameters the model takes. Segment 2's lone one is also compared and printed.
 
 **Window fit at its bound.** With the bank's shares the fit puts the tracking time constant at or near its lower bound of 2 ps (2.0 to 3.5 ps over the five corners), so the apertures alone carry the window. The last bit of a 5-bit run, which the tracking lag bears on most, then differs from the transistors by 4 to 28 % (ss_cold worst, the model above the transistors), while the lone bit agrees within 10 %. The fit is poorly conditioned at the bound: at ss_cold, reading the bank's waveforms through the link bench's reader, which rounds the time column differently, moved A's aperture from 85 to 94 ps and the lone bit's error from 6.4 to 4.4 % (CI runs at f88b8c8 and 2906775). The model's smallest latch-input difference on the pattern is therefore compared with the link bench's at the same corner in the datasheet.
 
 **Model and link bench bit by bit.** Over the 40-bit pattern without mismatch the model's latch input and the link bench's differ by 13.3 mV rms and at most 36.9 mV at ss_hot (11.4 and 32.2 mV at tt), and the two find different worst bits, although their smallest values agree within 1.7 mV at ss_hot and 4.5 mV at tt (make model at f88b8c8 and the CI runs at f88b8c8 and 2906775, doc/model_bits.png). The lone bit agrees within 7.2 % at every corner. With the tracking time constant at its bound, the model carries the history of a bit only through the apertures, the re-track steps and the servo, so it does not rank the bits as the transistors do. The swing row rests on the smallest value, which agrees, and on the offset, which the model takes from the drawn core. Fix: none yet.
 
-**Bank runs packed into fewer frames.** To save a third of the bank deck's time, its four window runs were put into two frames, on segment 0 and on segment 2 or segment 4, with each frame's charge taken back in an unread bit. The shares then moved from 0.47, 0.37 and 0.28 to 0.62, 0.44 and 0.29 at tt, and the fit gave tracking time constants of 55 to 240 ps with apertures at their bounds, so the lone bit missed by 9 to 48 %. A segment re-tracks in the middle of the bit two after its own and hands back charge from what it held, so a run's charge and its return reach the other runs of the frame. Fix: none; the bank keeps one frame for each run, with each run's charge taken back two bits later.
+**Bank runs packed into fewer frames.** To save a third of the bank deck's time, its four window runs were put into two frames, on segment 0 and on segment 2 or segment 4, with each frame's charge taken back in an unread bit. The shares then moved from 0.47, 0.37 and 0.28 to 0.62, 0.44 and 0.29 at tt, and the fit gave tracking time constants of 55 to 240 ps with apertures at their bounds, so the lone bit missed by 9 to 48 % (design runs of the agree bench with signoff sim on the uncommitted change, extracted segments). A segment re-tracks in the middle of the bit two after its own and hands back charge from what it held, so a run's charge and its return reach the other runs of the frame. Fix: none; the bank keeps one frame for each run, with each run's charge taken back two bits later.
 
 ## Layout
 
