@@ -50,7 +50,7 @@ The project's own rows: the smallest latch-input difference of any bit is 30.9 t
 
 signoff/pending lists what is open, and CI prints it. The five rows of the specification and the project that are missed have their attempts recorded in doc/design_notes.md: errors_mismatch, transfer, offset_systematic and gain_range rest on the four segments of the attempts at the offset and mismatch rows and the budget of the changed segment, and swing_ber rests on the same four attempts, because its figure is set by the segment's offset sigma (the datasheet's model section gives the analysis). One item of the project's own is open besides: the wake time off the nominal photocurrent (wake_light_range, whose fix changes the preset and needs its own review).
 
-CPU time of the whole run at 2906775 was 180.8 CPU-minutes (user and system time of .ci/run) and 30.9 minutes on 8 cores. signoff starts the runs in the order of the specification's rows, so the five wake runs start after the link and offset runs, and the fault runs after every row. From the span of each run's files: model 39.6 min for 42 samples (about 57 s each, of which the bank deck takes about 60 %), agree 6.9 min for 5 runs, offset 10.5 min for 35 runs, pd 4.5 min (the routed sequencer makes its operating point slow), the clamp_wide fault 4.5 min, seq_flow 2.0 min (the stock flow on two threads), range, servo and seq_tb under 1 min together. The spans of the link and wake runs include their wait in the queue, so runs of their own give their time: about 2.8 CPU-minutes a link run (25 runs) and 8.6 to 12.5 a wake run (5 runs, with xtrtol, steps up to 100 ps and the release at 18 ns, design notes). On 2 cores the whole run takes about 95 minutes.
+CPU time of the whole run at 2906775 was 180.8 CPU-minutes (user and system time of .ci/run) and 30.9 minutes on 8 cores, and the run at 78a18fb, whose figures are the same, took 179.1 CPU-minutes and 27.1 minutes. signoff starts the runs in the order of the specification's rows, so the five wake runs start after the link and offset runs, and the fault runs after every row. From the span of each run's files: model 39.6 min for 42 samples (about 57 s each, of which the bank deck takes about 60 %), agree 6.9 min for 5 runs, offset 10.5 min for 35 runs, pd 4.5 min (the routed sequencer makes its operating point slow), the clamp_wide fault 4.5 min, seq_flow 2.0 min (the stock flow on two threads), range, servo and seq_tb under 1 min together. The spans of the link and wake runs include their wait in the queue, so runs of their own give their time: about 2.8 CPU-minutes a link run (25 runs) and 8.6 to 12.5 a wake run (5 runs, with xtrtol, steps up to 100 ps and the release at 18 ns, design notes). On 2 cores the whole run takes about 95 minutes.
 
 ## Use
 
