@@ -1,18 +1,20 @@
 `timescale 1ns / 1ps
 
 // behavioural wake sequence, from the cycle table of the datasheet
-module hg_seq_model (
+module hg_seq_model #(
+    parameter int BIAS_ON = 2,
+    parameter int PRESET = 4,
+    parameter int ACQUIRE = 8,
+    parameter int CLAMP = 50,
+    parameter int RELEASE = 52,
+    parameter int LATCH_ON = 58,
+    parameter int VALID = 84
+) (
     input  logic clk,
     input  logic rst_n,
     input  logic pd,
-    output logic [4:0] outputs      // {pdb, hold, pre, len, dvalid}
+    output logic [5:0] outputs      // {pdb, hold, pre, acq, len, dvalid}
 );
-
-    localparam int BIAS_ON = 2;
-    localparam int PRESET = 14;
-    localparam int RELEASE = 54;
-    localparam int LATCH_ON = 60;
-    localparam int VALID = 100;
 
     logic asleep;
     int cycle = 0;
@@ -26,8 +28,12 @@ module hg_seq_model (
         if (!asleep && cycle < VALID)
             cycle = cycle + 1;
 
-    assign outputs = asleep ? 5'b01000
-                            : {cycle >= BIAS_ON, cycle < RELEASE, cycle >= PRESET && cycle < RELEASE,
-                               cycle >= LATCH_ON, cycle >= VALID};
+    assign outputs = asleep ? 6'b010000
+                            : {cycle >= BIAS_ON,
+                               cycle < ACQUIRE || (cycle >= CLAMP && cycle < RELEASE),
+                               cycle >= PRESET && cycle < ACQUIRE,
+                               cycle >= ACQUIRE && cycle < CLAMP,
+                               cycle >= LATCH_ON,
+                               cycle >= VALID};
 
 endmodule

@@ -23,9 +23,10 @@ xphases ph0 ph1 ph2 ph3 ph4 bench_phases
 xbpdb vbench 0 0 vbench vbench pdb sky130_fd_sc_hd__buf_2
 xbhold 0 0 0 vbench vbench hold sky130_fd_sc_hd__buf_2
 xbpre 0 0 0 vbench vbench pre sky130_fd_sc_hd__buf_2
+xbacq 0 0 0 vbench vbench acq sky130_fd_sc_hd__buf_2
 xblen vbench 0 0 vbench vbench len sky130_fd_sc_hd__buf_2
 
-xrx vdd 0 vin vref iref ph0 ph1 ph2 ph3 ph4 pdb hold pre len d0 d1 d2 d3 d4 hg_rx
+xrx vdd 0 vin vref iref ph0 ph1 ph2 ph3 ph4 pdb hold pre acq len d0 d1 d2 d3 d4 hg_rx
 xlight vin 0 hg_light
 
 xloads d0 d1 d2 d3 d4 vbench bench_loads

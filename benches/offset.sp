@@ -13,7 +13,7 @@ vbench vbench 0 {vdd}
 vref vref 0 1.0
 
 xiref iref vbench bench_iref
-xbias vdd 0 iref vdd 0 vbn vbn_ota vrep hg_bias
+xbias vdd 0 iref vdd vbn vbn_ota hg_bias
 
 xphases ph0 ph1 ph2 ph3 ph4 bench_phases
 xclkin vdd 0 ph0 ph1 ph2 0 0 vdd phb0 phb1 phb2 phb3 phb4 hg_clkin

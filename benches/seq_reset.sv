@@ -4,6 +4,7 @@ module seq_reset;
 
     localparam realtime HALF = 2.0;
     localparam int CASES = 4;
+    localparam int OUTPUTS = 6;
 
     logic grid = 1'b0;
     logic [CASES-1:0] clock_known = '0;
@@ -11,7 +12,7 @@ module seq_reset;
     logic [CASES-1:0] rst_n;
     logic [CASES-1:0] pd;
     logic [CASES-1:0] armed = '0;
-    logic [5*CASES-1:0] outputs;
+    logic [OUTPUTS*CASES-1:0] outputs;
 
     int unknowns = 0;
     int samples = 0;
@@ -28,11 +29,12 @@ module seq_reset;
             .clk(clk[i]),
             .rst_n(rst_n[i]),
             .pd(pd[i]),
-            .pdb(outputs[5*i+4]),
-            .hold(outputs[5*i+3]),
-            .pre(outputs[5*i+2]),
-            .len(outputs[5*i+1]),
-            .dvalid(outputs[5*i])
+            .pdb(outputs[OUTPUTS*i+5]),
+            .hold(outputs[OUTPUTS*i+4]),
+            .pre(outputs[OUTPUTS*i+3]),
+            .acq(outputs[OUTPUTS*i+2]),
+            .len(outputs[OUTPUTS*i+1]),
+            .dvalid(outputs[OUTPUTS*i])
         );
     end
 
@@ -41,12 +43,12 @@ module seq_reset;
             if (rst_n[i] === 1'b0)
                 armed[i] = 1'b1;
             if (armed[i])
-                for (int bit_index = 5 * i; bit_index < 5 * i + 5; bit_index++) begin
+                for (int bit_index = OUTPUTS * i; bit_index < OUTPUTS * (i + 1); bit_index++) begin
                     samples++;
                     if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) begin
                         unknowns++;
                         if (unknowns <= 20)
-                            $display("%0.3f ns, case %0d: output %0d is %b", $realtime, i, bit_index - 5 * i,
+                            $display("%0.3f ns, case %0d: output %0d is %b", $realtime, i, bit_index - OUTPUTS * i,
                                      outputs[bit_index]);
                     end
                 end

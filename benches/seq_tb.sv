@@ -3,11 +3,12 @@
 module seq_tb;
 
     localparam realtime HALF = 2.0;
-    localparam int WAKE = 100;
 
     realtime phases[2] = '{0.5, 2.5};
     realtime widths[4] = '{0.05, 0.5, 1.3, 3.3};
-    int steps[17] = '{1, 2, 3, 13, 14, 15, 53, 54, 55, 56, 59, 60, 61, 99, 100, 101, 103};
+    int counts[$];
+    int steps[$];
+    int wake;
 
     logic grid = 1'b0;
     logic clock_on = 1'b1;
@@ -15,8 +16,8 @@ module seq_tb;
     logic clk;
     logic rst_n;
     logic pd;
-    logic [4:0] got;
-    logic [4:0] want;
+    logic [5:0] got;
+    logic [5:0] want;
 
     int failures = 0;
     int checks = 0;
@@ -31,9 +32,10 @@ module seq_tb;
         .clk(clk),
         .rst_n(rst_n),
         .pd(pd),
-        .pdb(got[4]),
-        .hold(got[3]),
-        .pre(got[2]),
+        .pdb(got[5]),
+        .hold(got[4]),
+        .pre(got[3]),
+        .acq(got[2]),
         .len(got[1]),
         .dvalid(got[0])
     );
@@ -67,7 +69,7 @@ module seq_tb;
         if (checking)
             checks++;
         if (checking && got !== want)
-            fail($sformatf("pdb hold pre len dvalid %b against the model's %b", got, want));
+            fail($sformatf("pdb hold pre acq len dvalid %b against the model's %b", got, want));
     end
 
     // gated clock
@@ -95,19 +97,47 @@ module seq_tb;
         repeat (count) @(posedge clk);
     endtask
 
+    task automatic add_step(input int step);
+        if (step < 1)
+            return;
+        foreach (steps[s])
+            if (steps[s] == step)
+                return;
+        steps.push_back(step);
+    endtask
+
+    // the model's counts, each with its neighbours, the middle of every step and a wake
+    // that has settled
+    task automatic plan_steps;
+        counts = '{model.BIAS_ON, model.PRESET, model.ACQUIRE, model.CLAMP, model.RELEASE, model.LATCH_ON,
+                   model.VALID};
+        wake = model.VALID;
+        add_step(1);
+        foreach (counts[c]) begin
+            add_step(counts[c] - 1);
+            add_step(counts[c]);
+            add_step(counts[c] + 1);
+            if (c > 0)
+                add_step((counts[c - 1] + counts[c]) / 2);
+        end
+        add_step(wake + 3);
+    endtask
+
     initial begin
+        plan_steps();
+
         start_case("reset and whole wake");
         #1 rst_n = 1'b0;
         pd = 1'b1;
         #4 rst_n = 1'b1;
         #15.3 pd = 1'b0;
-        cycles(WAKE + 10);
+        cycles(wake + 10);
 
         foreach (phases[p]) begin
             start_case($sformatf("pd in every cycle, PH0 running, %0.1f ns after its edge", phases[p]));
             #(phases[p]) pd = 1'b1;
             #9 pd = 1'b0;
-            for (int k = 1; k <= WAKE + 2; k++) begin
+            for (int k = 1; k <= wake + 2; k++) begin
                 cycles(k);
                 #(phases[p]) pd = 1'b1;
                 #9 pd = 1'b0;
@@ -117,7 +147,7 @@ module seq_tb;
         foreach (phases[p]) begin
             start_case($sformatf("pd in every cycle, PH0 stopped after pd, released stopped, %0.1f ns after its edge",
                                  phases[p]));
-            for (int k = 1; k <= WAKE + 2; k++) begin
+            for (int k = 1; k <= wake + 2; k++) begin
                 cycles(k);
                 #(phases[p]) pd = 1'b1;
                 #0.7 clock_on = 1'b0;
@@ -132,7 +162,7 @@ module seq_tb;
         #0.7 clock_on = 1'b0;
         #50 pd = 1'b0;
         #100 clock_on = 1'b1;
-        cycles(WAKE + 5);
+        cycles(wake + 5);
 
         start_case("pd pulses shorter than a cycle");
         foreach (widths[w])
@@ -157,13 +187,13 @@ module seq_tb;
         #0.5 pd = 1'b1;
         @(posedge clk);
         #3.95 pd = 1'b0;
-        cycles(WAKE + 5);
+        cycles(wake + 5);
 
         start_case("release 50 ps after PH0 rises");
         #0.5 pd = 1'b1;
         @(posedge clk);
         #0.05 pd = 1'b0;
-        cycles(WAKE + 5);
+        cycles(wake + 5);
 
         start_case("runt first edge of PH0");
         #0.5 pd = 1'b1;
@@ -174,7 +204,7 @@ module seq_tb;
         #10 runt = 1'b1;
         #0.1 runt = 1'b0;
         #10 clock_on = 1'b1;
-        cycles(WAKE + 5);
+        cycles(wake + 5);
 
         start_case("end");
         $display("checks = %0d", checks);

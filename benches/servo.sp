@@ -8,21 +8,23 @@ xiref iref vbench bench_iref
 vpdb pdb 0 {vdd}
 vpre pre 0 0
 vhold hold 0 0
+vacq acq 0 0
 
-* the segments and the wiring: the smallest C_in that the link bench measures on the
-* extracted segments (387 to 422 fF over the corners) less the photodiode and less the
-* 35 to 48 fF that hg_node and hg_filter put on the node here (ac at 100 MHz)
-.param csegments = {387f - 150f - 42f}
+* the segments and the wiring: the node's capacitance at the loop's frequencies from the step
+* bench (make servo-step, the smaller of its two corners) less the photodiode and less the
+* 35 to 48 fF that hg_node and hg_filter put on the node here (ac at 100 MHz); a lone bit sees
+* more, because the hold capacitances are refreshed only once a frame
+.param csegments = {330.8f - 150f - 42f}
 
 iph 0 vin 40u
 cpd vin 0 150f
 cnode vin 0 {csegments}
 
 xnode vdd vin vref vg_sink hold 0 hg_node
-xfilter vdd vin vf vref hold 0 hg_filter
+xfilter vdd vin vf vref hold acq 0 hg_filter
 xota vdd 0 vf vref vg vbn pdb hg_ota
-xcomp vdd vg vc vrep pre pdb 0 hg_comp
-xbias vdd 0 iref pdb pre vbn_pair vbn vrep hg_bias
+xcomp vdd vin vg vc vref pre acq pdb 0 hg_comp
+xbias vdd 0 iref pdb vbn_pair vbn hg_bias
 cwire vg_sink 0 10f
 
 * probe, voltage and current injection

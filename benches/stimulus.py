@@ -15,6 +15,14 @@ def read_pattern(path):
     return [int(bit) for bit in text[0]]
 
 
+def rotated(bits, count):
+    """The pattern started count bits later, so that a fixed instant of the bench meets another
+    part of it; the cyclic runs are kept."""
+    if not 0 <= count < len(bits):
+        raise ValueError(f"a rotation of {count} bits does not fit a pattern of {len(bits)}")
+    return bits[count:] + bits[:count]
+
+
 def pwl_points(bits, start_ns, mean_ua, swing_ua):
     """Corner points of the light, one level per bit, edges centred on the bit boundaries."""
     high = mean_ua + swing_ua / 2
@@ -77,16 +85,26 @@ def main(argv=None):
     parser.add_argument("--delay-param", help="deck parameter that delays the light, in seconds")
     parser.add_argument("--step-ua", type=float, default=0.0, help="step of average photocurrent")
     parser.add_argument("--step-ns", type=float, help="centre of the step's edge")
+    parser.add_argument("--rotate-bits", type=int, default=0, help="start the pattern this many bits later")
+    parser.add_argument("--pattern-out", help="where to write the rotated pattern for the bench's reader")
     args = parser.parse_args(argv)
     if args.repeat < 1 or args.start_ns <= EDGE_NS:
         parser.error("repeat must be at least 1 and the start later than one edge")
     if args.step_ua and (args.step_ns is None or args.step_ns <= EDGE_NS):
         parser.error("a step needs --step-ns later than one edge")
-    bits = read_pattern(args.pattern) * args.repeat
+    try:
+        pattern = rotated(read_pattern(args.pattern), args.rotate_bits)
+    except ValueError as error:
+        parser.error(str(error))
+    if args.pattern_out:
+        Path(args.pattern_out).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.pattern_out).write_text("".join(str(bit) for bit in pattern) + "\n")
+    bits = pattern * args.repeat
     points = pwl_points(bits, args.start_ns, args.mean_ua, args.swing_ua)
     if args.step_ua:
         points = add_step(points, args.step_ns, args.step_ua)
-    text = "* written by benches/stimulus.py from " + Path(args.pattern).name + "\n"
+    text = "* written by benches/stimulus.py from " + Path(args.pattern).name
+    text += f", started {args.rotate_bits} bits late\n" if args.rotate_bits else "\n"
     text += subcircuit(args.name, points, args.cap_ff, args.delay_param) + "\n"
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)

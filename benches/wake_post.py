@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-"""Wake time and data time of the wake bench, from the release to the start of the last unbroken stretch of correct bits."""
+"""Wake time and data time of the wake bench, from the release to the start of the last unbroken stretch of
+correct bits, and the lead of the data over dvalid."""
 import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from link_post import BenchError, at, bit_times, level, read_pattern, read_wrdata
 
@@ -48,6 +51,26 @@ def data_time(time, waves, bits, vdd):
     return stretch_start(captures(time, waves, bits, vdd), False, "correct bits")
 
 
+def dvalid_rise(time, waves, vdd):
+    """Half-supply crossing of dvalid's last rise after the release; dvalid must stay high from there to the end."""
+    wave = waves["dvalid"]
+    half = 0.5 * vdd
+    if wave[-1] <= half:
+        raise BenchError("dvalid is not high at the end of the run")
+    rising = np.nonzero((wave[:-1] <= half) & (wave[1:] > half) & (time[1:] > RELEASE_NS))[0]
+    if rising.size == 0:
+        raise BenchError("dvalid never rises after the release")
+    index = rising[-1]
+    fraction = (half - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def data_lead(time, waves, bits, vdd):
+    """Time from the capture of the first bit of the last correct stretch to dvalid's rise; negative
+    where dvalid rises over wrong data."""
+    return dvalid_rise(time, waves, vdd) - (data_time(time, waves, bits, vdd) + RELEASE_NS)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -58,11 +81,13 @@ def main(argv=None):
         time, waves = read_wrdata(folder / "wake.dat", COLUMNS)
         wake = wake_time(time, waves, bits, vdd)
         data = data_time(time, waves, bits, vdd)
+        lead = data_lead(time, waves, bits, vdd)
     except (BenchError, KeyError, ValueError, OSError) as error:
         print(f"wake_post: {error}", file=sys.stderr)
         return 1
     print(f"wake_ns = {wake:.4g}")
     print(f"data_ns = {data:.4g}")
+    print(f"lead_ns = {lead:.4g}")
     return 0
 
 

@@ -8,10 +8,8 @@ C {devices/iopin.sym} -300 -400 0 0 {name=p0 lab=VDD}
 C {devices/iopin.sym} -300 -380 0 0 {name=p1 lab=VSS}
 C {devices/iopin.sym} -300 -360 0 0 {name=p2 lab=IREF}
 C {devices/ipin.sym} -300 -340 0 0 {name=p3 lab=PDB}
-C {devices/ipin.sym} -300 -320 0 0 {name=p4 lab=PRE}
-C {devices/opin.sym} -300 -300 0 0 {name=p5 lab=VBN_PAIR}
-C {devices/opin.sym} -300 -280 0 0 {name=p6 lab=VBN_OTA}
-C {devices/opin.sym} -300 -260 0 0 {name=p7 lab=VREP}
+C {devices/opin.sym} -300 -300 0 0 {name=p4 lab=VBN_PAIR}
+C {devices/opin.sym} -300 -280 0 0 {name=p5 lab=VBN_OTA}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=M1
 W=2
 L=0.15
@@ -130,63 +128,6 @@ C {devices/lab_pin.sym} -20 -200 0 0 {name=l24 lab=VBN_OTA}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l26 lab=VSS}
 T {33 units of the ota tail, 0.3 uA each} 40 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 220 -200 0 0 {name=M7
-W=64
-L=1
-nf=16
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 240 -230 0 1 {name=l27 lab=VDD}
-C {devices/lab_pin.sym} 200 -200 0 0 {name=l28 lab=PB}
-C {devices/lab_pin.sym} 240 -170 0 1 {name=l29 lab=FEED}
-C {devices/lab_pin.sym} 240 -200 0 1 {name=l30 lab=VDD}
-T {16 x iref, slews co within the preset} 260 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 -200 0 0 {name=M8
-W=8
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 460 -230 0 1 {name=l31 lab=FEED}
-C {devices/lab_pin.sym} 420 -200 0 0 {name=l32 lab=PRE_B}
-C {devices/lab_pin.sym} 460 -170 0 1 {name=l33 lab=VREP}
-C {devices/lab_pin.sym} 460 -200 0 1 {name=l34 lab=VDD}
-T {replica fed only during pre} 480 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 -200 0 0 {name=M9
-W=16
-L=1
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 680 -230 0 1 {name=l35 lab=VREP}
-C {devices/lab_pin.sym} 640 -200 0 0 {name=l36 lab=VREP}
-C {devices/lab_pin.sym} 680 -170 0 1 {name=l37 lab=VSS}
-C {devices/lab_pin.sym} 680 -200 0 1 {name=l38 lab=VSS}
-T {four copies of the sink, 4 x i_nom} 700 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -200 0 0 {name=M10
 W=1
 L=0.15
@@ -280,39 +221,3 @@ C {devices/lab_pin.sym} 460 -30 0 1 {name=l55 lab=VDD}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l56 lab=PDB}
 C {devices/lab_pin.sym} 460 30 0 1 {name=l57 lab=PDB_B}
 C {devices/lab_pin.sym} 460 0 0 1 {name=l58 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=M15
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 680 -30 0 1 {name=l59 lab=PRE_B}
-C {devices/lab_pin.sym} 640 0 0 0 {name=l60 lab=PRE}
-C {devices/lab_pin.sym} 680 30 0 1 {name=l61 lab=VSS}
-C {devices/lab_pin.sym} 680 0 0 1 {name=l62 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 880 0 0 0 {name=M16
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 900 -30 0 1 {name=l63 lab=VDD}
-C {devices/lab_pin.sym} 860 0 0 0 {name=l64 lab=PRE}
-C {devices/lab_pin.sym} 900 30 0 1 {name=l65 lab=PRE_B}
-C {devices/lab_pin.sym} 900 0 0 1 {name=l66 lab=VDD}

@@ -2,10 +2,12 @@
 
 module hg_seq #(
     parameter int PDB_CYCLE = 2,
-    parameter int PRE_CYCLE = 14,
-    parameter int RELEASE_CYCLE = 54,
-    parameter int LEN_CYCLE = 60,
-    parameter int VALID_CYCLE = 100      // data correct from cycle 77 at ss_cold in the wake bench
+    parameter int PRE_CYCLE = 4,
+    parameter int ACQ_CYCLE = 8,
+    parameter int CLAMP_CYCLE = 50,
+    parameter int RELEASE_CYCLE = 52,
+    parameter int LEN_CYCLE = 58,
+    parameter int VALID_CYCLE = 84
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -13,13 +15,20 @@ module hg_seq #(
     output logic pdb,
     output logic hold,
     output logic pre,
+    output logic acq,
     output logic len,
     output logic dvalid
 );
 
     // the synchroniser fixes pdb at cycle 2, and the counter starts one cycle later
     localparam int OFFSET = PDB_CYCLE;
+    localparam int LEAD = OFFSET + 1;
     localparam int WIDTH = $clog2(VALID_CYCLE);
+
+    // counts in the order of the wake
+    if (PDB_CYCLE != 2 || PRE_CYCLE <= PDB_CYCLE || ACQ_CYCLE <= PRE_CYCLE || CLAMP_CYCLE <= ACQ_CYCLE
+        || RELEASE_CYCLE <= CLAMP_CYCLE || LEN_CYCLE < RELEASE_CYCLE || VALID_CYCLE < LEN_CYCLE)
+        $error("hg_seq: PDB_CYCLE must be 2 and the other counts must follow it in the order of the wake");
 
     logic stop;
     logic halt;
@@ -29,6 +38,12 @@ module hg_seq #(
     logic counting;
     logic [WIDTH-1:0] count;
     logic [WIDTH-1:0] count_next;
+    logic reached_pre;
+    logic reached_acq;
+    logic reached_clamp;
+    logic reached_release;
+    logic reached_len;
+    logic reached_valid;
 
     assign stop = pd | ~rst_n;
 
@@ -71,22 +86,33 @@ module hg_seq #(
             count <= count_next;
     end
 
+    // The edge of cycle N finds count at N - LEAD. Comparing count rather than count_next
+    // keeps the incrementer out of the outputs' setup paths.
+    assign reached_pre = counting && count >= WIDTH'(PRE_CYCLE - LEAD);
+    assign reached_acq = counting && count >= WIDTH'(ACQ_CYCLE - LEAD);
+    assign reached_clamp = counting && count >= WIDTH'(CLAMP_CYCLE - LEAD);
+    assign reached_release = counting && count >= WIDTH'(RELEASE_CYCLE - LEAD);
+    assign reached_len = counting && count >= WIDTH'(LEN_CYCLE - LEAD);
+    assign reached_valid = counting && count >= WIDTH'(VALID_CYCLE - LEAD);
+
     // every output takes the power-down state as soon as pd or reset is asserted, and
-    // holds it with gclk stopped
+    // holds it with gclk stopped. hold and acq are loaded on the same edge, so before
+    // CLAMP_CYCLE the clamps are open exactly while the sink is diode-connected.
     always_ff @(posedge gclk or posedge stop) begin
         if (stop) begin
             pdb <= 1'b0;
             hold <= 1'b1;
             pre <= 1'b0;
+            acq <= 1'b0;
             len <= 1'b0;
             dvalid <= 1'b0;
         end else begin
             pdb <= !sync_first;
-            hold <= !(counting && count_next >= WIDTH'(RELEASE_CYCLE - OFFSET));
-            pre <= counting && count_next >= WIDTH'(PRE_CYCLE - OFFSET)
-                   && count_next < WIDTH'(RELEASE_CYCLE - OFFSET);
-            len <= counting && count_next >= WIDTH'(LEN_CYCLE - OFFSET);
-            dvalid <= counting && count_next >= WIDTH'(VALID_CYCLE - OFFSET);
+            hold <= !reached_acq || (reached_clamp && !reached_release);
+            pre <= reached_pre && !reached_acq;
+            acq <= reached_acq && !reached_clamp;
+            len <= reached_len;
+            dvalid <= reached_valid;
         end
     end
 

@@ -3,7 +3,7 @@
 // one input and one output vector, because d_cosim may reorder scalar ports
 module hg_seq_cosim (
     input  logic [2:0] din,
-    output logic [4:0] dout
+    output logic [5:0] dout
 );
 
     // When ngspice rejects a time step after an input event, d_cosim sees the
@@ -28,8 +28,9 @@ module hg_seq_cosim (
         .pdb(dout[0]),
         .hold(dout[1]),
         .pre(dout[2]),
-        .len(dout[3]),
-        .dvalid(dout[4])
+        .acq(dout[3]),
+        .len(dout[4]),
+        .dvalid(dout[5])
     );
 
 endmodule

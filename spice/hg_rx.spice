@@ -1,7 +1,7 @@
 * hg_rx: the channel
 
-.subckt hg_rx VDD VSS VIN VREF IREF PH0 PH1 PH2 PH3 PH4 PDB HOLD PRE LEN D0 D1 D2 D3 D4
-xbias VDD VSS IREF PDB PRE vbn_pair vbn_ota vrep hg_bias
+.subckt hg_rx VDD VSS VIN VREF IREF PH0 PH1 PH2 PH3 PH4 PDB HOLD PRE ACQ LEN D0 D1 D2 D3 D4
+xbias VDD VSS IREF PDB vbn_pair vbn_ota hg_bias
 xclkin VDD VSS PH0 PH1 PH2 PH3 PH4 PDB phb0 phb1 phb2 phb3 phb4 hg_clkin
 
 * segment k takes phases k, k+1 and k+2
@@ -12,9 +12,9 @@ xseg3 VDD VSS VIN phb3 phb4 phb0 LEN vbn_pair D3 hg_segment
 xseg4 VDD VSS VIN phb4 phb0 phb1 LEN vbn_pair D4 hg_segment
 
 * servo
-xfilter VDD VIN vf VREF HOLD VSS hg_filter
+xfilter VDD VIN vf VREF HOLD ACQ VSS hg_filter
 xota VDD VSS vf VREF vg vbn_ota PDB hg_ota
-xcomp VDD vg vc vrep PRE PDB VSS hg_comp
+xcomp VDD VIN vg vc VREF PRE ACQ PDB VSS hg_comp
 
 * the samplers' n-well of each segment on VIN, 6.7 x 1.75 um round both samplers and
 * their tap, to the substrate: Magic extracts only the well's area capacitance, so the

@@ -1,3 +1,4 @@
+import re
 import subprocess
 
 import pytest
@@ -6,6 +7,9 @@ import seq_tb
 from seq_tb import BenchError
 
 RTL = seq_tb.Path(__file__).resolve().parents[1] / "rtl/hg_seq.sv"
+MODEL = RTL.parents[1] / "benches/hg_seq_model.sv"
+# a few cycles each way, every step still longer than a cycle
+SHIFTS = {"PRE_CYCLE": 1, "ACQ_CYCLE": 2, "CLAMP_CYCLE": 4, "RELEASE_CYCLE": 4, "LEN_CYCLE": 1, "VALID_CYCLE": -3}
 
 
 @pytest.fixture(autouse=True)
@@ -32,6 +36,27 @@ def changed(old, new):
     return text.replace(old, new)
 
 
+def counts(text):
+    return {name: int(value) for name, value in re.findall(r"parameter int (\w+) = (\d+)", text)}
+
+
+def moved(text, values):
+    for name, value in values.items():
+        old = f"parameter int {name} = {counts(text)[name]}"
+        assert text.count(old) == 1
+        text = text.replace(old, f"parameter int {name} = {value}")
+    return text
+
+
+def with_model(monkeypatch, tmp_path, text):
+    model = tmp_path / "hg_seq_model.sv"
+    model.write_text(text)
+    benches = dict(seq_tb.BENCHES)
+    sources, name, count = benches["seq_tb"]
+    benches["seq_tb"] = ([str(model) if path.endswith("hg_seq_model.sv") else path for path in sources], name, count)
+    monkeypatch.setattr(seq_tb, "BENCHES", benches)
+
+
 def test_sequencer_meets_its_model_and_reset(tmp_path, capsys):
     assert run(tmp_path) == 0
     output = capsys.readouterr().out
@@ -41,11 +66,18 @@ def test_sequencer_meets_its_model_and_reset(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("count_next >= WIDTH'(VALID_CYCLE - OFFSET)", "count_next >= WIDTH'(VALID_CYCLE - OFFSET - 1)"),
-    ("count_next >= WIDTH'(LEN_CYCLE - OFFSET)", "count_next >= WIDTH'(LEN_CYCLE - OFFSET + 1)"),
+    ("count >= WIDTH'(VALID_CYCLE - LEAD)", "count >= WIDTH'(VALID_CYCLE - LEAD - 1)"),
+    ("count >= WIDTH'(LEN_CYCLE - LEAD)", "count >= WIDTH'(LEN_CYCLE - LEAD + 1)"),
+    ("count >= WIDTH'(ACQ_CYCLE - LEAD)", "count >= WIDTH'(ACQ_CYCLE - LEAD + 1)"),
+    ("count >= WIDTH'(CLAMP_CYCLE - LEAD)", "count >= WIDTH'(CLAMP_CYCLE - LEAD - 1)"),
+    ("count >= WIDTH'(RELEASE_CYCLE - LEAD)", "count >= WIDTH'(RELEASE_CYCLE - LEAD + 1)"),
     ("always_ff @(posedge gclk or posedge stop) begin\n        if (stop) begin\n            pdb",
      "always_ff @(negedge gclk or posedge stop) begin\n        if (stop) begin\n            pdb"),
-    ("hold <= !(", "hold <= ("),
+    ("hold <= !reached_acq", "hold <= reached_acq"),
+    ("hold <= !reached_acq || (reached_clamp && !reached_release);", "hold <= !reached_acq;"),
+    ("pre <= reached_pre && !reached_acq;", "pre <= reached_pre && !reached_clamp;"),
+    ("acq <= reached_acq && !reached_clamp;", "acq <= !hold && !reached_clamp;"),
+    ("acq <= reached_acq && !reached_clamp;", "acq <= reached_acq && !reached_release;"),
     ("assign gclk = clk | halt;", "assign gclk = clk;"),
 ])
 def test_a_wrong_sequence_fails(tmp_path, capsys, old, new):
@@ -55,9 +87,40 @@ def test_a_wrong_sequence_fails(tmp_path, capsys, old, new):
     assert found["reset_unknowns"] == 0
 
 
-def test_an_output_left_out_of_reset_is_counted(tmp_path, capsys):
-    assert run(tmp_path, changed("            pdb <= 1'b0;\n", "")) == 0
+@pytest.mark.parametrize("output", ["pdb", "acq", "dvalid"])
+def test_an_output_left_out_of_reset_is_counted(tmp_path, capsys, output):
+    assert run(tmp_path, changed(f"            {output} <= 1'b0;\n", "")) == 0
     assert figures(capsys)["reset_unknowns"] > 0
+
+
+def test_the_model_has_the_sequencers_counts():
+    sequencer = counts(RTL.read_text())
+    assert len(sequencer) == 7
+    assert list(counts(MODEL.read_text()).values()) == list(sequencer.values())
+
+
+def test_counts_moved_in_the_sequencer_and_its_model_pass(tmp_path, capsys, monkeypatch):
+    sequencer = counts(RTL.read_text())
+    names = dict(zip(sequencer, counts(MODEL.read_text())))
+    with_model(monkeypatch, tmp_path, moved(MODEL.read_text(),
+                                            {names[name]: sequencer[name] + shift for name, shift in SHIFTS.items()}))
+    assert run(tmp_path, moved(RTL.read_text(), {name: sequencer[name] + shift for name, shift in SHIFTS.items()})) == 0
+    found = figures(capsys)
+    assert found["failures"] == 0
+    assert found["reset_unknowns"] == 0
+
+
+@pytest.mark.parametrize("name", list(SHIFTS))
+def test_a_count_one_cycle_later_in_the_sequencer_alone_fails(tmp_path, capsys, name):
+    assert run(tmp_path, moved(RTL.read_text(), {name: counts(RTL.read_text())[name] + 1})) == 0
+    assert figures(capsys)["failures"] > 0
+
+
+@pytest.mark.parametrize("name, other, shift", [("PDB_CYCLE", "PDB_CYCLE", 1), ("ACQ_CYCLE", "PRE_CYCLE", 0),
+                                                ("CLAMP_CYCLE", "RELEASE_CYCLE", 0), ("VALID_CYCLE", "LEN_CYCLE", -1)])
+def test_counts_out_of_order_fail(tmp_path, capsys, name, other, shift):
+    assert run(tmp_path, moved(RTL.read_text(), {name: counts(RTL.read_text())[other] + shift})) == 1
+    assert "failures =" not in capsys.readouterr().out
 
 
 def test_a_compile_error_fails(tmp_path, capsys):

@@ -341,6 +341,40 @@ def test_wake_main_prints_both_times(tmp_path, bits, monkeypatch, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines[1] == "data_ns = 146.5"
     assert lines[0].startswith("wake_ns = 382.")
+    assert lines[2].startswith("lead_ns = 235.")
+
+
+def test_lead_of_the_data_over_dvalid(bits):
+    # data right from bit 181 (captured at 164.5 ns), dvalid rising between the samples at 400 ns
+    time, waves = synthetic(bits, end_ns=500.0, dvalid_ns=400.0, flip=set(range(181)))
+    lead = wake_post.data_lead(time, waves, bits, VDD)
+    assert lead == pytest.approx(400.0 - capture_after_release(181) - wake_post.RELEASE_NS, abs=0.05)
+    assert lead == pytest.approx(235.5, abs=0.05)
+
+
+def test_lead_is_negative_when_dvalid_rises_over_wrong_data(bits):
+    # the other order: dvalid at 150 ns, the data right only from bit 335 (captured at 287.7 ns)
+    time, waves = synthetic(bits, end_ns=500.0, dvalid_ns=150.0, flip=set(range(335)))
+    assert wake_post.data_lead(time, waves, bits, VDD) == pytest.approx(150.0 - 287.7, abs=0.05)
+
+
+def test_lead_takes_the_last_rise_of_dvalid(bits):
+    time, waves = synthetic(bits, end_ns=500.0, dvalid_ns=400.0, flip=set(range(181)))
+    waves["dvalid"][(time > 100.0) & (time < 120.0)] = VDD
+    assert wake_post.dvalid_rise(time, waves, VDD) == pytest.approx(400.0, abs=0.05)
+
+
+def test_lead_fails_when_dvalid_falls_again(bits):
+    time, waves = synthetic(bits, end_ns=500.0, dvalid_ns=400.0)
+    waves["dvalid"][time > 450.0] = 0.0
+    with pytest.raises(BenchError):
+        wake_post.dvalid_rise(time, waves, VDD)
+
+
+def test_lead_fails_when_dvalid_is_high_from_the_start(bits):
+    time, waves = synthetic(bits, end_ns=500.0, dvalid_ns=-1.0)
+    with pytest.raises(BenchError):
+        wake_post.dvalid_rise(time, waves, VDD)
 
 
 def test_wake_main_fails_without_its_file(tmp_path, monkeypatch):

@@ -102,3 +102,28 @@ def test_step_without_its_time_is_refused(tmp_path):
     pattern.write_text("1010\n")
     with pytest.raises(SystemExit):
         stimulus.main([str(pattern), str(tmp_path / "out.spice"), "--start-ns", "5", "--step-ua", "2"])
+
+
+def test_rotation_starts_the_pattern_later():
+    assert stimulus.rotated([1, 1, 0, 1, 0, 0], 2) == [0, 1, 0, 0, 1, 1]
+    assert stimulus.rotated([1, 1, 0, 1, 0, 0], 0) == [1, 1, 0, 1, 0, 0]
+
+
+@pytest.mark.parametrize("count", [-1, 6])
+def test_rotation_beyond_the_pattern_is_refused(count):
+    with pytest.raises(ValueError):
+        stimulus.rotated([1, 1, 0, 1, 0, 0], count)
+
+
+def test_rotated_pattern_is_written_for_the_reader(tmp_path):
+    pattern = tmp_path / "pattern.txt"
+    pattern.write_text("1111010000\n")
+    out = tmp_path / "light.spice"
+    rotated = tmp_path / "rotated.txt"
+    assert stimulus.main([str(pattern), str(out), "--start-ns", "16.2", "--rotate-bits", "3",
+                          "--pattern-out", str(rotated)]) == 0
+    assert rotated.read_text() == "1010000111\n"
+    assert "started 3 bits late" in out.read_text()
+    # the light's first two bits are the pattern's fourth and fifth, a one and a zero
+    levels = out.read_text().split("pwl(")[1].split()
+    assert (levels[5], levels[9]) == ("50.000u", "30.000u")

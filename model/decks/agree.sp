@@ -14,9 +14,10 @@ xphases ph0 ph1 ph2 ph3 ph4 bench_phases
 vpdb pdb 0 {vdd}
 vhold hold 0 0
 vpre pre 0 0
+vacq acq 0 0
 vlen len 0 {vdd}
 
-xrx vdd 0 vin vref iref ph0 ph1 ph2 ph3 ph4 pdb hold pre len d0 d1 d2 d3 d4 hg_rx
+xrx vdd 0 vin vref iref ph0 ph1 ph2 ph3 ph4 pdb hold pre acq len d0 d1 d2 d3 d4 hg_rx
 xlight vin 0 hg_light
 cd0 d0 0 2f
 cd1 d1 0 2f

@@ -8,10 +8,9 @@ vbench vbench 0 {vdd}
 vref vref 0 1.0
 iref vdd iref 10u
 vpdb pdb 0 {vdd}
-vpre pre 0 0
 vhold hold 0 0
 vlen len 0 {vdd}
-xbias vdd 0 iref pdb pre vbn vbn_ota vrep hg_bias
+xbias vdd 0 iref pdb vbn vbn_ota hg_bias
 
 xphases ph0 ph1 ph2 ph3 ph4 bench_phases
 xclkin vdd 0 ph0 ph1 ph2 ph3 ph4 pdb phb0 phb1 phb2 phb3 phb4 hg_clkin

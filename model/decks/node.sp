@@ -5,6 +5,7 @@ vref vref 0 1.0
 iref vdd iref 10u
 vpdb pdb 0 {vdd}
 vpre pre 0 0
+vacq acq 0 0
 vhold hold 0 0
 vlen len 0 {vdd}
 vphase phase 0 0
@@ -18,11 +19,11 @@ dwell2 0 vin sky130_fd_pr__model__parasitic__diode_ps2nw area=0 pj=17
 dwell3 0 vin sky130_fd_pr__model__parasitic__diode_ps2nw area=0 pj=17
 dwell4 0 vin sky130_fd_pr__model__parasitic__diode_ps2nw area=0 pj=17
 
-xbias vdd 0 iref pdb pre vbn_pair vbn_ota vrep hg_bias
+xbias vdd 0 iref pdb vbn_pair vbn_ota hg_bias
 xnode vdd vin vref vg hold 0 hg_node
-xfilter vdd vin vf vref hold 0 hg_filter
+xfilter vdd vin vf vref hold acq 0 hg_filter
 xota vdd 0 vf vref vg vbn_ota pdb hg_ota
-xcomp vdd vg vc vrep pre pdb 0 hg_comp
+xcomp vdd vin vg vc vref pre acq pdb 0 hg_comp
 cwg vg 0 10f
 
 xs0 vdd 0 vin phase phase phase len vbn_pair d0 hg_segment
@@ -33,9 +34,9 @@ xs4 vdd 0 vin phase phase phase len vbn_pair d4 hg_segment
 
 * filter and Rz-Co on their own, at the node's and the gate's operating points
 vfin fin 0 dc 1.0 ac 1
-xfiltercopy vdd fin fout vref hold 0 hg_filter
+xfiltercopy vdd fin fout vref hold acq 0 hg_filter
 vzin zg 0 dc 0.8 ac 1
-xcompcopy vdd zg zc vrep pre pdb 0 hg_comp
+xcompcopy vdd vref zg zc vref pre acq pdb 0 hg_comp
 
 .nodeset v(vin)=1.0 v(vg)=0.85 v(vf)=1.0 v(vc)=0.85
 
