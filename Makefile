@@ -75,18 +75,18 @@ build/stim/light_link.spice: $(PATTERN) benches/stimulus.py Makefile
 	$(PYTHON) benches/stimulus.py $(PATTERN) $@ --start-ns 16.2 --repeat 3 --delay-param tlight
 
 build/stim/light_wake.spice: $(PATTERN) benches/stimulus.py Makefile
-	$(PYTHON) benches/stimulus.py $(PATTERN) $@ --start-ns 16.2 --repeat 13 --delay-param tlight
+	$(PYTHON) benches/stimulus.py $(PATTERN) $@ --start-ns 16.2 --repeat 14 --delay-param tlight
 
 # the wake bench at the ends of the light's range, 0.5 and 1.5 of I_nom = 4 x IREF, with the
 # pattern started where the acquire sweep found the node furthest from VREF at dvalid at ff_hot
 # and at ss_cold (doc/acquire_sweep.md); the decks are the wake bench with their own light, and
 # the post reads the started pattern
 build/stim/light_low.spice: $(PATTERN) benches/stimulus.py Makefile
-	$(PYTHON) benches/stimulus.py $(PATTERN) $@ --start-ns 16.2 --repeat 13 --delay-param tlight \
+	$(PYTHON) benches/stimulus.py $(PATTERN) $@ --start-ns 16.2 --repeat 14 --delay-param tlight \
 		--mean-ua 20 --rotate-bits 15 --pattern-out build/stim/pattern_low.txt
 
 build/stim/light_high.spice: $(PATTERN) benches/stimulus.py Makefile
-	$(PYTHON) benches/stimulus.py $(PATTERN) $@ --start-ns 16.2 --repeat 13 --delay-param tlight \
+	$(PYTHON) benches/stimulus.py $(PATTERN) $@ --start-ns 16.2 --repeat 14 --delay-param tlight \
 		--mean-ua 60 --rotate-bits 20 --pattern-out build/stim/pattern_high.txt
 
 build/stim/wake_%.sp: benches/wake.sp build/stim/light_%.spice Makefile
@@ -156,7 +156,7 @@ wake-sweep: netlist rtl stim layout
 		--mismatch "$(SWEEP_MISMATCH)" --commit "$$(cat $(SWEEP_RUNS)/commit)" --out doc/wake_sweep.md
 
 $(SWEEP_RUNS)/light_%.spice: $(PATTERN) benches/stimulus.py Makefile
-	$(PYTHON) benches/stimulus.py $(PATTERN) $@ --start-ns 16.2 --repeat 13 --mean-ua $* --delay-param tlight
+	$(PYTHON) benches/stimulus.py $(PATTERN) $@ --start-ns 16.2 --repeat 14 --mean-ua $* --delay-param tlight
 
 $(SWEEP_RUNS)/wake_%.sp: benches/wake.sp Makefile
 	@mkdir -p $(@D)
@@ -196,7 +196,7 @@ acquire-sweep: netlist
 
 # a case is LEVEL_PHASE
 $(ACQUIRE_RUNS)/light_%.spice: $(PATTERN) benches/stimulus.py Makefile
-	$(PYTHON) benches/stimulus.py $(PATTERN) $@ --start-ns 16.2 --repeat 13 --delay-param tlight \
+	$(PYTHON) benches/stimulus.py $(PATTERN) $@ --start-ns 16.2 --repeat 14 --delay-param tlight \
 		--mean-ua $(word 1,$(subst _, ,$*)) --rotate-bits $$((5 * $(word 2,$(subst _, ,$*))))
 
 $(ACQUIRE_RUNS)/acquire_%.sp: benches/acquire.sp Makefile

@@ -6,11 +6,11 @@ acquire: the servo's blocks through a wake, the segments as a capacitor, control
 * sequencer's flops and drivers follow it by about 0.3 ns
 .param tlight=0.375n
 .func tcyc(n) {16.4n + n*4n}
-.param npdb=2 npre=4 nacq=8 nclamp=50 nrelease=52 nvalid=84
+.param npdb=2 npre=4 nacq=8 nclamp=50 nrelease=52 nvalid=100
 
 * the segments: the node capacitance at the loop's frequencies less the photodiode and less
 * what hg_node and hg_filter put on the node
-.param csegments = {330.8f - 150f - 42f}
+.param csegments = {400.3f - 150f - 42f}
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
@@ -52,7 +52,7 @@ xlight vin 0 hg_light
 
 .control
 set xtrtol=7
-tran 50p 400n
+tran 50p 460n
 let isink = @m.xnode.xm1.msky130_fd_pr__nfet_01v8[id]
 meas tran vc_pre find v(vc) at=$&t_pre_end
 meas tran vref_pre find v(vref) at=$&t_pre_end

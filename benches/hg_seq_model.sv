@@ -8,7 +8,7 @@ module hg_seq_model #(
     parameter int CLAMP = 50,
     parameter int RELEASE = 52,
     parameter int LATCH_ON = 58,
-    parameter int VALID = 84
+    parameter int VALID = 100
 ) (
     input  logic clk,
     input  logic rst_n,

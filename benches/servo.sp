@@ -11,10 +11,10 @@ vhold hold 0 0
 vacq acq 0 0
 
 * the segments and the wiring: the node's capacitance at the loop's frequencies from the step
-* bench (make servo-step, the smaller of its two corners) less the photodiode and less the
-* 35 to 48 fF that hg_node and hg_filter put on the node here (ac at 100 MHz); a lone bit sees
-* more, because the hold capacitances are refreshed only once a frame
-.param csegments = {330.8f - 150f - 42f}
+* bench (make servo-step on the extracted segments, the smaller of its two corners) less the
+* photodiode and less the 35 to 48 fF that hg_node and hg_filter put on the node here (ac at
+* 100 MHz)
+.param csegments = {400.3f - 150f - 42f}
 
 iph 0 vin 40u
 cpd vin 0 150f

@@ -72,7 +72,7 @@ set xtrtol=7
 
 * dvalid rises at PH0 edge VALID_CYCLE after the release (16.1 ns + VALID_CYCLE x 4 ns), and the
 * run stops 36 ns later, when 40 bits with dvalid high have been captured
-tran 100p 388n
+tran 100p 452n
 meas tran vc_start find v(xrx.vc) at=18n
 meas tran t_pre_end when v(pre)=0.9 fall=1
 let t_probe = t_pre_end - 0.2e-9

@@ -29,20 +29,20 @@ FIGURES = {
     ],
     "wake": [
         ("wake_ns", "release to the first correct bit with dvalid high", "ns"),
-        ("vc_vrep_mv", "V(VC) - VREP at the end of PRE", "mV"),
+        ("lead_ns", "data right before dvalid rises", "ns"),
+        ("node_valid_mv", "node's mean over the pass before dvalid, against VREF", "mV"),
+        ("vc_vref_mv", "V(VC) - VREF at the end of PRE", "mV"),
     ],
 }
 
-# why a corner earns a wake run, which costs about 10 CPU-minutes
+# why a corner earns a wake run, which costs about 4 CPU-minutes
 WAKE_REASONS = {
-    "sf_cold": "The pMOS side of the bias and the preset is slow at 1.62 V and 0 C. The PB diode and its "
-               "mirrors, the 16 x IREF feed of the replica with its series switch, and the pMOS half of the "
-               "preset gate have their least overdrive here.",
-    "fs_cold": "The nMOS side is slow at 1.62 V and 0 C. The mirror bank, the replica diode and the sink "
-               "need their highest gate voltage, which leaves the feed the least headroom, and the nMOS half "
-               "of the preset gate conducts least at VC near VREP.",
+    "sf_cold": "The pMOS side is slow at 1.62 V and 0 C, where the pMOS halves of the preset and acquisition "
+               "gates carry the node near VREF with the least overdrive.",
+    "fs_cold": "The nMOS side is slow at 1.62 V and 0 C. The sink needs its highest V_GS, so the acquisition "
+               "starts closest to VREF, and the nMOS halves of the gates conduct least.",
     "ss_hv_hot": "Both types are slow and hot, and Co and Cf are at their largest, so the servo takes up "
-                 "what the preset leaves over most slowly after release.",
+                 "what the acquisition leaves over most slowly after release.",
 }
 
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")

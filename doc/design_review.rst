@@ -195,3 +195,53 @@ The first cut was reviewed case by case from its own runs, and the planned chang
      - risk
      - link_post.py takes the hold and latch instants from the measured crossings of GA and LCK, and the run-end loss is judged on the held gate difference and the latch input.
      - tests/test_link_post.py, measured delays in both orders.
+
+Review of the wake acquisition
+------------------------------
+
+The review of the drawn channel found that the channel woke correctly only near I_nom, because the preset copied I_nom into the sink, and that the servo bench loaded the node with the lone-bit C_in (W6 and W7). The change that acquires the photocurrent on waking was reviewed before it was built, from the specification, this document, the wake timing and the change with its budget alone (W1 to W5). Figures are from design runs with ``signoff sim`` at the corner named, with every segment extracted and the other blocks as schematics, unless the text names another run; the acquire bench has the servo's blocks alone, with the segments as a capacitor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - W1
+     - The planned acquisition gate (nfet_01v8 1/0.5 and pfet_01v8 2/0.5) has 377 to 493 kOhm at 0.85 V and 1.2 to 1.5 MOhm at 0.9 V at ss_cold and at fs, 1.62 V, 0 C. The gate then cuts C_in off from Co, the acquisition rings with a damping factor near 0.2, VIN reaches 1.52 V at 60 uA, and after 160 ns the sink is still 0.55 to 0.66 uA off. The preset of 40 ns leaves VC 61 to 75 mV short, so the acquisition starts up to 38 uA off.
+     - erodes
+     - The gate is nfet_01v8_lvt 1/0.15 with pfet_01v8_lvt 2/0.35, at most 11.2 kOhm from 0.7 to 1.0 V at the five corners and at ss_rclow_cold, sf_cold, fs_cold and ff_lv_hot (.op). The replica that fed the preset followed a bias that the five segments' tails load, and it had reached only 0.09 V when the acquisition started (design notes), so the preset now drives VC from VREF. VREF lies above V_GS at any light, and the acquisition starts by discharging Co through the sink. The node's highest point while the sink acquires is 1023 mV, at ss_hot and 60 uA.
+     - ``make acquire-sweep`` (doc/acquire_sweep.md); rows ``wake_high`` and ``wake_high_lead`` at 1.5 of I_nom at ss_cold.
+   * - W2
+     - The residual was held against g_ms I_tail Rz = 3.1 uA at 40 uA and tt, which is 1.6 to 2.4 uA at 20 uA. The node's error decays only with Rz Co. The drain and filter terms share a sign and leave +0.76 uA at ff_hot and 20 uA, with the node 74 mV low at dvalid.
+     - erodes
+     - A gate in hg_filter cuts Rf off the node while the sink acquires, which removes the filter term. The wake and acquire benches print the node's mean over the pass before dvalid. The data-valid count follows the data time with a stated lead of at least 40 ns. Over eight phases of the pattern the sink's error at the release is -0.93 to +1.55 uA, and the node's mean at dvalid is -124 to +34 mV. At ff_hot and 20 uA, in the worst phase, the whole channel gives -121 mV against the acquire bench's -124 mV, with the data right 102.9 ns before dvalid.
+     - Rows ``wake_lead`` (five corners), ``wake_low`` and ``wake_low_lead`` (0.5 of I_nom at ff_hot, worst phase); ``make acquire-sweep``.
+   * - W3
+     - The ripple term assumed a running disparity of one run. A DC-balanced pattern with runs of five and a running sum of 14 bits gives -2.4 to +3.3 uA at ff_cold and 60 uA. Because 64 cycles are eight pattern periods, the wake bench always ends the acquisition at the same phase.
+     - erodes
+     - The channel is specified for the reference pattern's kind of code, whose running sum spans 5 bits (8b/10b spans 6). The acquisition's end is swept over the eight phases of the reference pattern, and the CI row at 0.5 of I_nom runs the phase that left the node lowest at ff_hot. A code with a running sum of 14 bits is not covered, and no run was made with one.
+     - ``make acquire-sweep``; row ``wake_low_lead``.
+   * - W4
+     - The OTA's term was written as g_ms g_ota V_os Rz = 0.18 uA. During the acquisition the OTA's current flows through Rz and the gate into the node, so the sink already carries it, and the error is g_ota V_os. With 8.1 mV (three sigmas of the 1.6/1 pair) it is 0.027 uA.
+     - risk
+     - The budget in the design notes carries g_ota V_os.
+     - Row ``wake_lead_mismatch`` (five samples at ss_cold) holds the OTA's mismatch together with the rest. No run isolates the term.
+   * - W5
+     - The added runs cost about 70 CPU-minutes on top of 180, and the 0.75 and 1.25 of I_nom at ss_cold miss the cases where the terms peak (0.5 of I_nom at ff_hot and ff_cold, 1.5 of I_nom at ss_cold).
+     - blocking (CI's budget)
+     - The preset and the acquisition no longer wait for the bias, so the acquisition ends at cycle 50 instead of cycle 66, and dvalid stays at cycle 100 (design notes, data-valid count in mismatch). CI keeps the wake bench at the five corners, at 0.5 of I_nom at ff_hot, at 1.5 of I_nom at ss_cold and with five mismatch samples at ss_cold. The range at the five corners and the mismatch samples at ss_hot are in ``make wake-sweep``, the phases in ``make acquire-sweep``.
+     - CPU time of each bench in the README, from the whole run.
+   * - W6
+     - The servo bench loaded the node with the lone-bit C_in (387 fF), while the loop sees 331 to 343 fF. With 330.8 fF, the crossed corner ff_rchigh_cold gave 49.7 degrees at 6.03 MHz.
+     - erodes
+     - The servo bench takes the node's capacitance at the loop's frequencies from the step bench, and Rz is 33 kOhm (res_high_po 0.69/70) instead of 40 kOhm. ff_rchigh_cold then reads 55.4 degrees at 5.30 MHz, and the five corners read 63.6 to 75.0 degrees.
+     - ``servo`` at the five corners; ``make crossed``; ``make servo-step`` on the extracted segments (doc/servo_step.md).
+   * - W7
+     - The wake failed at 0.75 and 1.25 of I_nom at tt and ss_cold, dvalid rose 4 ns before the data at 0.875, and 3 of 5 mismatch samples at ss_cold found no correct stretch.
+     - blocking (a real link's wake)
+     - The sink acquires the photocurrent on waking (W1 to W5). The data is right from the first bits after the latch clocks start, 102.9 to 103.7 ns before dvalid at the five corners without mismatch and at both ends of the light's range.
+     - Rows ``wake_ns``, ``wake_lead``, ``wake_lead_mismatch``, ``wake_low``, ``wake_low_lead``, ``wake_high``, ``wake_high_lead``; ``make wake-sweep`` (doc/wake_sweep.md).

@@ -71,7 +71,7 @@ def wake_plot(run, output):
     figure, (node, logic) = plt.subplots(2, 1, figsize=(7, 4), sharex=True)
     node.plot(time, waves["vin"] * 1e3, color="black", linewidth=0.5)
     node.set_ylabel("VIN (mV)")
-    node.set_ylim(800, 1300)
+    node.set_ylim(700, 1200)
     logic.plot(time, waves["d0"], color="grey", linewidth=0.5, label="D0")
     logic.plot(time, waves["dvalid"], color="black", linewidth=1.0, label="dvalid")
     logic.set_ylabel("V")
@@ -96,32 +96,36 @@ def step_plot(runs, output):
     node.set_ylabel("VIN mean - VREF (mV)")
     node.set_xlabel("time (ns)")
     node.legend(fontsize=7)
-    node.set_title("2 uA step of average photocurrent at 80.2 ns (step bench, schematic)", fontsize=9)
+    node.set_title("2 uA step of average photocurrent at 80.2 ns (step bench, extracted segments)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
 
 def sweep_plot(runs, output):
-    levels, wakes, datas, failed = [], [], [], []
-    for log in sorted(runs.glob("*.log"), key=lambda path: int(path.stem)):
-        wake, data, _ = wake_sweep.read_run(log, int(log.stem))
-        if wake is None:
-            failed.append(int(log.stem))
-        else:
+    """Lead of the data over dvalid and the node at dvalid against the average photocurrent, each corner."""
+    figure, (lead_axis, node_axis) = plt.subplots(1, 2, figsize=(8, 3))
+    for corner in CORNERS:
+        levels, leads, nodes, failed = [], [], [], []
+        for log in sorted((runs / corner).glob("*.log"), key=lambda path: int(path.stem)):
+            found, _ = wake_sweep.read_run(log, int(log.stem), corner)
+            if found is None:
+                failed.append(int(log.stem))
+                continue
             levels.append(int(log.stem))
-            wakes.append(wake)
-            datas.append(data)
-    figure, axis = plt.subplots(1, 1, figsize=(7, 3))
-    if failed:
-        axis.plot(failed, [1050] * len(failed), "x", color="red", label="no correct stretch with dvalid before the run ends")
-    axis.plot(levels, wakes, "o-", color="black", label="first correct bit with dvalid high")
-    axis.plot(levels, datas, "s--", color="grey", label="first bit of the correct stretch")
-    axis.axhline(1000, color="red", linewidth=0.5)
-    axis.set_xlabel("average photocurrent (uA)")
-    axis.set_ylabel("time after release (ns)")
-    axis.set_ylim(0, 1100)
-    axis.legend(fontsize=7)
-    axis.set_title("wake time against the average photocurrent, tt (extracted segments)", fontsize=9)
+            leads.append(found[2])
+            nodes.append(found[3])
+        line = lead_axis.plot(levels, leads, "o-", linewidth=0.9, label=corner)[0]
+        node_axis.plot(levels, nodes, "o-", linewidth=0.9, color=line.get_color())
+        if failed:
+            lead_axis.plot(failed, [0] * len(failed), "x", color="red")
+    lead_axis.axhline(40, color="red", linewidth=0.5)
+    lead_axis.set_xlabel("average photocurrent (uA)")
+    lead_axis.set_ylabel("data right before dvalid (ns)")
+    lead_axis.set_ylim(0, 150)
+    lead_axis.legend(fontsize=7)
+    node_axis.set_xlabel("average photocurrent (uA)")
+    node_axis.set_ylabel("node at dvalid - VREF (mV)")
+    figure.suptitle("wake against the average photocurrent (extracted segments)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

@@ -7,7 +7,7 @@ module hg_seq #(
     parameter int CLAMP_CYCLE = 50,
     parameter int RELEASE_CYCLE = 52,
     parameter int LEN_CYCLE = 58,
-    parameter int VALID_CYCLE = 84
+    parameter int VALID_CYCLE = 100
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -6,7 +6,7 @@ import seq_flow
 from seq_flow import FlowError
 
 ROUTED = (Path(__file__).resolve().parent / "cases/hg_seq_routed.v").read_text()
-GATE = " sky130_fd_sc_hd__or2_2 _64_ (.A(clk),\n    .B(halt),\n    .X(gclk));\n"
+GATE = " sky130_fd_sc_hd__or2_2 _66_ (.A(clk),\n    .B(halt),\n    .X(gclk));\n"
 
 
 def changed(old, new, text=ROUTED):
@@ -15,7 +15,7 @@ def changed(old, new, text=ROUTED):
 
 
 def test_the_routed_gate_is_found():
-    assert seq_flow.clock_gate(ROUTED) == ("_64_", "sky130_fd_sc_hd__or2_2")
+    assert seq_flow.clock_gate(ROUTED) == ("_66_", "sky130_fd_sc_hd__or2_2")
 
 
 @pytest.mark.parametrize("cell", ["sky130_fd_sc_hd__clkbuf_1", "sky130_fd_sc_hd__buf_2"])
@@ -26,7 +26,7 @@ def test_a_buffer_ahead_of_the_gate_fails(cell):
 
 
 def test_a_latch_gate_fails():
-    netlist = changed(GATE, " sky130_fd_sc_hd__dlclkp_1 _64_ (.CLK(clk),\n    .GATE(halt),\n    .GCLK(gclk));\n")
+    netlist = changed(GATE, " sky130_fd_sc_hd__dlclkp_1 _66_ (.CLK(clk),\n    .GATE(halt),\n    .GCLK(gclk));\n")
     with pytest.raises(FlowError):
         seq_flow.clock_gate(netlist)
 
@@ -73,7 +73,7 @@ def test_missing_counts_fail(metrics):
 
 
 def sta_output(setup, hold, gating_setup=1.0, gating_hold=1.0):
-    return (f"gate = _64_ sky130_fd_sc_hd__or2_2\ngating_setup_ns = {gating_setup}\ngating_hold_ns = {gating_hold}\n"
+    return (f"gate = _66_ sky130_fd_sc_hd__or2_2\ngating_setup_ns = {gating_setup}\ngating_hold_ns = {gating_hold}\n"
             f"setup_ns = {setup}\nhold_ns = {hold}\n")
 
 

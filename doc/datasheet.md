@@ -28,7 +28,8 @@ The photodiode current charges the input node VIN, and an NMOS sink removes the 
 | PH0 to PH4 | input | bit phases |
 | PDB | input | low: bias, pair tails, OTA and phase buffers off |
 | HOLD | input | high: VIN and VF clamped to VREF |
-| PRE | input | high: the Rz-Co node is preset from the sink replica |
+| PRE | input | high: the Rz-Co node is preset to VREF |
+| ACQ | input | high: the sink is diode-connected through Co, and Rf is cut off the node |
 | LEN | input | low: latch clocks stopped, D0 to D4 forced low |
 | D0 to D4 | output | demultiplexed bits; D_k carries bit 5m + k of the stream |
 
@@ -58,14 +59,14 @@ Leaves are xschem schematics in cells/, and the levels above are SPICE in spice/
 | hg_latch | VDD VSS INP INN LCK LEN D | StrongArm with 6 um2 nfet_01v8 inputs, isolation inverters, NAND SR latch forced to D = 0 while LEN is low, output NAND |
 | hg_segclk | VDD VSS PHA PHB PHL LEN GA GB GAB GBB LCK | GA = PHA, GB = PHA and PHB through matched gates and three inverters (last stage pfet_01v8_hvt 3.5 um, nfet 1.2 um), GAB and GBB from the stage before through pass gates, LCK = LEN and PHL |
 | hg_node | VDD VIN VREF VG HOLD VSS | sink nfet_01v8 4/1, transmission-gate clamp from VIN to VREF while HOLD |
-| hg_filter | VDD VIN VF VREF HOLD VSS | Rf 750 kOhm, divider 375 kOhm to VREF (k = 1/3), Cf, transmission-gate clamp from VF to VREF while HOLD |
+| hg_filter | VDD VIN VF VREF HOLD ACQ VSS | Rf 750 kOhm behind a gate that opens while ACQ (lvt, nfet 1/0.15 and pfet 2/0.35), divider 375 kOhm to VREF (k = 1/3), Cf, transmission-gate clamp from VF to VREF while HOLD |
 | hg_ota | VDD VSS INP INN OUT VBN PDB | five-transistor OTA, nfet_01v8 pair (1.6/1) in weak inversion and pfet_01v8 mirror (1.5/3) in moderate inversion, about 0.3 uA of tail, output and mirror off in power-down |
-| hg_comp | VDD VG VC VREP PRE PDB VSS | Rz 40 kOhm from VG to VC, Co 5.45 pF, lvt preset gate from VC to VREP while PRE, VG pulled low in power-down |
-| hg_bias | VDD VSS IREF PDB PRE VBN_PAIR VBN_OTA VREP | mirror bank from IREF, four copies of the sink fed with 16 x IREF only while PRE, everything off and IREF open in power-down |
+| hg_comp | VDD VIN VG VC VREF PRE ACQ PDB VSS | Rz 33 kOhm from VG to VC, Co 5.45 pF, lvt preset gate from VC to VREF while PRE, lvt acquisition gate from VIN to VC while ACQ (nfet 1/0.15 and pfet 2/0.35, at most 11.2 kOhm from 0.7 to 1.0 V), VG pulled low in power-down |
+| hg_bias | VDD VSS IREF PDB VBN_PAIR VBN_OTA | mirror bank from IREF, everything off and IREF open in power-down |
 | hg_clkin | VDD VSS PH0 PH1 PH2 PH3 PH4 PDB PHB0 PHB1 PHB2 PHB3 PHB4 | one NAND-gated buffer per phase, high-Vt pull-ups |
 | hg_segment | VDD VSS VIN PHA PHB PHL LEN VBN D | hg_segclk, hg_sample and hg_latch, drawn in Magic (layout/hg_segment.tcl); its SPICE adds 3 fF on each pair output for runs of the schematic |
 | hg_core | VDD VSS VIN PHA PHB PHL LEN VBN D VREF VG HOLD | hg_node and segment 0, drawn in Magic (layout/hg_core.tcl places hg_segment and hg_node) |
-| hg_rx | VDD VSS VIN VREF IREF PH0 PH1 PH2 PH3 PH4 PDB HOLD PRE LEN D0 D1 D2 D3 D4 | the channel, with 20 fF on VIN, 15 fF on each phase line and 10 fF on VG, and the kit's substrate to n-well diode for the sidewall of each segment's sampler well (17 um of edge) |
+| hg_rx | VDD VSS VIN VREF IREF PH0 PH1 PH2 PH3 PH4 PDB HOLD PRE ACQ LEN D0 D1 D2 D3 D4 | the channel, with 20 fF on VIN, 15 fF on each phase line and 10 fF on VG, and the kit's substrate to n-well diode for the sidewall of each segment's sampler well (17 um of edge) |
 
 The pair's tail is not switched, so hg_sample and hg_segclk have no TAIL port. hg_node, hg_filter and hg_comp take VDD because their clamps and pull-downs need a local inverter.
 
@@ -75,14 +76,18 @@ In power-down the bias is off and IREF is open, the pair tails and the OTA are o
 
 | step | cycle of PH0 after pd falls | outputs |
 |---|---|---|
-| power-down | | pdb 0, hold 1, pre 0, len 0, dvalid 0 |
+| power-down | | pdb 0, hold 1, pre 0, acq 0, len 0, dvalid 0 |
 | bias on | 2 | pdb 1 |
-| preset of Co from the sink replica | 14 | pre 1 |
-| clamps and preset released | 54 | hold 0, pre 0 |
-| latch clocks on | 60 | len 1 |
+| preset of Co to VREF | 4 | pre 1 |
+| acquisition: node's clamp open, sink diode-connected through Co, Rf cut off | 8 | hold 0, pre 0, acq 1 |
+| acquisition ends, node clamped to VREF | 50 | hold 1, acq 0 |
+| clamps released | 52 | hold 0 |
+| latch clocks on | 58 | len 1 |
 | data valid | 100 | dvalid 1 |
 
-When pd rises, every output takes its power-down state at once, and the sequencer's own clock stops at the next rising edge of PH0. The clock passes through an OR gate that PH0 meets first, and the gate's stop signal is a flop that only a rising edge of the gated clock can set, while PH0 is high, and that a release clears at once, so stopping the clock never makes an edge that PH0 did not make. The wake time holds for an average photocurrent near I_nom = 4 x IREF = 40 uA, because the preset sets the sink for I_nom: with the pattern around 35 to 45 uA the data is right by 402.5 ns after the release at tt, but around 30 and 50 uA the node runs 0.8 to 1.2 V from VREF after the clamps open and no correct stretch with dvalid high comes within 434 ns (doc/wake_sweep.md, make wake-sweep, extracted segments).
+The sink acquires the average photocurrent on waking, so the wake does not depend on the light's average. During the acquisition the node's clamp is open, Rf is cut off, and a gate joins VIN to VC, so the photocurrent flows only into the sink, whose gate follows VC through Rz. VC settles where the sink carries the light's average, with a time constant of (Co + C_in) / g_ms, 17 to 35 ns over 20 to 60 uA and the corners. The preset starts VC at VREF, above the sink's V_GS at any light, so the acquisition begins by discharging Co and needs no bias. When the gate opens, Co holds the sink's gate, and the node's clamp brings VIN back to VREF for two cycles before both clamps open. The sink then carries the light's average to within -0.9 to +1.6 uA, set mostly by where in the pattern the acquisition ends and by the sink's drain moving from V_GS to VREF, and the servo takes the rest out with Rz Co (doc/acquire_sweep.md). The filter's VF rests at VREF through the divider while Rf is cut off, so the OTA is balanced when the loop closes.
+
+When pd rises, every output takes its power-down state at once, and the sequencer's own clock stops at the next rising edge of PH0. The clock passes through an OR gate that PH0 meets first, and the gate's stop signal is a flop that only a rising edge of the gated clock can set, while PH0 is high, and that a release clears at once, so stopping the clock never makes an edge that PH0 did not make.
 
 hg_seq is checked in Icarus against a behavioural model of the table above (benches/seq_tb.sv). The bench covers pd rising in every cycle of a wake with PH0 running and with PH0 stopped, a release with PH0 stopped, pd pulses shorter than a cycle, reset pulses and runt first edges, and a second bench (benches/seq_reset.sv) counts unknown outputs from reset onward. The block is placed and routed by the stock OpenROAD flow on sky130hd (flow/, benches/seq_flow.py). PH0 meets an or2 gate first and nothing else, and the gate's enable is timed against both edges of PH0, because it may change only while PH0 is high. The routed netlist is simulated in the pd bench as SPICE of the kit's cells (spice/hg_seq_routed.spice, written by benches/seq_netlist.py), which the seq_flow bench keeps equal to the flow's own result.
 
