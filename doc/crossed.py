@@ -255,8 +255,8 @@ def render(config, results, cpu, netlists, corners, benches, wake_corners, comma
         lines += [f"- {text}" for text in reference]
 
     lines += ["", "## Wake corners", "",
-              "The wake bench takes about 10 CPU-minutes a run, so make crossed runs it only at the corners "
-              "that stress the bias and the preset most (WAKE_CORNERS). By default these are:", ""]
+              "The wake bench takes about 4 CPU-minutes a run, so make crossed runs it only at the corners "
+              "that stress the preset and the acquisition most (WAKE_CORNERS). By default these are:", ""]
     lines += [f"- {corner}: {reason}" for corner, reason in WAKE_REASONS.items()]
     lines.append("")
     if wake_corners:

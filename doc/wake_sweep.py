@@ -50,7 +50,10 @@ def read_samples(folder, corner):
     for number, path in samples:
         log = path / "post.log"
         text = log.read_text(errors="replace") if log.is_file() else ""
-        found = figures(text, log)
+        # the node's mean is printed by the deck, the times by the post
+        deck = path / "run.log"
+        node = re.findall(r"^node_valid_mv = (\S+)", deck.read_text(errors="replace"), re.MULTILINE) if deck.is_file() else []
+        found = figures(text + (f"\nnode_valid_mv = {node[-1]}" if node else ""), log)
         rows.append((number, found, "" if found else (text.strip().splitlines() or ["no post log"])[-1]))
     return rows
 

@@ -47,6 +47,7 @@ def test_figures_not_swapped(tmp_path):
 def test_samples_in_order_with_a_failed_one(tmp_path):
     write_logs(tmp_path, "ss_hot", {40: "wake_40 ss_hot: wake_ns=334.5, data_ns=231.3, lead_ns=102.9"})
     write_sample(tmp_path, "ss_hot", 10, "wake_ns = 334.5\ndata_ns = 276.1\nlead_ns = 58.13\n")
+    (tmp_path / "mismatch/ss_hot/spec/wake/ss_hot_sample_10/run.log").write_text("vc_start_mv = 3.1e-04\nnode_valid_mv = -4.176e+01\n")
     write_sample(tmp_path, "ss_hot", 2, "wake_post: no stretch of 40 correct bits with dvalid high reaches the end of the run\n")
     write_sample(tmp_path, "ss_hot", 3, None)
     status, out = run(tmp_path, "40", corners="ss_hot", mismatch="ss_hot")
@@ -54,7 +55,7 @@ def test_samples_in_order_with_a_failed_one(tmp_path):
     lines = [line for line in out.read_text().splitlines() if line.startswith("| ss_hot | ") and "sample" not in line]
     assert lines[1].startswith("| ss_hot | 2 | failed |") and "no stretch" in lines[1]
     assert lines[2].startswith("| ss_hot | 3 | failed |") and "no post log" in lines[2]
-    assert lines[3] == "| ss_hot | 10 | 334.5 | 276.1 | 58.13 | - | figures printed |"
+    assert lines[3] == "| ss_hot | 10 | 334.5 | 276.1 | 58.13 | -42 | figures printed |"
 
 
 def test_mismatch_without_samples_fails(tmp_path):

@@ -48,7 +48,7 @@ hg_segment (5463 um2) and hg_core (5556 um2) are drawn by layout/hg_segment.tcl 
 
 The project's own rows: the smallest latch-input difference of any bit is 30.9 to 46.2 mV over the corners against 11 mV (met); the node's mean over the last pass stays within 29.8 mV of VREF in every mismatch sample against 50 mV (met); the segment's gain at 0.9 V of node falls by 25.7 % at ss_cold against 10 % (pending); the transfer is 0.81 to 0.84 against 0.9 to 1.1 and the systematic offset +0.6 to +3.6 mV against 1 mV (both pending).
 
-signoff/pending lists what is open, and CI prints it. The five rows of the specification and the project that are missed have their attempts recorded in doc/design_notes.md: errors_mismatch, transfer, offset_systematic and gain_range rest on the four segments of the attempts at the offset and mismatch rows and the budget of the changed segment, and swing_ber rests on the same four attempts, because its figure is set by the segment's offset sigma (the datasheet's model section gives the analysis). One item of the project's own is open besides: the wake time off the nominal photocurrent (wake_light_range, whose fix changes the preset and needs its own review).
+signoff/pending lists what is open, and CI prints it. The five rows of the specification and the project that are missed have their attempts recorded in doc/design_notes.md: errors_mismatch, transfer, offset_systematic and gain_range rest on the four segments of the attempts at the offset and mismatch rows and the budget of the changed segment, and swing_ber rests on the same four attempts, because its figure is set by the segment's offset sigma (the datasheet's model section gives the analysis).
 
 CPU time of the whole run at 2906775 was 180.8 CPU-minutes (user and system time of .ci/run) and 30.9 minutes on 8 cores, and the run at 78a18fb, whose figures are the same, took 179.1 CPU-minutes and 27.1 minutes. signoff starts the runs in the order of the specification's rows, so the five wake runs start after the link and offset runs, and the fault runs after every row. From the span of each run's files: model 39.6 min for 42 samples (about 57 s each, of which the bank deck takes about 60 %), agree 6.9 min for 5 runs, offset 10.5 min for 35 runs, pd 4.5 min (the routed sequencer makes its operating point slow), the clamp_wide fault 4.5 min, seq_flow 2.0 min (the stock flow on two threads), range, servo and seq_tb under 1 min together. The spans of the link and wake runs include their wait in the queue, so runs of their own give their time: about 2.8 CPU-minutes a link run (25 runs) and 8.6 to 12.5 a wake run (5 runs, with xtrtol, steps up to 100 ps and the release at 18 ns, design notes). On 2 cores the whole run takes about 95 minutes.
 
@@ -56,7 +56,7 @@ CPU time of the whole run at 2906775 was 180.8 CPU-minutes (user and system time
 
 `make` netlists the cells, draws the layouts and runs the link bench at tt on the extracted segments without mismatch samples, which took 3.1 minutes in a fresh clone on 2026-12-20 and prints the bit errors, the power, the smallest latch-input difference and the measured hold delay. `make test` runs what CI runs: it builds every netlist, the layouts of hg_segment and hg_core, the sequencer and the stimuli from source, runs the unit tests of the project's measurements, among them those of the sequencer's bench and flow scripts, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
-Longer runs are make targets whose results are recorded in doc/: `make crossed` runs the short benches at the crossed corners of the specification's ranges (corners/crossed.toml, doc/crossed_corners.md), `make servo-step` applies a step of average photocurrent to the channel (doc/servo_step.md), and `make wake-sweep` runs the wake bench at averages from 0.75 to 1.25 of the nominal photocurrent (doc/wake_sweep.md). `make model` runs the model bench at tt and ss_hot and the agree bench at the five corners without mismatch, as a quick look while designing; both benches run in CI with their samples. `make seq-netlist` reruns the stock flow and rewrites spice/hg_seq_routed.spice, which the seq_flow bench compares with its own run. `make layout` writes the layouts under build/layout/, and `make layout-png` the pictures in doc/.
+Longer runs are make targets whose results are recorded in doc/: `make crossed` runs the short benches at the crossed corners of the specification's ranges (corners/crossed.toml, doc/crossed_corners.md), `make servo-step` applies a step of average photocurrent to the channel (doc/servo_step.md), `make wake-sweep` runs the wake bench at averages from 0.5 to 1.5 of the nominal photocurrent at the five corners and with five mismatch samples at ss_hot (doc/wake_sweep.md), and `make acquire-sweep` runs the acquire bench, the servo's blocks through a wake with the segments as a capacitor, with the acquisition ending at eight places in the pattern (doc/acquire_sweep.md). `make model` runs the model bench at tt and ss_hot and the agree bench at the five corners without mismatch, as a quick look while designing; both benches run in CI with their samples. `make seq-netlist` reruns the stock flow and rewrites spice/hg_seq_routed.spice, which the seq_flow bench compares with its own run. `make layout` writes the layouts under build/layout/, and `make layout-png` the pictures in doc/.
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with the SKY130 kit under `$PDK_ROOT`, xschem, ngspice, Magic, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD and Yosys, and Python 3 with numpy, scipy and pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not met yet and every part not built yet.
 

@@ -96,9 +96,9 @@ hg_seq is checked in Icarus against a behavioural model of the table above (benc
 | failed checks against the model | 0 | RTL, seq_tb |
 | unknown outputs after reset | 0 | RTL, seq_tb |
 | routing DRC and antenna violations | 0 | routed, seq_flow |
-| worst slack at ss_100C_1v60, 5 % derate | 0.166 ns (setup, count to dvalid) | routed, seq_flow |
-| worst slack at ff_n40C_1v95, 5 % derate | 0.180 ns (hold) | routed, seq_flow |
-| cell area, cells | 878 um2, 96 | routed, seq_flow |
+| worst slack at ss_100C_1v60, 5 % derate | 0.324 ns | routed, seq_flow |
+| worst slack at ff_n40C_1v95, 5 % derate | 0.181 ns (hold) | routed, seq_flow |
+| design area, cells besides taps and fillers | 846 um2, 75 | routed, seq_flow |
 
 The figures are from the run described under Results, with PH0 at 4 ns and 0.2 ns of setup uncertainty.
 
