@@ -213,12 +213,12 @@ The review of the drawn channel found that the channel woke correctly only near 
    * - W1
      - The planned acquisition gate (nfet_01v8 1/0.5 and pfet_01v8 2/0.5) has 377 to 493 kOhm at 0.85 V and 1.2 to 1.5 MOhm at 0.9 V at ss_cold and at fs, 1.62 V, 0 C. The gate then cuts C_in off from Co, the acquisition rings with a damping factor near 0.2, VIN reaches 1.52 V at 60 uA, and after 160 ns the sink is still 0.55 to 0.66 uA off. The preset of 40 ns leaves VC 61 to 75 mV short, so the acquisition starts up to 38 uA off.
      - erodes
-     - The gate is nfet_01v8_lvt 1/0.15 with pfet_01v8_lvt 2/0.35, at most 11.2 kOhm from 0.7 to 1.0 V at the five corners and at ss_rclow_cold, sf_cold, fs_cold and ff_lv_hot (.op). The replica that fed the preset followed a bias that the five segments' tails load, and it had reached only 0.09 V when the acquisition started (design notes), so the preset now drives VC from VREF. VREF lies above V_GS at any light, and the acquisition starts by discharging Co through the sink. The node's highest point while the sink acquires is 1023 mV, at ss_hot and 60 uA.
+     - The gate is nfet_01v8_lvt 1/0.15 with pfet_01v8_lvt 2/0.35, at most 11.2 kOhm from 0.7 to 1.0 V at the five corners and at ss_rclow_cold, sf_cold, fs_cold and ff_lv_hot (.op). The replica that fed the preset followed a bias that the five segments' tails load, and it had reached only 0.09 V when the acquisition started (design notes), so the preset now drives VC from VREF. VREF lies above V_GS at any light, and the acquisition starts by discharging Co through the sink. The node's highest point while the sink acquires is 1016 mV, at ss_hot and 60 uA.
      - ``make acquire-sweep`` (doc/acquire_sweep.md); rows ``wake_high`` and ``wake_high_lead`` at 1.5 of I_nom at ss_cold.
    * - W2
      - The residual was held against g_ms I_tail Rz = 3.1 uA at 40 uA and tt, which is 1.6 to 2.4 uA at 20 uA. The node's error decays only with Rz Co. The drain and filter terms share a sign and leave +0.76 uA at ff_hot and 20 uA, with the node 74 mV low at dvalid.
      - erodes
-     - A gate in hg_filter cuts Rf off the node while the sink acquires, which removes the filter term. The wake and acquire benches print the node's mean over the pass before dvalid. The data-valid count follows the data time with a stated lead of at least 40 ns. Over eight phases of the pattern the sink's error at the release is -0.93 to +1.55 uA, and the node's mean at dvalid is -124 to +34 mV. At ff_hot and 20 uA, in the worst phase, the whole channel gives -121 mV against the acquire bench's -124 mV, with the data right 102.9 ns before dvalid.
+     - A gate in hg_filter cuts Rf off the node while the sink acquires, which removes the filter term. The wake and acquire benches print the node's mean over the pass before dvalid. The data-valid count follows the data time with a stated lead of at least 40 ns. Over eight phases of the pattern the sink's error at the release is -0.91 to +1.47 uA, and the node's mean at dvalid is -102 to +23 mV. At ff_hot and 20 uA, in the worst phase, the whole channel gives -114 mV against the acquire bench's -102 mV, with the data right 166.9 ns before dvalid.
      - Rows ``wake_lead`` (five corners), ``wake_low`` and ``wake_low_lead`` (0.5 of I_nom at ff_hot, worst phase); ``make acquire-sweep``.
    * - W3
      - The ripple term assumed a running disparity of one run. A DC-balanced pattern with runs of five and a running sum of 14 bits gives -2.4 to +3.3 uA at ff_cold and 60 uA. Because 64 cycles are eight pattern periods, the wake bench always ends the acquisition at the same phase.
@@ -238,10 +238,10 @@ The review of the drawn channel found that the channel woke correctly only near 
    * - W6
      - The servo bench loaded the node with the lone-bit C_in (387 fF), while the loop sees 331 to 343 fF. With 330.8 fF, the crossed corner ff_rchigh_cold gave 49.7 degrees at 6.03 MHz.
      - erodes
-     - The servo bench takes the node's capacitance at the loop's frequencies from the step bench, and Rz is 33 kOhm (res_high_po 0.69/70) instead of 40 kOhm. ff_rchigh_cold then reads 55.4 degrees at 5.30 MHz, and the five corners read 63.6 to 75.0 degrees.
+     - Rz is 33 kOhm (res_high_po 0.69/70) instead of 40 kOhm, which gave 55.4 degrees at ff_rchigh_cold with 330.8 fF. The step bench, rerun on the extracted segments, finds 400.3 and 414.0 fF at the loop's frequencies, and the servo bench now takes 400.3 fF. The five corners then read 65.8 to 74.1 degrees and the ten crossed corners 59.0 degrees or more (ff_rchigh_cold).
      - ``servo`` at the five corners; ``make crossed``; ``make servo-step`` on the extracted segments (doc/servo_step.md).
    * - W7
      - The wake failed at 0.75 and 1.25 of I_nom at tt and ss_cold, dvalid rose 4 ns before the data at 0.875, and 3 of 5 mismatch samples at ss_cold found no correct stretch.
      - blocking (a real link's wake)
-     - The sink acquires the photocurrent on waking (W1 to W5). The data is right from the first bits after the latch clocks start, 102.9 to 103.7 ns before dvalid at the five corners without mismatch and at both ends of the light's range.
+     - The sink acquires the photocurrent on waking (W1 to W5). From 0.5 to 1.5 of I_nom at the five corners the data is right from the first bits after the latch clocks start, 165.3 to 167.7 ns before dvalid, and in five mismatch samples each at ss_cold and ss_hot at least 59.7 ns before it.
      - Rows ``wake_ns``, ``wake_lead``, ``wake_lead_mismatch``, ``wake_low``, ``wake_low_lead``, ``wake_high``, ``wake_high_lead``; ``make wake-sweep`` (doc/wake_sweep.md).

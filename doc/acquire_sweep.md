@@ -1,4 +1,4 @@
-Written by `make acquire-sweep` from runs on commit c0831da-dirty. Rerun it rather than editing this file.
+Written by `make acquire-sweep` from runs on commit 58b84fd. Rerun it rather than editing this file.
 
 # Acquisition against the pattern's phase
 
@@ -6,18 +6,18 @@ The acquire bench (benches/acquire.sp) takes the servo's blocks through a wake w
 
 | corner | average, uA | sink error at release, uA | node at dvalid, lowest, mV (phase) | node at dvalid, highest, mV (phase) | node's peak while acquiring, mV |
 |---|---|---|---|---|---|
-| tt | 20 | -0.15 to +0.95 | -95 (3) | +13 (2) | 865 |
-| tt | 40 | -0.43 to +1.04 | -68 (3) | +26 (2) | 908 |
-| tt | 60 | -0.65 to +0.97 | -46 (3) | +32 (2) | 973 |
-| ss_cold | 20 | +0.18 to +0.91 | -71 (4) | -11 (2) | 871 |
-| ss_cold | 40 | +0.06 to +0.96 | -49 (4) | +3 (2) | 958 |
-| ss_cold | 60 | -0.22 to +0.94 | -33 (4) | +15 (2) | 1020 |
-| ss_hot | 20 | +0.28 to +0.89 | -115 (4) | -35 (2) | 884 |
-| ss_hot | 40 | +0.08 to +0.80 | -77 (4) | -4 (2) | 948 |
-| ss_hot | 60 | -0.14 to +0.71 | -53 (4) | +13 (2) | 1023 |
-| ff_cold | 20 | -0.32 to +1.11 | -98 (3) | +26 (2) | 911 |
-| ff_cold | 40 | -0.63 to +1.41 | -79 (3) | +31 (2) | 937 |
-| ff_cold | 60 | -0.93 to +1.55 | -63 (3) | +34 (2) | 964 |
-| ff_hot | 20 | -0.09 to +1.05 | -124 (3) | +6 (2) | 919 |
-| ff_hot | 40 | -0.37 to +1.22 | -102 (3) | +24 (2) | 948 |
-| ff_hot | 60 | -0.63 to +1.25 | -81 (3) | +34 (2) | 977 |
+| tt | 20 | -0.11 to +0.90 | -69 (3) | +9 (2) | 868 |
+| tt | 40 | -0.37 to +0.95 | -41 (3) | +18 (2) | 910 |
+| tt | 60 | -0.56 to +0.92 | -27 (4) | +22 (2) | 971 |
+| ss_cold | 20 | +0.23 to +0.86 | -46 (4) | -9 (2) | 862 |
+| ss_cold | 40 | +0.12 to +0.91 | -28 (4) | +2 (6) | 950 |
+| ss_cold | 60 | -0.14 to +0.91 | -18 (4) | +11 (6) | 1013 |
+| ss_hot | 20 | +0.34 to +0.88 | -99 (4) | -32 (2) | 891 |
+| ss_hot | 40 | +0.15 to +0.78 | -54 (4) | -6 (2) | 951 |
+| ss_hot | 60 | -0.06 to +0.69 | -34 (4) | +7 (2) | 1016 |
+| ff_cold | 20 | -0.31 to +1.07 | -69 (3) | +16 (2) | 914 |
+| ff_cold | 40 | -0.62 to +1.35 | -48 (3) | +19 (2) | 939 |
+| ff_cold | 60 | -0.91 to +1.47 | -38 (3) | +23 (2) | 965 |
+| ff_hot | 20 | -0.08 to +1.02 | -102 (3) | +1 (2) | 923 |
+| ff_hot | 40 | -0.35 to +1.17 | -72 (3) | +15 (2) | 951 |
+| ff_hot | 60 | -0.61 to +1.18 | -54 (3) | +22 (2) | 978 |

@@ -74,7 +74,7 @@ Side runs that were not kept: lvt samplers with the dummies off gave 5.6 mV with
 
 **Servo bench loaded with twice the node capacitance.** The servo bench put 150 fF of photodiode and 350 fF for the segments on the node, while the link bench measured C_in of 264 to 269 fF in all, so its crossover was 2.7 to 4.0 MHz instead of 4.7 to 7.1 MHz. Fix: the segments' stand-in is the measured C_in less the photodiode and less the 42 fF that hg_node and hg_filter put on the node, in one parameter with its reason (192 fF for the changed segment's 384 fF at the least).
 
-**Slow recovery from a step of average photocurrent.** In the step bench (`make servo-step`, with Co at 9 pF and the first-cut segments), a 2 uA step took the node's mean 161 mV up at ff_cold and 199 mV at ss_hot, and it was back within 10 mV only about 465 and 628 ns after the step. The node capacitance at the loop's frequencies was 291 and 296 fF, about 30 fF above the lone-bit C_in, because the hold capacitances are refreshed once per frame. With Co back at 5.4 pF and the segment as built (schematic, runs on commit de4f26a), the step takes the mean 139 and 163 mV up and it is back within 10 mV 581 and 784 ns after the step (projected along the tail), with 331 and 343 fF at the loop's frequencies (doc/servo_step.md). No row of the specification bounds it.
+**Slow recovery from a step of average photocurrent.** In the step bench (`make servo-step`, with Co at 9 pF and the first-cut segments), a 2 uA step took the node's mean 161 mV up at ff_cold and 199 mV at ss_hot, and it was back within 10 mV only about 465 and 628 ns after the step. The node capacitance at the loop's frequencies was 291 and 296 fF, about 30 fF above the lone-bit C_in, because the hold capacitances are refreshed once per frame. With Co back at 5.4 pF and the segment as built (schematic, runs on commit de4f26a), the step took the mean 139 and 163 mV up and it was back within 10 mV 581 and 784 ns after the step (projected along the tail), with 331 and 343 fF at the loop's frequencies. On the extracted segments, with Rz at 33 kOhm and the sink's current read from a copy whose gate and drain follow VG and VIN through unity buffers, the step takes the mean 120 and 152 mV up and it is back within 10 mV 373 and 591 ns after the step (projected), with 400.3 and 414.0 fF at the loop's frequencies (make servo-step on commit 58b84fd, doc/servo_step.md). The extracted wiring adds about 70 fF at the loop's frequencies. No row of the specification bounds the step's recovery.
 
 **Wake off the nominal photocurrent.** The wake bench at tt with the pattern around 30, 35, 40, 45 and 50 uA (0.75 to 1.25 of I_nom = 4 x IREF) read a wake time of 398.5 ns at 40 and 45 uA, 402.5 ns at 35 uA with the data right only 4 ns after dvalid rose, and no correct stretch with dvalid high before the end of the run, 434 ns after the release, at 30 and 50 uA (make wake-sweep on commit 701361b, extracted segments). The preset sets the sink for I_nom, so after the clamps open the difference charges the node: it ran 0.78 V below VREF at 30 uA and 1.2 V above it at 50 uA, where the pMOS clamp's junction holds it, and about 0.3 V either way at 35 and 45 uA, while the OTA's 0.3 uA slews Co at about 56 mV/us. Fix: the sink acquires the photocurrent on waking (next entries).
 
@@ -90,13 +90,13 @@ In the change the sink is diode-connected through Co while the node's clamp and 
 | filter current | (VREF - V_GS) / Rf | 0 | Rf is cut off while the sink acquires |
 | OTA offset | g_ota V_os, with 8.1 mV (three sigmas) | 0.03 uA | estimate |
 | gate charge | about 1 fC on Co, times g_ms / (Co + C_in) | under 0.1 uA | estimate |
-| sum | | -0.93 to +1.55 uA | acquire bench, make acquire-sweep |
+| sum | | -0.91 to +1.47 uA | acquire bench, make acquire-sweep |
 
-The node then moves by about dI / (C_eff w_c) at its peak and comes back with Rz Co. Over the eight phases the node's mean over the pass before dvalid is -124 to +34 mV (acquire bench), and -121 mV in the whole channel at ff_hot, 20 uA and the worst phase, where the data is right from the first bits after LEN, 102.9 ns before dvalid (wake_low).
+The node then moves by about dI / (C_eff w_c) at its peak and comes back with Rz Co. Over the eight phases the node's mean over the pass before dvalid is -102 to +23 mV (acquire bench), and -114 mV in the whole channel at ff_hot, 20 uA and the worst phase, where the data is right from the first bits after LEN, 166.9 ns before dvalid (wake_low). The whole channel sits 10 to 35 mV below the acquire bench, whose segments are a plain capacitor.
 
 **Preset fed by a bias that had not settled.** The first cut of the change kept the preset of Co from the sink's replica, fed with 16 x IREF through the pMOS mirror that follows VBN_PAIR. On the acquire bench, where VBN_PAIR carries only its own capacitor, V(VC) - VREP at the end of PRE was -1 mV. In the whole channel the five segments' tails load VBN_PAIR, which had reached only 0.64 V after 100 ns at tt. The replica's feed had not started when PRE ended at cycle 26, and VREP and VC stood at 0.089 V (wake bench, tt, design run). The acquisition then had to charge Co from the light alone, which takes about 200 ns at 20 uA. Fix: the preset drives VC from VREF, which lies above V_GS at any light, so the acquisition starts by discharging Co through the sink and needs no bias. The replica, its feed and its 160 uA during PRE are gone from hg_bias, and PRE and the acquisition start at cycles 4 and 8. At the end of PRE, V(VC) is within 34 mV of VREF at ss_cold (wake_high).
 
-**Phase margin at a crossed corner with the loop's capacitance.** With the node's capacitance at the loop's frequencies (330.8 fF, step bench) in place of the lone-bit C_in, the servo bench read 49.7 degrees at 6.03 MHz at ff_rchigh_cold, where the fast sink and the high resistors raise the crossover. Rz of 36 kOhm gave 52.9 degrees there, and 33 kOhm gave 55.4 degrees, with 63.3 degrees at ss_cold (servo bench on the earlier hg_comp, design runs). Fix: Rz is 33 kOhm (0.69/70), so the zero moves from 0.74 to 0.89 MHz and the crossover falls by about 12 %. The OTA's immediate correction through Rz falls in proportion, which the acquisition no longer needs.
+**Phase margin at a crossed corner with the loop's capacitance.** With the node's capacitance at the loop's frequencies (330.8 fF, step bench) in place of the lone-bit C_in, the servo bench read 49.7 degrees at 6.03 MHz at ff_rchigh_cold, where the fast sink and the high resistors raise the crossover. Rz of 36 kOhm gave 52.9 degrees there, and 33 kOhm gave 55.4 degrees, with 63.3 degrees at ss_cold (servo bench on the earlier hg_comp, design runs). Fix: Rz is 33 kOhm (0.69/70), so the zero moves from 0.74 to 0.89 MHz and the crossover falls by about 12 %. The OTA's immediate correction through Rz falls in proportion, which the acquisition no longer needs. The step bench on the extracted segments then found 400.3 fF at the loop's frequencies rather than 330.8 fF, and with it the servo bench reads 65.8 to 74.1 degrees at the five corners and 59.0 degrees at ff_rchigh_cold (make crossed).
 
 **Data-valid count in mismatch.** With the acquisition the data was right from the first bits after LEN, at cycle 58, at the five corners and at both ends of the light's range, and dvalid was first set to cycle 84 to shorten the wake runs. In five mismatch samples at ss_cold, sample 5 then made one error 3.7 ns after dvalid rose (lead -4.3 ns), and sample 1 two errors on one bit of the pattern 32 ns apart, before dvalid. Both followed the release while the node's mean settled from +40 to -35 mV, and neither sample makes an error on the link bench, whose node has settled. Starting LEN during the acquisition (cycle 30) left the node's mean and the errors unchanged, so the latches' kick is not the cause. Fix: dvalid rises at cycle 100, 48 cycles after the release, as before the change, and the run ends at 452 ns.
 
