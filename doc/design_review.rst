@@ -234,7 +234,7 @@ The review of the drawn channel found that the channel woke correctly only near 
      - The added runs cost about 70 CPU-minutes on top of 180, and the 0.75 and 1.25 of I_nom at ss_cold miss the cases where the terms peak (0.5 of I_nom at ff_hot and ff_cold, 1.5 of I_nom at ss_cold).
      - blocking (CI's budget)
      - The preset and the acquisition no longer wait for the bias, so the acquisition ends at cycle 50 instead of cycle 66, and dvalid stays at cycle 100 (design notes, data-valid count in mismatch). CI keeps the wake bench at the five corners, at 0.5 of I_nom at ff_hot, at 1.5 of I_nom at ss_cold and with five mismatch samples at ss_cold. The range at the five corners and the mismatch samples at ss_hot are in ``make wake-sweep``, the phases in ``make acquire-sweep``.
-     - CPU time of each bench in the README, from the whole run.
+     - CPU time of each bench in the README, from the whole run: 93.5 CPU-minutes and 14.3 minutes on 8 cores at 69b42a4, of which the twelve wake runs took 35.9 minutes.
    * - W6
      - The servo bench loaded the node with the lone-bit C_in (387 fF), while the loop sees 331 to 343 fF. With 330.8 fF, the crossed corner ff_rchigh_cold gave 49.7 degrees at 6.03 MHz.
      - erodes

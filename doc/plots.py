@@ -121,7 +121,7 @@ def sweep_plot(runs, output):
     lead_axis.axhline(40, color="red", linewidth=0.5)
     lead_axis.set_xlabel("average photocurrent (uA)")
     lead_axis.set_ylabel("data right before dvalid (ns)")
-    lead_axis.set_ylim(0, 150)
+    lead_axis.set_ylim(0, 200)
     lead_axis.legend(fontsize=7)
     node_axis.set_xlabel("average photocurrent (uA)")
     node_axis.set_ylabel("node at dvalid - VREF (mV)")

@@ -145,25 +145,26 @@ The agree bench runs a short pattern on the whole channel (extracted segments) a
 
 | corner | lone one, model (mV) | lone one, transistors (mV) | error (%) | lone one in segment 2, error (%) | last bit of a 5-bit run, error (%) |
 |---|---|---|---|---|---|
-| tt | 79.0 | 79.0 | 0.07 | 0.38 | 4.0 |
-| ss_cold | 73.6 | 70.5 | 4.4 | 6.8 | 28.4 |
-| ss_hot | 73.2 | 68.6 | 6.8 | 3.7 | 7.8 |
-| ff_cold | 74.7 | 74.3 | 0.56 | 4.2 | 11.0 |
-| ff_hot | 63.8 | 68.8 | 7.2 | 1.4 | 7.5 |
+| tt | 76.5 | 77.1 | 0.77 | 0.27 | 5.3 |
+| ss_cold | 71.2 | 70.2 | 1.5 | 8.4 | 29.9 |
+| ss_hot | 70.6 | 67.5 | 4.7 | 2.1 | 9.8 |
+| ff_cold | 72.5 | 72.5 | 0.02 | 3.8 | 11.6 |
+| ff_hot | 61.8 | 67.0 | 7.8 | 1.9 | 8.1 |
 
 These are from the CI run described under Results. The lone bit agrees within the specification's 10 % at every corner. Bit by bit over the 40-bit pattern without mismatch the model and the link bench differ by 13.3 mV rms and at most 36.9 mV at ss_hot (11.4 and 32.2 mV at tt), and they do not find the same worst bit, but their smallest latch inputs agree: 45.9 mV in the model against 44.2 mV on the link bench at ss_hot, and 50.6 against 46.1 mV at tt (make model and the CI run).
 
 | figure (model) | value | run |
 |---|---|---|
-| swing for BER 1e-12, mean plus three sigmas of 30 mismatch samples, ss_hot | 36.9 uA (limit 18 uA, missed) | CI |
-| swing for BER 1e-12 over those samples | 3.3 to 29.8 uA, mean 16.9 uA, sigma 6.7 uA | CI |
-| signed offset over those samples | -4.7 to +11.1 mV, mean +3.3 mV, sigma 4.0 mV | CI |
-| swing for BER 1e-12 without mismatch, ss_hot and tt | 15.1 and 13.0 uA | make model |
-| swing for BER 1e-10 without mismatch, ss_hot and tt | 14.0 and 12.0 uA | make model |
-| bathtub opening at 1e-12, 20 uA, mean less three sigmas of 12 samples, tt (stretch) | -0.33 UI (goal 0.25 UI); the samples give 0 to 0.56 UI | CI |
-| bathtub opening without mismatch at 1e-12 and 1e-9, tt | 0.52 and 0.57 UI | make model |
+| swing for BER 1e-12, mean plus three sigmas of 30 mismatch samples, ss_hot | not measured: sample 20 gives no value (window fit, design notes); the other 29 samples give 40.1 uA (limit 18 uA, missed) | CI |
+| swing for BER 1e-12 over those 29 samples | 4.5 to 33.1 uA, mean 17.1 uA, sigma 7.7 uA | CI |
+| signed offset over those 29 samples | mean +3.2 mV, sigma 4.5 mV | CI |
+| swing for BER 1e-12 over 30 samples of the draws before the wake's acquisition | 36.9 uA, with an offset sigma of 4.0 mV | CI at 2906775 |
+| swing for BER 1e-12 without mismatch, ss_hot and tt | 15.1 and 13.0 uA | make model at f88b8c8 |
+| swing for BER 1e-10 without mismatch, ss_hot and tt | 14.0 and 12.0 uA | make model at f88b8c8 |
+| bathtub opening at 1e-12, 20 uA, mean less three sigmas of 12 samples, tt (stretch) | -0.31 UI (goal 0.25 UI); the samples give 0 to 0.55 UI | CI |
+| bathtub opening without mismatch at 1e-12 and 1e-9, tt | 0.52 and 0.57 UI | make model at f88b8c8 |
 
-Each sample's offset is its own, from the bisection on the drawn core with mismatch, less the still node's step from the bank, and it spreads with a sigma of 4.0 mV at ss_hot, against 3.5 mV on the offset bench, which searches more finely at tt. At about 1.7 uA of swing for each mV of offset, three sigmas of offset take the swing from about 15 uA to 37 uA. The model's BER curves are steep, so the swing for 1e-10 lies only about 1 uA below the swing for 1e-12.
+Each sample's offset is its own, from the bisection on the drawn core with mismatch, less the still node's step from the bank, and it spreads with a sigma of 4.5 mV at ss_hot in this run (4.0 mV on the earlier draws), against 4.9 mV on the offset bench at tt (3.5 mV on the earlier draws). At about 1.7 uA of swing for each mV of offset, three sigmas of offset take the swing from about 15 uA to 37 to 40 uA. The model's BER curves are steep, so the swing for 1e-10 lies only about 1 uA below the swing for 1e-12.
 
 Roth et al., "An Optical Interconnect Transceiver at 1550 nm Using Low-Voltage Electroabsorption Modulators Directly Integrated to CMOS" (Table I of section IV, for the front end of section III-C), quote a sensitivity of -19.4 dBm of on-off power difference at 1.2 Gb/s for an estimated BER of 1e-10 and a bit timing margin of 0.63 UI at 1e-9. At an assumed photodiode responsivity of 1 A/W, which the reference does not give, -19.4 dBm is about 11.5 uA of swing, against 12.0 uA for this channel at tt without mismatch. The timing margin compares with the model's 0.57 UI at 1e-9 and tt without mismatch. Both of this channel's figures are without mismatch, while the reference's are measured on one chip with its own detector and clock recovery.
 
@@ -175,39 +176,49 @@ Roth et al., "An Optical Interconnect Transceiver at 1550 nm Using Low-Voltage E
 
 ## Results
 
-Every segment is simulated extracted (hg_core for segment 0, hg_segment for segments 1 to 4), and the other blocks are schematics with the estimated wire loads of hg_rx. The figures are from the run of .ci/run in a clean clone on 2026-12-20 at commit 2906775 (the transistor figures are the same as in the runs at 698dac3 and de4f26a, apart from the power-down current, which now includes the routed sequencer), without mismatch unless a row says otherwise. The link bench judges the last of three passes of the 40-bit pattern.
+Every segment is simulated extracted (hg_core for segment 0, hg_segment for segments 1 to 4), and the other blocks are schematics with the estimated wire loads of hg_rx. The figures are from the run of .ci/run in a clean clone on 2026-12-21 at commit 69b42a4, without mismatch unless a row says otherwise. The link bench judges the last of three passes of the 40-bit pattern.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | bit errors, 40-bit pattern (link) | 0 | 0 | 0 | 0 | 0 |
 | active power (link), mW | 2.55 | 2.08 | 2.11 | 3.06 | 3.15 |
-| C_in from the lone bits (link), fF | 407 | 378 | 410 | 413 | 422 |
-| node step of a lone bit after a 5-bit run (link), mV | 17.3 | 18.5 | 17.5 | 17.1 | 16.9 |
-| smallest latch-input difference at the latch instant, ones (link), mV | 49.7 | 37.0 | 44.2 | 49.2 | 41.6 |
-| smallest latch-input difference at the latch instant, zeros (link), mV | 46.2 | 35.9 | 51.6 | 32.3 | 30.9 |
-| latch input of a lone bit after a 5-bit run (link), mV | 75.6 | 67.9 | 65.5 | 69.7 | 64.6 |
-| worst bit's held gate difference over its node step (link) | 0.46 | 0.26 | 0.41 | 0.45 | 0.48 |
+| C_in from the lone bits (link), fF | 419 | 388 | 419 | 425 | 434 |
+| node step of a lone bit after a 5-bit run (link), mV | 16.9 | 18.2 | 17.2 | 16.7 | 16.4 |
+| smallest latch-input difference at the latch instant, ones (link), mV | 47.6 | 38.7 | 42.2 | 47.4 | 40.1 |
+| smallest latch-input difference at the latch instant, zeros (link), mV | 46.2 | 39.2 | 51.8 | 32.3 | 30.8 |
+| latch input of a lone bit after a 5-bit run (link), mV | 73.5 | 68.4 | 64.5 | 67.6 | 62.8 |
+| worst bit's held gate difference over its node step (link) | 0.45 | 0.29 | 0.42 | 0.45 | 0.48 |
 | hold delay, phase crossing to GA at half supply (link), ps | 334 | 489 | 486 | 261 | 288 |
 | systematic input-referred offset (offset), mV | +3.1 | +3.6 | +3.1 | +1.1 | +0.6 |
 | node-to-pair transfer (offset) | 0.83 | 0.81 | 0.84 | 0.83 | 0.84 |
 | gain at 0.9 V of node against 1.0 V (range), % | | -25.7 | -5.9 | | |
 | wake time, release to the first correct bit with dvalid high (wake, release at 18 ns), ns | 398.5 | 398.5 | 398.5 | 398.5 | 398.5 |
-| data time, release to the first bit of the correct stretch (wake), ns | 236.1 | 245.7 | 240.9 | 236.1 | 236.1 |
-| servo phase margin (servo), deg | 65.5 | 60.6 | 68.5 | 67.0 | 73.4 |
-| servo crossover (servo), MHz | 4.18 | 4.32 | 3.30 | 4.56 | 3.33 |
+| data time, release to the first bit of the correct stretch (wake), ns | 230.5 | 232.9 | 232.9 | 230.5 | 230.5 |
+| data right before dvalid rises (wake), ns | 167.7 | 165.3 | 165.3 | 167.7 | 167.7 |
+| node's mean over the pass before dvalid, against VREF (wake), mV | -54 | -17 | -42 | -51 | -79 |
+| V(VC) - VREF at the end of PRE (wake), mV | 0.0 | -34.6 | -22.4 | +2.3 | +2.7 |
+| servo phase margin (servo), deg | 69.3 | 65.8 | 72.9 | 69.3 | 74.1 |
+| servo crossover (servo), MHz | 3.41 | 3.54 | 2.67 | 3.72 | 2.72 |
+
+| wake figure away from I_nom and with mismatch | value |
+|---|---|
+| light around 0.5 of I_nom at ff_hot, pattern started where the acquisition ends at its worst phase (wake_low) | wake 398.5 ns, data right 166.9 ns before dvalid, node 114 mV below VREF at dvalid |
+| light around 1.5 of I_nom at ss_cold (wake_high) | wake 398.5 ns, data right 166.9 ns before dvalid |
+| five mismatch samples at ss_cold, light around I_nom (wake) | wake 398.5 ns in every sample, data right 59.7 to 165.3 ns before dvalid |
+| 0.5 to 1.5 of I_nom at the five corners, and five mismatch samples at ss_hot | doc/wake_sweep.md (make wake-sweep on commit 2250d15): data right 165.3 to 167.7 ns before dvalid at every level and corner, and 154.1 to 165.3 ns in the samples |
 
 | figure with mismatch (link, 10 samples each at ss_cold and ss_hot; offset, 30 samples at tt) | value |
 |---|---|
-| offset sigma of one segment | 3.51 mV |
-| samples with bit errors | 8 of 20 (ss_cold samples 2, 4, 8, 9 and 10; ss_hot samples 2, 4 and 9), 1 or 2 bits each |
-| largest distance of the node's mean from VREF | 29.8 mV |
+| offset sigma of one segment | 4.88 mV (3.51 mV on the draws before the wake's acquisition) |
+| samples with bit errors | 5 of 20 (ss_cold samples 1, 4, 6 and 9; ss_hot sample 1), 1 or 2 bits each |
+| largest distance of the node's mean from VREF | 24.2 mV |
 
 | power-down figure (pd, ff_hot, no light, phases running) | value |
 |---|---|
-| current, VDD plus the IREF and VREF pins, with the routed hg_seq and its five output drivers on VDD | 0.39 uA |
-| sequencer outputs in power-down | pdb, pre, len and dvalid below 0.1 mV, hold at VDD |
+| current, VDD plus the IREF and VREF pins, with the routed hg_seq and its six output drivers on VDD | 0.39 uA |
+| sequencer outputs in power-down | pdb, pre, acq, len and dvalid below 0.1 mV, hold at VDD |
 
-The crossed corners of the supply and temperature ranges are in doc/crossed_corners.md (`make crossed`, runs on commit de4f26a): no bit error at any of ten crossings, the smallest latch-input difference at least 18.2 mV (sf_cold, where the slow pMOS samplers leave a transfer of 0.73), the servo's phase margin at least 52.8 degrees, and at sf_cold, fs_cold and ss_hv_hot the wake bench reads 398.5 ns with the data correct from 236.1 ns. The systematic offset (+1.4 to +4.1 mV) and the transfer (0.73 to 0.84) miss the project's rows there too.
+The crossed corners of the supply and temperature ranges are in doc/crossed_corners.md (`make crossed`, runs on commit 2250d15): no bit error at any of ten crossings, the smallest latch-input difference at least 20.7 mV (sf_cold, where the slow pMOS samplers leave the lowest transfer), the servo's phase margin at least 59.0 degrees (ff_rchigh_cold), and at sf_cold, fs_cold and ss_hv_hot the wake bench reads 398.5 ns with the data right 123.7 ns or more before dvalid. The systematic offset and the transfer miss the project's rows there too.
 
 ![link bench at tt](link_tt.png)
 
@@ -219,4 +230,4 @@ The crossed corners of the supply and temperature ranges are in doc/crossed_corn
 
 ![wake time against the average photocurrent](wake_sweep.png)
 
-The plots are made by doc/plots.py (`make plots`) from the waveforms of the run above and of `make servo-step`: the node and the decisions (filled: one, open: zero, red: error) on the last pass of the pattern at tt, the servo loop gain at the five corners, the wake transient at tt, and the node's mean over a pass after a 2 uA step of average photocurrent at ff_cold and ss_hot (schematic, runs on commit de4f26a; doc/servo_step.md). After the step the mean rises by 139 and 163 mV and is back within 10 mV of its earlier mean 581 and 784 ns after the step, the latter projected along the tail's time constant. The model's curves in the Model section come from the parameters that the model bench saves in the folder of each mismatch sample of the run above and of each run of `make model` without mismatch (commit f88b8c8), and the link bench's waveforms of the run above.
+The plots are made by doc/plots.py (`make plots`) from the waveforms of the run above, of `make servo-step` and of `make wake-sweep`: the node and the decisions (filled: one, open: zero, red: error) on the last pass of the pattern at tt, the servo loop gain at the five corners, the wake transient at tt, the node's mean over a pass after a 2 uA step of average photocurrent at ff_cold and ss_hot (extracted segments, doc/servo_step.md), and the wake against the average photocurrent at the five corners. After the step the mean rises by 120 and 152 mV and is back within 10 mV of its earlier mean 373 and 591 ns after the step, both projected along the tail's time constant. The model's curves in the Model section come from the parameters that the model bench saves in the folder of each mismatch sample of the run above and of each run of `make model` without mismatch (commit f88b8c8), and the link bench's waveforms of the run above.

@@ -48,6 +48,8 @@ Referred to the node, the worst bit's margin is the smallest latch-input differe
 
 Side runs that were not kept: lvt samplers with the dummies off gave 5.6 mV with a systematic offset of +7.6 mV, and standard-Vt samplers with the dummies off 5.05 mV with +5.6 mV. Attempt 4 meets the offset row, drawn and extracted too; the mismatch row is missed because the worst bit keeps only about 0.45 of a lone bit's latch input, so a segment offset of 2.5 to 3 sigma, which 50 segment draws reach, or the latch's own offset takes the rest. Each re-track still hands C_x times about four bits of history back to the node inside another bit's window, and C_x is mostly the pair's gate. The next step is an offset that does not pass through the pair's threshold, so that the pair's gate and C_x can shrink: storing the pair's output offset while both samplers track, on series capacitors or on current-storing loads. A first try of series capacitors showed the StrongArm's kickback moving the floating latch inputs and, through the capacitors, the pair outputs by up to 1 V at each clock edge, so that change needs its own design and review.
 
+**Offset sigma within the sampling error of its row.** With the wake's acquisition the replica, its feed and the PRE inverter left hg_bias, five transistors in all, and the offset bench, whose hg_bias comes before the core, read 4.88 mV over 30 samples at tt instead of 3.51 mV (CI run at 69b42a4). The segment did not change. The fixed-seed mismatch draws follow the order of the devices in the deck, so every sample of the core drew afresh, and with the old hg_bias the same bench read 3.51 mV again (design run). The two sets of 30 samples are independent estimates of one sigma and pool to 4.25 mV. A set of 30 has a standard error of about 13 %, so the segment of attempt 4 does not meet the specification's 4 mV with margin, and its 3.51 mV was a favourable set. The link bench's mismatch samples drew afresh too, and 5 rather than 8 of 20 make errors. Not fixed: the row stays open in signoff/pending with the attempts above, until the pair's offset no longer reaches the decision.
+
 **Light phase.** With the light's edges moved by -150 to +200 ps from the measured hold instant, the smallest latch-input difference at ss_hot was 9.6, 25.9, 41.7, 41.6, 40.9, 37.2, 30.5 and 19.1 mV for -150, -100, -50, 0, +50, +100, +150 and +200 ps of lead, so the hold instant at GA's half-supply crossing is within 50 ps of the best phase (link bench, schematic, segment of attempt 4).
 
 ## Latch and clocks
@@ -108,7 +110,7 @@ The node then moves by about dI / (C_eff w_c) at its peak and comes back with Rz
 
 **Model's lone bit 30 to 55 % short of the transistors.** The model's first cut took the latch input at zero step from the core deck, whose node is held by a source, and read -15.9 mV at tt. Its sampling window came from segment 0 alone on a node where a capacitor stood in for the other four segments, and the fit gave a tracking time constant of 95 ps with A holding 77 ps before its gate crossing, so a lone one kept only 0.68 of its charge. A lone one then reached the latch with 37 to 59 mV in the model against 65 to 81 mV on the transistors (dv_err_pct 9.4 to 54.1 %, make model on commit 5d65663, extracted segments). In the channel the other segments' clock edges and re-tracks reach the node between a segment's two samples, and this step, the same in every bit, balances ones and zeros at the latch. Fix: the bank deck (model/decks/bank.sp) runs the five drawn segments, clocked as in the channel, on a node that light charges, with the servo left out, the sink off and 1 MOhm to 1.0 V. One frame without light gives every segment's latch input on a still node (-7.6 mV for segment 0 and -0.8 to -5.3 mV for the others at tt, agree bench in the CI run at 2906775, extracted segments), and four more frames give the window's shares. Each ngspice deck draws its own mismatch, so the bank runs without it, and the offset found on the core moves by the bank's still-node input less the core's, over the gain. The single-bit transition of the agree bench is now taken by segment 0, whose parameters the model takes. Segment 2's lone one is also compared and printed.
 
-**Window fit at its bound.** With the bank's shares the fit puts the tracking time constant at or near its lower bound of 2 ps (2.0 to 3.5 ps over the five corners), so the apertures alone carry the window. The last bit of a 5-bit run, which the tracking lag bears on most, then differs from the transistors by 4 to 28 % (ss_cold worst, the model above the transistors), while the lone bit agrees within 10 %. The fit is poorly conditioned at the bound: at ss_cold, reading the bank's waveforms through the link bench's reader, which rounds the time column differently, moved A's aperture from 85 to 94 ps and the lone bit's error from 6.4 to 4.4 % (CI runs at f88b8c8 and 2906775). The model's smallest latch-input difference on the pattern is therefore compared with the link bench's at the same corner in the datasheet.
+**Window fit at its bound.** With the bank's shares the fit puts the tracking time constant at or near its lower bound of 2 ps (2.0 to 3.5 ps over the five corners), so the apertures alone carry the window. The last bit of a 5-bit run, which the tracking lag bears on most, then differs from the transistors by 4 to 28 % (ss_cold worst, the model above the transistors), while the lone bit agrees within 10 %. The fit is poorly conditioned at the bound: at ss_cold, reading the bank's waveforms through the link bench's reader, which rounds the time column differently, moved A's aperture from 85 to 94 ps and the lone bit's error from 6.4 to 4.4 % (CI runs at f88b8c8 and 2906775). The model's smallest latch-input difference on the pattern is therefore compared with the link bench's at the same corner in the datasheet. In the CI run at 69b42a4, whose mismatch samples drew afresh, ss_hot sample 20 measured shares of 0.494, 0.359 and 0.280, which the fit met within 0.051 at best from nine starting points, so the model bench gave no value for it and swing_ber was not measured (signoff/pending).
 
 **Model and link bench bit by bit.** Over the 40-bit pattern without mismatch the model's latch input and the link bench's differ by 13.3 mV rms and at most 36.9 mV at ss_hot (11.4 and 32.2 mV at tt), and the two find different worst bits, although their smallest values agree within 1.7 mV at ss_hot and 4.5 mV at tt (make model at f88b8c8 and the CI runs at f88b8c8 and 2906775, doc/model_bits.png). The lone bit agrees within 7.2 % at every corner. With the tracking time constant at its bound, the model carries the history of a bit only through the apertures, the re-track steps and the servo, so it does not rank the bits as the transistors do. The swing row rests on the smallest value, which agrees, and on the offset, which the model takes from the drawn core. Fix: none yet.
 
