@@ -223,7 +223,7 @@ The review of the drawn channel found that the channel woke correctly only near 
    * - W3
      - The ripple term assumed a running disparity of one run. A DC-balanced pattern with runs of five and a running sum of 14 bits gives -2.4 to +3.3 uA at ff_cold and 60 uA. Because 64 cycles are eight pattern periods, the wake bench always ends the acquisition at the same phase.
      - erodes
-     - The channel is specified for the reference pattern's kind of code, whose running sum spans 5 bits (8b/10b spans 6). The acquisition's end is swept over the eight phases of the reference pattern, and the CI row at 0.5 of I_nom runs the phase that left the node lowest at ff_hot. A code with a running sum of 14 bits is not covered, and no run was made with one.
+     - The specification bounds the runs but not the running sum. The acquisition's end is swept over the eight phases of the reference pattern, whose running sum spans 5 bits (an 8b/10b code spans 6), and the CI row at 0.5 of I_nom runs the phase that left the node lowest at ff_hot. A pattern whose running sum spans 14 bits is not covered: the ripple term grows with the running sum, no run was made with one, and the datasheet says so.
      - ``make acquire-sweep``; row ``wake_low_lead``.
    * - W4
      - The OTA's term was written as g_ms g_ota V_os Rz = 0.18 uA. During the acquisition the OTA's current flows through Rz and the gate into the node, so the sink already carries it, and the error is g_ota V_os. With 8.1 mV (three sigmas of the 1.6/1 pair) it is 0.027 uA.

@@ -50,7 +50,7 @@ The project's own rows: the smallest latch-input difference of any bit is 30.8 t
 
 signoff/pending lists what is open, and CI prints it. The six rows of the specification and the project that are missed have their attempts recorded in doc/design_notes.md: errors_mismatch, offset_sigma, transfer, offset_systematic and gain_range rest on the four segments of the attempts at the offset and mismatch rows and the budget of the changed segment, and swing_ber rests on the same four attempts, because its figure is set by the segment's offset sigma (the datasheet's model section gives the analysis).
 
-CPU time of the whole run at 69b42a4 was 93.5 CPU-minutes (user and system time of .ci/run) and 14.3 minutes on 8 cores; the runs at 2906775 and 78a18fb, before the wake's acquisition, took 180.8 and 179.1 CPU-minutes, with a link run at about 2.8 CPU-minutes against about 1 minute in this run. From the span of each run's files: wake 30.3 min for 10 runs (five corners and five mismatch samples at ss_cold, 2.6 to 4.1 min each), wake_low 3.1 min, wake_high 2.5 min, link 24.7 min for 25 runs, model 17.9 min for 42 samples, offset 5.2 min for 35 runs, agree 3.2 min for 5 runs, pd 1.3 min, seq_flow 1.2 min (the stock flow on two threads), and range, servo and seq_tb under 1 min together; the three faults took 98 s of wall time. On 2 cores the whole run would take about 50 minutes, an estimate from the CPU time.
+CPU time of the whole run at 69b42a4 was 93.5 CPU-minutes (user and system time of .ci/run) and 14.3 minutes on 8 cores, and the run at aa34520, whose figures are the same, took 93.0 CPU-minutes and 14.5 minutes; the runs at 2906775 and 78a18fb, before the wake's acquisition, took 180.8 and 179.1 CPU-minutes, with a link run at about 2.8 CPU-minutes against about 1 minute in this run. From the span of each run's files: wake 30.3 min for 10 runs (five corners and five mismatch samples at ss_cold, 2.6 to 4.1 min each), wake_low 3.1 min, wake_high 2.5 min, link 24.7 min for 25 runs, model 17.9 min for 42 samples, offset 5.2 min for 35 runs, agree 3.2 min for 5 runs, pd 1.3 min, seq_flow 1.2 min (the stock flow on two threads), and range, servo and seq_tb under 1 min together; the three faults took 98 s of wall time. On 2 cores the whole run would take about 50 minutes, an estimate from the CPU time.
 
 ## Use
 
