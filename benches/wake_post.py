@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Wake time and data time of the wake bench, from the release to the start of the last unbroken stretch of
-correct bits, and the lead of the data over dvalid."""
+correct bits, and how long before dvalid rises the data is right."""
 import os
 import sys
 from pathlib import Path

@@ -69,9 +69,9 @@ def render(rows, samples, nominal_ua, commit):
              f"pattern at 20 uA peak-to-peak around averages from 0.5 to 1.5 of I_nom = 4 x IREF = {nominal_ua:g} uA. "
              "Every segment is extracted and the other blocks are schematics, as in the sign-off configuration. "
              "wake_ns runs from the release to the first correct bit with dvalid high, data_ns to the first bit of the stretch "
-             "of correct bits that lasts to the end of the run, and the lead is the time from that bit to dvalid's rise. "
+             "of correct bits that lasts to the end of the run, and lead_ns the time from that bit to dvalid's rise. "
              "The node's mean is taken over the pass (32 ns) before dvalid rises, against VREF.",
-             "", "| corner | average, uA | of I_nom | wake_ns | data_ns | lead, ns | node at dvalid, mV | run |",
+             "", "| corner | average, uA | of I_nom | wake_ns | data_ns | lead_ns | node at dvalid, mV | run |",
              "|---|---|---|---|---|---|---|---|"]
     for corner, level, found, reason in rows:
         share = f"{level / nominal_ua:.3g}"
@@ -83,7 +83,7 @@ def render(rows, samples, nominal_ua, commit):
     if samples:
         lines += ["", "## Mismatch samples at I_nom", "",
                   "The wake bench with the kit's mismatch, fixed seeds, at the corners below.", "",
-                  "| corner | sample | wake_ns | data_ns | lead, ns | node at dvalid, mV | run |", "|---|---|---|---|---|---|---|"]
+                  "| corner | sample | wake_ns | data_ns | lead_ns | node at dvalid, mV | run |", "|---|---|---|---|---|---|---|"]
         for corner, number, found, reason in samples:
             if found is None:
                 lines.append(f"| {corner} | {number} | failed | failed | failed | - | {reason} |")

@@ -85,7 +85,7 @@ In power-down the bias is off and IREF is open, the pair tails and the OTA are o
 | latch clocks on | 58 | len 1 |
 | data valid | 100 | dvalid 1 |
 
-The sink acquires the average photocurrent on waking, so the wake does not depend on the light's average. During the acquisition the node's clamp is open, Rf is cut off, and a gate joins VIN to VC, so the photocurrent flows only into the sink, whose gate follows VC through Rz. VC settles where the sink carries the light's average, with a time constant of (Co + C_in) / g_ms, 17 to 35 ns over 20 to 60 uA and the corners. The preset starts VC at VREF, above the sink's V_GS at any light, so the acquisition begins by discharging Co and needs no bias. When the gate opens, Co holds the sink's gate, and the node's clamp brings VIN back to VREF for two cycles before both clamps open. The sink then carries the light's average to within -0.9 to +1.5 uA, set mostly by where in the pattern the acquisition ends and by the sink's drain moving from V_GS to VREF, and the servo takes the rest out with Rz Co (doc/acquire_sweep.md). These figures hold for the reference pattern, whose running sum spans 5 bits. The error grows with the running sum of the light over the acquisition's time constant, so a DC-balanced code whose running sum spans much more than this leaves a larger error at the release, and none was run. The filter's VF rests at VREF through the divider while Rf is cut off, so the OTA is balanced when the loop closes.
+The sink acquires the average photocurrent on waking, so the wake does not depend on the light's average. During the acquisition the node's clamp is open, Rf is cut off, and a gate joins VIN to VC, so the photocurrent flows only into the sink, whose gate follows VC through Rz. VC settles where the sink carries the light's average, with a time constant of (Co + C_in) / g_ms, 17 to 35 ns over 20 to 60 uA and the corners (an estimate from the sink's .op, schematic). The preset starts VC at VREF, above the sink's V_GS at any light, so the acquisition begins by discharging Co and needs no bias. When the gate opens, Co holds the sink's gate, and the node's clamp brings VIN back to VREF for two cycles before both clamps open. The sink then carries the light's average to within -0.9 to +1.5 uA, set mostly by where in the pattern the acquisition ends and by the sink's drain moving from V_GS to VREF, and the servo takes the rest out with Rz Co (doc/acquire_sweep.md). These figures hold for the reference pattern, whose running sum spans 5 bits. The error grows with the running sum of the light over the acquisition's time constant, so a DC-balanced code whose running sum spans much more than this leaves a larger error at the release, and none was run. The filter's VF rests at VREF through the divider while Rf is cut off, so the OTA is balanced when the loop closes.
 
 When pd rises, every output takes its power-down state at once, and the sequencer's own clock stops at the next rising edge of PH0. The clock passes through an OR gate that PH0 meets first, and the gate's stop signal is a flop that only a rising edge of the gated clock can set, while PH0 is high, and that a release clears at once, so stopping the clock never makes an edge that PH0 did not make.
 

@@ -92,9 +92,9 @@ In the change the sink is diode-connected through Co while the node's clamp and 
 | filter current | (VREF - V_GS) / Rf | 0 | Rf is cut off while the sink acquires |
 | OTA offset | g_ota V_os, with 8.1 mV (three sigmas) | 0.03 uA | estimate |
 | gate charge | about 1 fC on Co, times g_ms / (Co + C_in) | under 0.1 uA | estimate |
-| sum | | -0.91 to +1.47 uA | acquire bench, make acquire-sweep |
+| sum | | -0.91 to +1.47 uA | acquire bench, make acquire-sweep on commit 58b84fd |
 
-The node then moves by about dI / (C_eff w_c) at its peak and comes back with Rz Co. Over the eight phases the node's mean over the pass before dvalid is -102 to +23 mV (acquire bench), and -114 mV in the whole channel at ff_hot, 20 uA and the worst phase, where the data is right from the first bits after LEN, 166.9 ns before dvalid (wake_low). The whole channel sits 10 to 35 mV below the acquire bench, whose segments are a plain capacitor.
+The node then moves by about dI / (C_eff w_c) at its peak and comes back with Rz Co. Over the eight phases the node's mean over the pass before dvalid is -102 to +23 mV (acquire bench, schematic), and -114 mV in the whole channel (extracted segments, CI run at 69b42a4) at ff_hot, 20 uA and the worst phase, where the data is right from the first bits after LEN, 166.9 ns before dvalid (wake_low). The whole channel sits 10 to 35 mV below the acquire bench, whose segments are a plain capacitor.
 
 **Preset fed by a bias that had not settled.** The first cut of the change kept the preset of Co from the sink's replica, fed with 16 x IREF through the pMOS mirror that follows VBN_PAIR. On the acquire bench, where VBN_PAIR carries only its own capacitor, V(VC) - VREP at the end of PRE was -1 mV. In the whole channel the five segments' tails load VBN_PAIR, which had reached only 0.64 V after 100 ns at tt. The replica's feed had not started when PRE ended at cycle 26, and VREP and VC stood at 0.089 V (wake bench, tt, design run). The acquisition then had to charge Co from the light alone, which takes about 200 ns at 20 uA. Fix: the preset drives VC from VREF, which lies above V_GS at any light, so the acquisition starts by discharging Co through the sink and needs no bias. The replica, its feed and its 160 uA during PRE are gone from hg_bias, and PRE and the acquisition start at cycles 4 and 8. At the end of PRE, V(VC) is within 34 mV of VREF at ss_cold (wake_high).
 
@@ -105,6 +105,8 @@ The node then moves by about dI / (C_eff w_c) at its peak and comes back with Rz
 ## Sequencer
 
 **pd did not always force power-down.** In an Icarus run of hg_seq, pd fell at 20 ns and rose again at 25 ns with PH0 low, in the second cycle after the release. The clock enable fell at once with pd, so the OR gate made a rising edge that PH0 had not made, and that edge loaded pdb = 1 from the synchroniser's old state. With PH0 running, pdb and hold then carried a half-cycle runt. With PH0 stopped after pd, pdb stayed 1 for the 225 ns that pd was high, and the bias and every block that it feeds stayed on. Fix: pd and reset set every output to the power-down state asynchronously, so pdb, hold and pre fall together with len and dvalid. The gate's enable is a flop that only a rising edge of the gated clock can stop, while PH0 is high, and a release restarts it at once. The sequencer bench (benches/seq_tb.sv, against a behavioural model of the sequence) covers this case in every cycle of a wake with PH0 running and stopped, a release with PH0 stopped, pd pulses shorter than a cycle and a runt first edge; the earlier RTL fails it.
+
+**Setup slack of the outputs after the acquisition's counts.** With acq and its counts added, the first routed hg_seq missed setup by 0.049 ns at ss_100C_1v60 on the path from the counter through its incrementer to dvalid, because each output compared count_next with its count. Fix: the outputs compare count with each count less three, which gives the same edges and keeps the incrementer out of their paths; the slow corner's slack is 0.324 ns (seq_flow at aa34520).
 
 ## Model
 
@@ -158,6 +160,8 @@ Fix: the chains of GA and GB are wider (final stage pfet_01v8_hvt 3.5 um and nfe
 
 **Extracted names in the link bench.** The extracted netlists are flat, and signoff translates inner probes only under an instance of the listed cell at the top of the deck, while the channel holds hg_core and hg_segment inside hg_rx. The link bench therefore probes the segments' inner nets under the extracted names (xseg_ga of hg_core, xsample_ha of hg_segment) and runs on the extracted cells only; the step bench, which reads the sink's current from its device, runs on the schematic.
 
+
+**Light shorter than the run.** The stimuli of the wake bench's two light levels were first written with 13 passes of the pattern, which end at 432 ns, while the run ends at 452 ns. The last bits saw the average light with no pattern, wake_high at ss_cold found no correct stretch reaching the end of the run, and its rows were not measured (design run). Fix: every wake stimulus has 14 passes, which end at 464 ns.
 
 **Measure results lost between runs.** In the offset bench each transient makes a new plot, and a measure's result lives in that plot, so the transfer was computed from vectors that were no longer visible. Fix: every value carried across runs is created in the constant plot before the first run.
 

@@ -2,9 +2,9 @@ Written by `make wake-sweep` from runs on commit 2250d15. Rerun it rather than e
 
 # Wake against the average photocurrent
 
-The wake bench (benches/wake.sp) releases the channel from power-down with the light on, with the 40-bit pattern at 20 uA peak-to-peak around averages from 0.5 to 1.5 of I_nom = 4 x IREF = 40 uA. Every segment is extracted and the other blocks are schematics, as in the sign-off configuration. wake_ns runs from the release to the first correct bit with dvalid high, data_ns to the first bit of the stretch of correct bits that lasts to the end of the run, and the lead is the time from that bit to dvalid's rise. The node's mean is taken over the pass (32 ns) before dvalid rises, against VREF.
+The wake bench (benches/wake.sp) releases the channel from power-down with the light on, with the 40-bit pattern at 20 uA peak-to-peak around averages from 0.5 to 1.5 of I_nom = 4 x IREF = 40 uA. Every segment is extracted and the other blocks are schematics, as in the sign-off configuration. wake_ns runs from the release to the first correct bit with dvalid high, data_ns to the first bit of the stretch of correct bits that lasts to the end of the run, and lead_ns the time from that bit to dvalid's rise. The node's mean is taken over the pass (32 ns) before dvalid rises, against VREF.
 
-| corner | average, uA | of I_nom | wake_ns | data_ns | lead, ns | node at dvalid, mV | run |
+| corner | average, uA | of I_nom | wake_ns | data_ns | lead_ns | node at dvalid, mV | run |
 |---|---|---|---|---|---|---|---|
 | tt | 20 | 0.5 | 398.5 | 230.5 | 167.7 | -64 | figures printed |
 | tt | 30 | 0.75 | 398.5 | 230.5 | 167.7 | -59 | figures printed |
@@ -36,7 +36,7 @@ The wake bench (benches/wake.sp) releases the channel from power-down with the l
 
 The wake bench with the kit's mismatch, fixed seeds, at the corners below.
 
-| corner | sample | wake_ns | data_ns | lead, ns | node at dvalid, mV | run |
+| corner | sample | wake_ns | data_ns | lead_ns | node at dvalid, mV | run |
 |---|---|---|---|---|---|---|
 | ss_hot | 1 | 398.5 | 244.1 | 154.1 | -39 | figures printed |
 | ss_hot | 2 | 398.5 | 232.9 | 165.3 | -9 | figures printed |
