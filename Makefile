@@ -12,7 +12,7 @@ PATTERN := tests/cases/pattern40.txt
 
 STEP_CORNERS := ff_cold ss_hot
 
-.PHONY: all netlist rtl stim layout layout-png link test unit signoff pending plots servo-step crossed crossed-runs crossed-doc wake-sweep acquire-sweep model seq-netlist clean FORCE
+.PHONY: all netlist rtl stim layout layout-png link test unit signoff pending plots servo-step crossed crossed-runs crossed-doc wake-sweep acquire-sweep model seq-netlist offset-split clean FORCE
 
 all: link
 
@@ -280,3 +280,13 @@ FORCE:
 
 clean:
 	rm -rf build
+
+# the offset bench's sigma split by device group, outside CI, with the kit's mismatch on one
+# group of the extracted segment at a time (doc/offset_split.md)
+SPLIT_CORNERS := tt ss_hot
+SPLIT_SAMPLES := 30
+SPLIT_JOBS := 3
+
+offset-split: netlist layout
+	$(PYTHON) doc/offset_split.py --corners "$(SPLIT_CORNERS)" --samples $(SPLIT_SAMPLES) --jobs $(SPLIT_JOBS) \
+		--runs build/split --command 'make offset-split' --out doc/offset_split.md

@@ -3,10 +3,11 @@ offset: input-referred offset of one segment by bisection, and the node-to-pair 
 .include spice/hg_core.spice
 .include benches/fixture.spice
 
-* segment 0 holds A near 4.2 ns and B near 5.0 ns, fires at 5.7 ns, and D is read at 7.7 ns
+* segment 0 holds A near 4.4 ns and B near 5.2 ns, fires near 5.9 ns, and D is read at 7.7 ns
 .param tbit=0.8n
 .param tph=0.1n
 .param dv=0
+.param tstep=4.8n
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
@@ -22,7 +23,7 @@ cw1 phb1 0 15f
 cw2 phb2 0 15f
 
 * the node steps by dv between the two samples of the second frame
-vin vins 0 pwl(0 1.0 4.55n 1.0 4.65n {1.0 + dv})
+vin vins 0 pwl(0 1.0 {tstep - 50p} 1.0 {tstep + 50p} {1.0 + dv})
 rin vins vin 100
 cpd vin 0 150f
 cwin vin 0 20f
@@ -31,7 +32,8 @@ vg vg 0 0.84
 xcore vdd 0 vin phb0 phb1 phb2 vdd vbn d vref vg 0 hg_core
 xload d 0 0 vbench vbench q sky130_fd_sc_hd__buf_2
 
-.save v(vbench) v(d) v(xcore.xseg.xsample.ha) v(xcore.xseg.xsample.hb)
+.save v(vbench) v(d) v(xcore.xseg.xsample.ha) v(xcore.xseg.xsample.hb) v(xcore.xseg.ga) v(xcore.xseg.gb)
+.save v(xcore.xseg.lck)
 
 .control
 * each transient takes steps of at most 20 ps: against 5 ps the figures moved by one step
@@ -46,6 +48,23 @@ let hold_up = 0
 let hold_down = 0
 let hi = bound
 let step = 0
+let half = 0
+let middle = 0
+let fire_at = 0
+let step_ns = 0
+
+* step midway between the second frame's hold instants: at the slow corners a fixed step
+* from 4.55 to 4.65 ns fell on the A hold
+tran 20p 6.2n
+let half = 0.5 * v(vbench)[0]
+meas tran t_hold_a when v(xcore.xseg.ga)=$&half rise=2
+meas tran t_hold_b when v(xcore.xseg.gb)=$&half rise=2
+meas tran t_fire when v(xcore.xseg.lck)=$&half rise=2
+let middle = (t_hold_a + t_hold_b) / 2
+let fire_at = t_fire
+alterparam tstep = $&middle
+let step_ns = middle * 1e9
+print step_ns
 
 * a search pinned to a bound gives no figure, so the bounds must give both decisions
 alterparam dv = $&lo
@@ -82,15 +101,15 @@ end
 * transfer to the pair gates at the latch instant, from steps of both signs
 alterparam dv = 10e-3
 reset
-tran 20p 5.8n
-meas tran up_b find v(xcore.xseg.xsample.hb) at=5.7n
-meas tran up_a find v(xcore.xseg.xsample.ha) at=5.7n
+tran 20p 6.2n
+meas tran up_b find v(xcore.xseg.xsample.hb) at=$&fire_at
+meas tran up_a find v(xcore.xseg.xsample.ha) at=$&fire_at
 let hold_up = up_b - up_a
 alterparam dv = -10e-3
 reset
-tran 20p 5.8n
-meas tran down_b find v(xcore.xseg.xsample.hb) at=5.7n
-meas tran down_a find v(xcore.xseg.xsample.ha) at=5.7n
+tran 20p 6.2n
+meas tran down_b find v(xcore.xseg.xsample.hb) at=$&fire_at
+meas tran down_a find v(xcore.xseg.xsample.ha) at=$&fire_at
 let hold_down = down_b - down_a
 let transfer = (hold_up - hold_down) / 20e-3
 let gate_offset_mv = 1e3 * (hold_up + hold_down) / 2

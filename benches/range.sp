@@ -3,11 +3,12 @@ range: gain of one segment from the node to the latch input over the node's rang
 .include spice/hg_core.spice
 .include benches/fixture.spice
 
-* segment 0 holds A near 4.2 ns and B near 5.0 ns and fires at 5.7 ns
+* segment 0 holds A near 4.4 ns and B near 5.2 ns and fires near 5.9 ns at tt
 .param tbit=0.8n
 .param tph=0.1n
 .param dv=0
 .param vnode=1.0
+.param tstep=4.8n
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
@@ -23,7 +24,7 @@ cw1 phb1 0 15f
 cw2 phb2 0 15f
 
 * the node sits at vnode and steps by dv between the two samples of the second frame
-vin vins 0 pwl(0 {vnode} 4.55n {vnode} 4.65n {vnode + dv})
+vin vins 0 pwl(0 {vnode} {tstep - 50p} {vnode} {tstep + 50p} {vnode + dv})
 rin vins vin 100
 cpd vin 0 150f
 cwin vin 0 20f
@@ -32,7 +33,7 @@ vg vg 0 0.84
 xcore vdd 0 vin phb0 phb1 phb2 vdd vbn d vref vg 0 hg_core
 xload d 0 0 vbench vbench q sky130_fd_sc_hd__buf_2
 
-.save v(xcore.xseg.outp) v(xcore.xseg.outn)
+.save v(vdd) v(xcore.xseg.outp) v(xcore.xseg.outn) v(xcore.xseg.ga) v(xcore.xseg.gb) v(xcore.xseg.lck)
 
 .control
 * wander of the pattern and three sigmas of the servo's offset, about 100 mV each way
@@ -45,22 +46,37 @@ let index = 0
 let level = 0
 let step = 0
 let diff_up = 0
+let half = 0
+let middle = 0
+let fire_at = 0
+let stop_at = 0
+
+* step midway between the second frame's hold instants, gain read as the latch fires
+tran 20p 6.2n
+let half = 0.5 * v(vdd)[0]
+meas tran t_hold_a when v(xcore.xseg.ga)=$&half rise=2
+meas tran t_hold_b when v(xcore.xseg.gb)=$&half rise=2
+meas tran t_fire when v(xcore.xseg.lck)=$&half rise=2
+let middle = (t_hold_a + t_hold_b) / 2
+let fire_at = t_fire
+let stop_at = t_fire + 20e-12
+alterparam tstep = $&middle
 while index lt 3
   let level = levels[index]
   alterparam vnode = $&level
   let step = 10e-3
   alterparam dv = $&step
   reset
-  tran 5p 5.7n
+  tran 5p $&stop_at
   let out = v(xcore.xseg.outp) - v(xcore.xseg.outn)
-  meas tran out_up find out at=5.68n
+  meas tran out_up find out at=$&fire_at
   let diff_up = out_up
   let step = -10e-3
   alterparam dv = $&step
   reset
-  tran 5p 5.7n
+  tran 5p $&stop_at
   let out = v(xcore.xseg.outp) - v(xcore.xseg.outn)
-  meas tran out_down find out at=5.68n
+  meas tran out_down find out at=$&fire_at
   let gain = (diff_up - out_down) / 20e-3
   if index eq 0
     let gain_low = gain

@@ -8,7 +8,7 @@ import numpy as np
 from benches import link_post, stimulus
 
 from . import blocks
-from .channel import BIT_S, ModelError, Parameters, Servo, bathtub, noise, opening, simulate, swing_for
+from .channel import BIT_S, ModelError, Parameters, Servo, bathtub, noise, opening, simulate, swing_either
 
 PATTERN = Path("tests/cases/pattern40.txt")
 PARAMETERS = "model_parameters.json"
@@ -59,7 +59,7 @@ def print_figures(figures):
 
 
 def model_figures(bits, params, sigma, worse):
-    """Swing for BER 1e-12 and 1e-10 at this sample's offset in the worse polarity, the
+    """Swing for BER 1e-12 and 1e-10 at this sample's offset in its worse polarity, the
     bathtub's opening at 20 uA pp, at 1e-12 and 1e-9, and the smallest latch-input difference
     of the pattern, which the link bench also prints."""
     result = simulate(bits * PASSES, params)
@@ -69,8 +69,8 @@ def model_figures(bits, params, sigma, worse):
     run_end = run_of_five_end(bits)
     rates = bathtub(bits, params, sigma, params.offset, PHASES_UI * BIT_S, PASSES)
     return {
-        "swing_ua": 1e6 * swing_for(1e-12, step, bits, worse, params.offset, sigma),
-        "swing_1e10_ua": 1e6 * swing_for(1e-10, step, bits, worse, params.offset, sigma),
+        "swing_ua": 1e6 * swing_either(1e-12, step, bits, params.offset, sigma),
+        "swing_1e10_ua": 1e6 * swing_either(1e-10, step, bits, params.offset, sigma),
         "bathtub_ui": opening(PHASES_UI, rates, 1e-12),
         "bathtub_1e9_ui": opening(PHASES_UI, rates, 1e-9),
         "latch_min_mv": 1e3 * float(np.min(signs * result.latch[last])),

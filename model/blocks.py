@@ -9,7 +9,7 @@ from scipy.optimize import least_squares
 
 from benches import link_post
 
-from .channel import BIT_S, ModelError, Parameters, Servo, integrated_noise, window_response
+from .channel import BIT_S, ModelError, Parameters, Servo, integrated_noise, sampled_difference, window_response
 
 DECKS = Path(__file__).resolve().parent / "decks"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -279,6 +279,14 @@ def servo_parameters(figures):
                  co=figures["co_pf"] * 1e-12, c_eff=figures["cnode_ff"] * 1e-15)
 
 
+def node_run(env):
+    """The node deck's figures and the node-referred noise of two samples a bit apart."""
+    deck = write_deck(env, "node", "node.sp", {})
+    figures, frequency, spectrum = run_table(env, deck, NODE_FIGURES, "node_noise.dat", ["density"])
+    figures["node_noise"] = sampled_difference(frequency, spectrum["density"], BIT_S)
+    return figures
+
+
 def latch_noise(env, core):
     """Input-referred noise of the latch (schematic) over the time that its input pair
     integrates, with its inputs at the common mode that the core deck's pair gives."""
@@ -321,6 +329,7 @@ def parameters(core, node, bank, offset, temp_c, core_nominal=None, latch=(1e-9,
         offset=offset - still,
         pair_noise=core["pair_noise_uv"] * 1e-6,
         latch_noise=latch[0],
+        node_noise=node["node_noise"],
         temp_k=temp_c + 273.15,
         servo=servo,
     )
@@ -351,7 +360,7 @@ def measure(env, bisection_steps=4):
                 "center_given": 0}
     core_deck = write_deck(env, "core", "core.sp", settings, includes=["benches/fixture.spice"])
     core = run_deck(env, core_deck, CORE_FIGURES)
-    node = run_deck(env, write_deck(env, "node", "node.sp", {}), NODE_FIGURES)
+    node = node_run(env)
     header = nominal_header(env)
     core_nominal = core
     if header.read_text() != env.header.read_text():

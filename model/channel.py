@@ -9,7 +9,6 @@ BIT_S = 0.8e-9
 EDGE_S = 0.1e-9
 STEP_S = 2e-12
 LEAD_S = 4e-9
-SINK_GAMMA = 2.0 / 3.0
 MEAN_A = 40e-6
 SWING_A = 20e-6
 
@@ -48,6 +47,7 @@ class Parameters:
     offset: float
     pair_noise: float
     latch_noise: float
+    node_noise: float
     temp_k: float
     servo: Servo
 
@@ -57,7 +57,8 @@ class Parameters:
                 continue
             if not np.isfinite(value):
                 raise ModelError(f"{name} is not a number")
-        for name in ("c_in", "c_hold", "tau", "b_after_a", "transfer", "gain", "pair_noise", "latch_noise", "temp_k"):
+        for name in ("c_in", "c_hold", "tau", "b_after_a", "transfer", "gain", "pair_noise", "latch_noise",
+                     "node_noise", "temp_k"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive, not {getattr(self, name):.4g}")
         for name, value in vars(self.servo).items():
@@ -239,15 +240,32 @@ def integrated_noise(frequency, density, window):
     return float(np.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequency))))
 
 
+def sampled_difference(frequency, density, interval):
+    """RMS of the difference of two samples of a noise, taken interval apart, from its one-sided
+    density (per root hertz): the density weighted by 4 sin^2(pi f interval), integrated on a
+    fine linear grid because the weight swings faster than the analysis points."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if (interval <= 0 or len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density))
+            or np.any(density < 0)):
+        raise ModelError("no noise spectrum to integrate")
+    grid = np.linspace(frequency[0], frequency[-1], 400001)
+    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density, 1e-300) ** 2)))
+    weighted = power * 4 * np.sin(np.pi * grid * interval) ** 2
+    return float(np.sqrt(np.sum((weighted[1:] + weighted[:-1]) / 2 * np.diff(grid))))
+
+
 def noise(params):
-    """Node-referred noise sigma of one decision, by source. The pair's and the latch's shares
-    are estimates from .noise, the pair at the tracking operating point and the latch's input
-    pair at the start of its integration, because ngspice has no periodic noise."""
+    """Node-referred noise sigma of one decision, by source. The node's share comes from .noise
+    of the node deck (the sink, its gate through Rz, Co and the filter, and the OTA), weighted
+    as the difference of the two samples a bit apart. The pair's and the latch's shares are
+    estimates from .noise, the pair at the tracking operating point and the latch's input pair
+    at the start of its integration, because ngspice has no periodic noise."""
     kt = BOLTZMANN * params.temp_k
     parts = {
         "ktc": np.sqrt(2 * kt / params.c_hold) / params.transfer,
         "shot": np.sqrt(ELECTRON * MEAN_A * BIT_S) / params.c_in,
-        "sink": np.sqrt(2 * kt * SINK_GAMMA * params.servo.gms * BIT_S) / params.c_in,
+        "sink": params.node_noise,
         "pair": params.pair_noise / params.gain,
         "latch": params.latch_noise / params.gain,
     }
@@ -284,6 +302,12 @@ def swing_for(ber, step, bits, worse, offset, sigma, swing=SWING_A):
     if margin <= 0:
         raise ModelError("the worst bit is wrong without noise")
     return swing * (worse * offset + q_for(ber) * sigma) / margin
+
+
+def swing_either(ber, step, bits, offset, sigma, swing=SWING_A):
+    """Swing for ber of one sample: the larger of its two polarities' swings, since its own
+    offset decides which polarity is worse."""
+    return max(swing_for(ber, step, bits, polarity, offset, sigma, swing) for polarity in (1, -1))
 
 
 def worst_bit_rate(swing, step, bits, worse, offset, sigma, reference=SWING_A):

@@ -14,7 +14,7 @@ def ideal(**changes):
     servo = Servo(gms=1e-9, gota=1e-9, divider=0.3, filter_pole_hz=20e6, rz=40e3, co=5e-12, c_eff=400e-15)
     params = Parameters(c_in=400e-15, c_hold=1e-21, tau=1e-12, early_a=0.0, early_b=0.0, b_after_a=BIT_S,
                         retrack_after_a=2.5 * BIT_S, transfer=0.8, gain=5.0, latch_zero=0.0, offset=0.0,
-                        pair_noise=1e-3, latch_noise=0.2e-3, temp_k=300.0, servo=servo)
+                        pair_noise=1e-3, latch_noise=0.2e-3, node_noise=0.1e-3, temp_k=300.0, servo=servo)
     return dataclasses.replace(params, **changes)
 
 
@@ -101,8 +101,35 @@ def test_noise_sources_in_quadrature():
     assert parts["ktc"] == pytest.approx(np.sqrt(2 * kt / 20e-15) / 0.8, rel=1e-6)
     assert parts["pair"] == pytest.approx(1e-3 / 5.0)
     assert parts["latch"] == pytest.approx(0.2e-3 / 5.0)
+    assert parts["sink"] == pytest.approx(0.1e-3)
     names = ("ktc", "shot", "sink", "pair", "latch")
     assert parts["total"] == pytest.approx(np.sqrt(sum(parts[name] ** 2 for name in names)))
+
+
+def test_sampled_difference_of_white_current_on_a_capacitor():
+    # white current noise of density i on C: the difference of samples T apart has the
+    # variance of the charge over T, i^2 T / 2, over C^2
+    current, capacitance, interval = 2e-12, 400e-15, BIT_S
+    frequency = np.logspace(3, 12, 400)
+    density = current / (2 * np.pi * frequency * capacitance)
+    expected = current * np.sqrt(interval / 2) / capacitance
+    assert channel.sampled_difference(frequency, density, interval) == pytest.approx(expected, rel=0.02)
+    assert channel.sampled_difference(frequency, density, 2 * interval) == pytest.approx(expected * np.sqrt(2), rel=0.02)
+
+
+def test_sampled_difference_of_white_voltage():
+    # white voltage noise: the difference of two independent samples has twice its variance
+    frequency = np.linspace(1e3, 1e11, 50)
+    density = np.full(50, 1e-9)
+    expected = 1e-9 * np.sqrt(2 * (1e11 - 1e3))
+    assert channel.sampled_difference(frequency, density, BIT_S) == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("frequency, density", [([1e3], [1e-9]), ([1e3, 1e4], [1e-9, np.nan]), ([1e4, 1e3], [1e-9, 1e-9]),
+                                                ([1e3, 1e4], [1e-9, -1e-9])])
+def test_sampled_difference_of_a_garbled_spectrum_fails(frequency, density):
+    with pytest.raises(ModelError):
+        channel.sampled_difference(frequency, density, BIT_S)
 
 
 @pytest.mark.parametrize("steps", [[0.012, 0.008, -0.01, -0.015], [0.008, 0.012, -0.015, -0.01]])
@@ -122,6 +149,19 @@ def test_swing_is_linear_in_the_offset_of_the_worse_polarity():
     assert worse - base == pytest.approx(20e-6 * 2e-3 / 0.02, rel=1e-6)
     # the same offset helps when the zeros are the worse polarity
     assert channel.swing_for(1e-12, steps, bits, -1, 2e-3, sigma) < channel.swing_for(1e-12, steps, bits, -1, 0.0, sigma)
+
+
+@pytest.mark.parametrize("offset, expected", [(-4.7e-3, 20e-6 * (4.7e-3 + 7.034e-3) / 0.025),
+                                              (4.7e-3, 20e-6 * (4.7e-3 + 7.034e-3) / 0.02)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_sample_takes_its_own_worse_polarity(offset, expected, order):
+    # ones' worst bit 20 mV, zeros' 25 mV, in both orders of the bits; a negative offset
+    # makes the zeros the worse polarity, whatever the nominal core's was
+    steps = np.array([0.02, -0.025, 0.03, -0.04])[::order]
+    bits = [1, 0, 1, 0][::order]
+    swing = channel.swing_either(1e-12, steps, bits, offset, 1e-3)
+    assert swing == pytest.approx(expected, rel=1e-3)
+    assert swing == max(channel.swing_for(1e-12, steps, bits, polarity, offset, 1e-3) for polarity in (1, -1))
 
 
 def test_swing_fails_when_the_worst_bit_is_wrong():
@@ -285,7 +325,7 @@ def test_window_fit_takes_the_light_late_against_the_crossing():
 
 def test_still_node_moves_the_offset_by_the_latch_zeros_over_the_gain():
     node = {"gms_us": 200.0, "gota_us": 3.0, "cnode_ff": 458.0, "filter_k": 0.33, "filter_pole_mhz": 60.0,
-            "rz_kohm": 40.0, "co_pf": 5.4}
+            "rz_kohm": 40.0, "co_pf": 5.4, "node_noise": 0.2e-3}
     bank = window_figures(60e-12, -40e-12, 70e-12, 0.8e-9)
     # the core's latch zero is -20 mV; the bank's still node gives -10 mV, so the channel's
     # threshold is 2 mV lower than the core's searched 2.5 mV

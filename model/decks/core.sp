@@ -3,6 +3,7 @@
 .param tbit=0.8n
 .param tph=0.1n
 .param dv=0
+.param tstep=4.6n
 
 vdd vdd 0 {vdd}
 vref vref 0 1.0
@@ -16,7 +17,7 @@ cw1 phb1 0 15f
 cw2 phb2 0 15f
 
 * the node steps by dv between the two samples of the second frame
-vin vins 0 dc 1.0 ac 1 pwl(0 1.0 4.55n 1.0 4.65n {1.0+dv})
+vin vins 0 dc 1.0 ac 1 pwl(0 1.0 {tstep-50p} 1.0 {tstep+50p} {1.0+dv})
 rin vins vin 100
 cpd vin 0 150f
 cwin vin 0 20f
@@ -57,6 +58,8 @@ let lo = 0
 let hi = 0
 let mid = 0
 let count = 0
+let placed = 0
+let step_ns = 0
 
 * noise of the pair output at the operating point, every sampler tracking; the noise
 * analysis keeps nothing unless every vector is saved
@@ -68,6 +71,17 @@ if transfer_runs > 0
   save v(d) v(vin) i(vin) v(xcore.xseg_ga) v(xcore.xseg_gb) v(xcore.xseg_lck)
   save v(xcore.xseg_xsample_ha) v(xcore.xseg_xsample_hb) v(xcore.xseg_outp) v(xcore.xseg_outn)
 end
+
+* step 0.2 ns after the second frame's measured A crossing, once A has held at every corner;
+* a step midway to B's crossing leaves the pair too little time to settle, and the model's
+* lone bit then falls 22 % short of the channel's at ss_cold
+alterparam dv = 0
+reset
+tran 20p 5.6n
+meas tran t_place_a when v(xcore.xseg_ga)=$&half rise=2
+let placed = t_place_a + 0.2e-9
+let step_ns = placed * 1e9
+alterparam tstep = $&placed
 
 * steps of both signs well inside the bit: hold instants, transfer, gain and re-track charge
 * (a run without them takes fire from the runner)
@@ -156,7 +170,7 @@ let charge_up_fc = charge_up * 1e15
 let charge_down_fc = charge_down * 1e15
 let lag_up_mv = lag_up * 1e3
 let lag_down_mv = lag_down * 1e3
-print step_mv hold_a_ns hold_b_ns fire_ns retrack_ns
+print step_ns step_mv hold_a_ns hold_b_ns fire_ns retrack_ns
 print gate_up_mv gate_down_mv latch_up_mv latch_down_mv
 print charge_up_fc charge_down_fc lag_up_mv lag_down_mv offset_lo_mv offset_hi_mv bound_mv center_mv
 .endc

@@ -61,5 +61,11 @@ let rz_kohm = 1e-3 * real(zcomp[last])
 let co_pf = -1e12 / (2 * pi * real(frequency[0]) * imag(zcomp[0]))
 print gms_us gds_us isink_ua gota_us cnode_ff filter_k filter_pole_mhz rz_kohm co_pf
 
+* noise of the node with the servo closed: the sink, its gate through Rz, Co and the filter,
+* and the ota
+noise v(vin) iph dec 20 1e3 1e11
+setplot noise1
+wrdata node_noise.dat onoise_spectrum
+
 .endc
 .end
