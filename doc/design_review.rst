@@ -245,3 +245,93 @@ The review of the drawn channel found that the channel woke correctly only near 
      - blocking (a real link's wake)
      - The sink acquires the photocurrent on waking (W1 to W5). From 0.5 to 1.5 of I_nom at the five corners the data is right from the first bits after the latch clocks start, 165.3 to 167.7 ns before dvalid, and in five mismatch samples each at ss_cold and ss_hot at least 59.7 ns before it.
      - Rows ``wake_ns``, ``wake_lead``, ``wake_lead_mismatch``, ``wake_low``, ``wake_low_lead``, ``wake_high``, ``wake_high_lead``; ``make wake-sweep`` (doc/wake_sweep.md).
+
+Review of the stored offset
+---------------------------
+
+The change that stores the pair's offset in every frame on a correction pair was reviewed before it was built, from the specification, this document, the frame's timing and the change with its budget alone (S1 to S11). Its findings changed the switch, the currents and the latch clock (design notes, attempt 5), and the segment so changed was drawn and simulated extracted, where it failed (S1). The segment of attempt 4 stays. S12 to S15 are the review of the landed channel that came with the change. Figures are from design runs with ``signoff sim`` on one segment or the channel at the corner named, schematic unless the row says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - S1
+     - The stored correction remembers the previous decision. The latch's decision and precharge kicks on the pair outputs have not settled when the switches open, and the gates are released 5 to 8 mV apart after a one and after a zero. The offset after a one less the offset after a zero is +4.4 mV at tt and +6.7 mV at ss_hot, against -2.8 and -2.5 mV for today's segment, and at ss_cold it builds over several frames to +5.3 mV after four ones.
+     - blocking
+     - The precharge moved to (k + 3.5)T (LCK = LEN and PHL and PHB), 1.5 bits before the release, with the switch of S2. On the schematic the difference was then -2.75, +0.25 and +0.75 mV at tt, ss_cold and ss_hot after four forced decisions. Extracted, the pair outputs do not settle from the decision's kick within the 2 ns that both samplers track at ss_cold, the gates were released 5.5 mV apart over the pattern, and the link bench's smallest latch-input difference was 0.49 mV (38.7 mV for today's segment) with 5 of 9 mismatch samples failing. An equalizer, a wider switch and a later storage window, tried on edited copies of the extracted netlists, gave at most 15.1 mV. Not fixed: the change was not kept.
+     - History deck (fifth frame bisected after four forced ones and four forced zeros) at tt, ss_cold and ss_hot; link bench at ss_cold and ss_hot, extracted, with 10 mismatch samples each.
+   * - S2
+     - The pfet_01v8 2/0.15 storage switch is in subthreshold at ss_cold: |V_th| is 1.00 V with its well on VDD against 0.87 V at its terminals, so it conducts 0.65 uS on average over the window, and the loop takes about 100 ns where the window is 2 ns.
+     - blocking
+     - pfet_01v8_lvt 2/0.35, 7.3 kOhm at 1.0 V at ss_cold and 7.0 kOhm at ss_hot (.op).
+     - Probe deck of the switches' resistance at the pair outputs' level at four corners.
+   * - S3
+     - At ff the precharge's common-mode jump reaches the closed switches 0.33 ns before the release, so the gates are released up to 304 mV high and the correction pair then works in triode.
+     - fault
+     - The precharge comes 1.5 bits before the release (S1).
+     - Superseded by S1, whose extracted runs failed first; the ff corners of the changed segment were not run on the link bench.
+   * - S4
+     - The correction tail of 20 uA through the loads takes the pair outputs' common mode 0.17 V lower, and the cascodes leave saturation at ss_hot (V_DS 0.142 V against V_DSAT 0.134 V).
+     - erodes
+     - The pair's tail fell to 56 uA and the correction tail to 12 uA, so the loads carry 68 uA as before: the outputs sit at 1.01 V at ss_hot and 1.03 V at ss_cold, as today's.
+     - .op of one sampling block at four corners; the core bench of hg_core at tt, ss_cold and ff_hot (extracted, SIGNOFF PASS).
+   * - S5
+     - With the lower common mode the latch takes 1.47 ns from LCK to D for 0.1 mV at ss_cold, against 0.93 ns today.
+     - erodes
+     - As S4; the common mode is today's.
+     - Core bench of hg_core at ss_cold; the earlier form with 20 uA failed it with one wrong decision (extracted).
+   * - S6
+     - The offset bench starts from an operating point with the switches closed and measures one branch of the history, so the offset rows pass while the branches lie 4 to 7 mV apart.
+     - risk
+     - A history deck with four forced decisions of either sign before the bisected frame, at the corners of S1.
+     - As S1. The deck went with the change and is not in the project.
+   * - S7
+     - The budget took V_sys as 2.2 mV for the stored segment and 3.3 mV for today's, left the pair's term undivided by the transfer and used a residue of 0.25 where the runs give 0.34 at ss_hot; like for like the planned figure is 31.1 uA, and with the worse branch of S1 37.3 uA against 39.4 uA today.
+     - erodes
+     - The budget in the design notes gives the planned and the measured figures side by side; the measured residue is 0.50 to 0.55.
+     - Offset bench with a 5 mV source in series with one pair gate, at tt and ss_cold; the offset split (make offset-split).
+   * - S8
+     - In power-down the correction gates sit at VDD and the tail node floats; the correction settles within 1 % 154 ns after the release at ss_cold, and the first decision after LEN moves by -1.3 to +0.75 mV.
+     - no fault
+     - None needed.
+     - Review's own runs at ss_cold and ff_hot; the wake rows were not run on the changed segment.
+   * - S9
+     - The switch is off 56 ps before the A sampler at ff_cold, the least over the five corners.
+     - risk
+     - None; the release comes two inverters after PHA rises and GA four.
+     - Review's run at the five corners; crossed corners not run.
+   * - S10
+     - The A and B holds move the held correction by -0.3 to -1.0 mV and +0.2 to +1.3 mV, the same in every frame.
+     - no fault
+     - None needed.
+     - Review's runs at the five corners.
+   * - S11
+     - The stored segment makes each transient about 12 % longer, and a history check of both branches with a preamble would make the offset bench about five times longer.
+     - risk (CI's budget)
+     - A history bench of its own at one run a corner, about a minute each.
+     - Not built, since the change was not kept.
+   * - S12
+     - The offset bench and the model's core deck stepped the node from 4.55 to 4.65 ns, which at ss_cold and ss_hot falls on the A hold of the second frame (GA crosses half supply at 4.59 ns); held, HA followed 0.175 of the step.
+     - risk
+     - The offset and range benches measure GA's and GB's crossings, step midway between them and read at LCK's crossing. The core deck, whose step sets the model's gain, steps 0.2 ns after A's crossing: stepped midway, the model's lone bit fell 22 % short of the transistors at ss_cold. How the figures moved is in the design notes.
+     - ``offset`` and ``range`` at tt, ss_cold and ss_hot; ``agree`` at the five corners (1.5 to 7.6 %).
+   * - S13
+     - Poly resistors were said to make no noise in .noise, so the pair's noise would leave out its loads and the sink's term Rz's noise on VG.
+     - erodes
+     - Not so on the models that signoff loads: a res_high_po 0.69/30 on 10 fF gives 608 uV against 643 uV for a linear 14.7 kOhm, because the resistor is drawn as linear elements there; the kit's own ngspice library has the noiseless form. The sink's term now comes from .noise of the node deck, which carries VG's noise through Rz, Co, the filter and the OTA, weighted as the difference of two samples a bit apart.
+     - Probe deck at tt; tests/test_model.py (white current on a capacitor, white voltage, garbled spectra); ``model`` bench prints ``noise_sink_uv``.
+   * - S14
+     - Each mismatch sample was judged on the nominal core's polarity, so a sample at -4.7 mV read 3.3 uA where its zeros need about 19 uA.
+     - risk
+     - Each sample's swing is the larger of its two polarities' swings.
+     - tests/test_model.py, offsets of both signs with the ones' and the zeros' worst bits unequal, bits in both orders; ``model`` bench.
+   * - S15
+     - Stale text: the sequencer's comment on the data time at ss_cold, the wake light at 0.27 ns in the design notes, and the range bench's gain read at 5.68 ns.
+     - risk
+     - The sequencer's RTL at 79de783 no longer carries the comment (read); the design notes give 0.375 ns; the range bench reads at the measured latch instant.
+     - Reading of rtl/hg_seq.sv and doc/design_notes.md; ``range`` at ss_cold.

@@ -48,7 +48,7 @@ hg_segment (5463 um2) and hg_core (5556 um2) are drawn by layout/hg_segment.tcl 
 
 The project's own rows: the smallest latch-input difference of any bit is 30.8 to 46.2 mV over the corners against 11 mV (met); the node's mean over the last pass stays within 24.2 mV of VREF in every mismatch sample against 50 mV (met); on waking the data is right 165.3 to 167.7 ns before dvalid rises at the five corners and at least 59.7 ns before it in five mismatch samples at ss_cold, against 40 ns, and with the light around 0.5 of I_nom at ff_hot and 1.5 of I_nom at ss_cold the wake reads 398.5 ns with the data right 166.9 ns before dvalid (all met); the segment's gain at 0.9 V of node falls by 25.7 % at ss_cold against 10 % (pending); the transfer is 0.81 to 0.84 against 0.9 to 1.1 and the systematic offset +0.6 to +3.6 mV against 1 mV (both pending).
 
-signoff/pending lists what is open, and CI prints it. The six rows of the specification and the project that are missed have their attempts recorded in doc/design_notes.md: errors_mismatch, offset_sigma, transfer, offset_systematic and gain_range rest on the four segments of the attempts at the offset and mismatch rows and the budget of the changed segment, and swing_ber rests on the same four attempts, because its figure is set by the segment's offset sigma (the datasheet's model section gives the analysis).
+signoff/pending lists what is open, and CI prints it. The six rows of the specification and the project that are missed have their attempts recorded in doc/design_notes.md: errors_mismatch, offset_sigma, transfer, offset_systematic and gain_range rest on the five attempts at the offset and mismatch rows, the fifth being the pair's offset stored in every frame, which was drawn and failed extracted, and swing_ber rests on the same five attempts, because its figure is set by the segment's offset sigma (the budget of the swing row in the design notes, and the datasheet's model section).
 
 CPU time of the whole run at 69b42a4 was 93.5 CPU-minutes (user and system time of .ci/run) and 14.3 minutes on 8 cores, and the run at aa34520, whose figures are the same, took 93.0 CPU-minutes and 14.5 minutes; the runs at 2906775 and 78a18fb, before the wake's acquisition, took 180.8 and 179.1 CPU-minutes, with a link run at about 2.8 CPU-minutes against about 1 minute in this run. From the span of each run's files: wake 30.3 min for 10 runs (five corners and five mismatch samples at ss_cold, 2.6 to 4.1 min each), wake_low 3.1 min, wake_high 2.5 min, link 24.7 min for 25 runs, model 17.9 min for 42 samples, offset 5.2 min for 35 runs, agree 3.2 min for 5 runs, pd 1.3 min, seq_flow 1.2 min (the stock flow on two threads), and range, servo and seq_tb under 1 min together; the three faults took 98 s of wall time. On 2 cores the whole run would take about 50 minutes, an estimate from the CPU time.
 
@@ -56,7 +56,7 @@ CPU time of the whole run at 69b42a4 was 93.5 CPU-minutes (user and system time 
 
 `make` netlists the cells, draws the layouts and runs the link bench at tt on the extracted segments without mismatch samples, which took 3.1 minutes in a fresh clone on 2026-12-20 and prints the bit errors, the power, the smallest latch-input difference and the measured hold delay. `make test` runs what CI runs: it builds every netlist, the layouts of hg_segment and hg_core, the sequencer and the stimuli from source, runs the unit tests of the project's measurements, among them those of the sequencer's bench and flow scripts, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
-Longer runs are make targets whose results are recorded in doc/: `make crossed` runs the short benches at the crossed corners of the specification's ranges (corners/crossed.toml, doc/crossed_corners.md), `make servo-step` applies a step of average photocurrent to the channel (doc/servo_step.md), `make wake-sweep` runs the wake bench at averages from 0.5 to 1.5 of the nominal photocurrent at the five corners and with five mismatch samples at ss_hot (doc/wake_sweep.md), and `make acquire-sweep` runs the acquire bench, the servo's blocks through a wake with the segments as a capacitor, with the acquisition ending at eight places in the pattern (doc/acquire_sweep.md). `make model` runs the model bench at tt and ss_hot and the agree bench at the five corners without mismatch, as a quick look while designing; both benches run in CI with their samples. `make seq-netlist` reruns the stock flow and rewrites spice/hg_seq_routed.spice, which the seq_flow bench compares with its own run. `make layout` writes the layouts under build/layout/, and `make layout-png` the pictures in doc/.
+Longer runs are make targets whose results are recorded in doc/: `make crossed` runs the short benches at the crossed corners of the specification's ranges (corners/crossed.toml, doc/crossed_corners.md), `make servo-step` applies a step of average photocurrent to the channel (doc/servo_step.md), `make wake-sweep` runs the wake bench at averages from 0.5 to 1.5 of the nominal photocurrent at the five corners and with five mismatch samples at ss_hot (doc/wake_sweep.md), `make acquire-sweep` runs the acquire bench, the servo's blocks through a wake with the segments as a capacitor, with the acquisition ending at eight places in the pattern (doc/acquire_sweep.md), and `make offset-split` runs the offset bench with the kit's mismatch on one device group of the extracted segment at a time, 30 samples each at tt and ss_hot (doc/offset_split.md, about 1.3 CPU-hours). `make model` runs the model bench at tt and ss_hot and the agree bench at the five corners without mismatch, as a quick look while designing; both benches run in CI with their samples. `make seq-netlist` reruns the stock flow and rewrites spice/hg_seq_routed.spice, which the seq_flow bench compares with its own run. `make layout` writes the layouts under build/layout/, and `make layout-png` the pictures in doc/.
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with the SKY130 kit under `$PDK_ROOT`, xschem, ngspice, Magic, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD and Yosys, and Python 3 with numpy, scipy and pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not met yet and every part not built yet.
 

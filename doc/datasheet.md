@@ -118,26 +118,26 @@ Every segment of the channel is simulated extracted: hg_core for segment 0 and h
 
 ## Model
 
-The Python model in model/ predicts every bit of a pattern from its history. The light less the sink's current integrates on C_in, and each sampler follows the node with its tracking time constant and holds an aperture before its gate crosses half supply. A segment that re-tracks hands back its hold capacitance times the lag of what it held, and that step lands in another segment's window. The held difference reaches the latch through the node-to-latch gain, on top of the latch input of a still node. The servo takes its share of the light through the loop of g_ms, g_ota, the filter, Rz, Co and C_eff, which gives the wander after long runs. Each decision sees kT/C of the hold capacitance, shot noise of the photocurrent, the sink's thermal noise and the pair's and the latch's input-referred noise. The last two are estimates from .noise, because ngspice has no periodic noise analysis: the pair's at its tracking operating point, and the latch's for its input pair at the start of integration, weighted over the 42 ps that the pair integrates at tt (make model on commit f88b8c8, schematic latch). The BER of a bit is the Gaussian tail of its margin against the sample's signed offset, and the swing for a BER is that of the worst bit of the polarity that the systematic offset makes worse.
+The Python model in model/ predicts every bit of a pattern from its history. The light less the sink's current integrates on C_in, and each sampler follows the node with its tracking time constant and holds an aperture before its gate crosses half supply. A segment that re-tracks hands back its hold capacitance times the lag of what it held, and that step lands in another segment's window. The held difference reaches the latch through the node-to-latch gain, on top of the latch input of a still node. The servo takes its share of the light through the loop of g_ms, g_ota, the filter, Rz, Co and C_eff, which gives the wander after long runs. Each decision sees kT/C of the hold capacitance, shot noise of the photocurrent, the node's noise (the sink, its gate through Rz, Co and the filter, and the OTA, from .noise of the node with the servo closed, weighted as the difference of two samples a bit apart) and the pair's and the latch's input-referred noise. The last two are estimates from .noise, because ngspice has no periodic noise analysis: the pair's at its tracking operating point, and the latch's for its input pair at the start of integration, weighted over the 42 ps that the pair integrates at tt (make model on commit f88b8c8, schematic latch). The BER of a bit is the Gaussian tail of its margin against the sample's signed offset, and each sample's swing for a BER is that of the worst bit of the polarity that its own offset makes worse.
 
-Every parameter comes from block runs at the corner and sample being judged (the model bench): the drawn core with its node held by a source gives the gain, the transfer, the hold and re-track charge and, in mismatch samples, the signed offset by bisection. The node with the servo closed gives C_eff and the loop. The five drawn segments on a node that light charges (the bank deck) give the latch input of a still node and the window's shares. The latch on its own gives its noise. The bank and the core's steps for the still node run without mismatch, because each deck draws its own.
+Every parameter comes from block runs at the corner and sample being judged (the model bench): the drawn core with its node held by a source gives the gain, the transfer, the hold and re-track charge and, in mismatch samples, the signed offset by bisection. The node with the servo closed gives C_eff, the loop and the node's noise. The five drawn segments on a node that light charges (the bank deck) give the latch input of a still node and the window's shares. The latch on its own gives its noise. The bank and the core's steps for the still node run without mismatch, because each deck draws its own.
 
-The parameters at tt and ss_hot without mismatch (model bench, `make model` on commit f88b8c8; the drawn core and segments extracted, the latch, the node and the servo's blocks as schematics):
+The parameters at tt and ss_hot without mismatch (model bench, the runs of `make model` on commit b3fdd39; the drawn core and segments extracted, the latch, the node and the servo's blocks as schematics):
 
 | parameter | tt | ss_hot |
 |---|---|---|
-| C_in, node less four re-tracking sides, fF | 416.8 | 425.7 |
-| C_eff seen by the servo, fF | 458.4 | 482.2 |
-| hold capacitance seen at re-track, fF | 22.1 | 27.1 |
-| tracking time constant, ps | 3.5 | 2.0 |
-| A and B hold ahead of their gate crossings, ps | -22 and 84 | 29 and 82 |
-| node-to-pair transfer | 0.830 | 0.832 |
-| node-to-latch-input gain | 4.88 | 5.04 |
-| latch input on a still node (bank), mV | -7.6 | -13.6 |
-| offset, node-referred, mV | +1.06 | +2.19 |
-| noise of one decision, node-referred, uV rms | 955 | 954 |
-| of which kT/C, shot, sink | 739, 172, 83 | 741, 168, 83 |
-| of which pair and latch (estimates from .noise) | 522, 240 | 547, 166 |
+| C_in, node less four re-tracking sides, fF | 427.1 | 434.3 |
+| C_eff seen by the servo, fF | 469.3 | 493.7 |
+| hold capacitance seen at re-track, fF | 22.0 | 26.8 |
+| tracking time constant, ps | 3.6 | 2.0 |
+| A and B hold ahead of their gate crossings, ps | -22 and 84 | 30 and 82 |
+| node-to-pair transfer | 0.829 | 0.835 |
+| node-to-latch-input gain | 4.84 | 4.73 |
+| latch input on a still node (bank), mV | -7.6 | -13.5 |
+| offset, node-referred, mV | +1.07 | +2.36 |
+| noise of one decision, node-referred, uV rms | 985 | 1005 |
+| of which kT/C, shot, node (sink, its gate and the servo) | 740, 168, 245 | 743, 165, 248 |
+| of which pair and latch (estimates from .noise) | 526, 242 | 582, 177 |
 
 The tracking time constant sits at or near the fit's lower bound of 2 ps at every corner (2.0 to 4.1 ps, agree bench in the run described under Results), so the apertures carry the window (design notes).
 
@@ -159,14 +159,14 @@ These are from the CI run described under Results. The lone bit agrees within th
 | swing for BER 1e-12 over those 29 samples | 4.5 to 33.1 uA, mean 17.1 uA, sigma 7.7 uA | CI |
 | signed offset over those 29 samples | mean +3.2 mV, sigma 4.5 mV | CI |
 | swing for BER 1e-12 over 30 samples of the draws before the wake's acquisition | 36.9 uA, with an offset sigma of 4.0 mV | CI at 2906775 |
-| swing for BER 1e-12 without mismatch, ss_hot and tt | 15.1 and 13.0 uA | make model at f88b8c8 |
-| swing for BER 1e-10 without mismatch, ss_hot and tt | 14.0 and 12.0 uA | make model at f88b8c8 |
+| swing for BER 1e-12 without mismatch, ss_hot and tt | 16.1 and 13.7 uA | make model at b3fdd39 |
+| swing for BER 1e-10 without mismatch, ss_hot and tt | 15.0 and 12.5 uA | make model at b3fdd39 |
 | bathtub opening at 1e-12, 20 uA, mean less three sigmas of 12 samples, tt (stretch) | -0.31 UI (goal 0.25 UI); the samples give 0 to 0.55 UI | CI |
-| bathtub opening without mismatch at 1e-12 and 1e-9, tt | 0.52 and 0.57 UI | make model at f88b8c8 |
+| bathtub opening without mismatch at 1e-12 and 1e-9, tt | 0.50 and 0.56 UI | make model at b3fdd39 |
 
 Each sample's offset is its own, from the bisection on the drawn core with mismatch, less the still node's step from the bank, and it spreads with a sigma of 4.5 mV at ss_hot in this run (4.0 mV on the earlier draws), against 4.9 mV on the offset bench at tt (3.5 mV on the earlier draws). At about 1.7 uA of swing for each mV of offset, three sigmas of offset take the swing from about 15 uA to 37 to 40 uA. The model's BER curves are steep, so the swing for 1e-10 lies only about 1 uA below the swing for 1e-12.
 
-Roth et al., "An Optical Interconnect Transceiver at 1550 nm Using Low-Voltage Electroabsorption Modulators Directly Integrated to CMOS" (Table I of section IV, for the front end of section III-C), quote a sensitivity of -19.4 dBm of on-off power difference at 1.2 Gb/s for an estimated BER of 1e-10 and a bit timing margin of 0.63 UI at 1e-9. At an assumed photodiode responsivity of 1 A/W, which the reference does not give, -19.4 dBm is about 11.5 uA of swing, against 12.0 uA for this channel at tt without mismatch. The timing margin compares with the model's 0.57 UI at 1e-9 and tt without mismatch. Both of this channel's figures are without mismatch, while the reference's are measured on one chip with its own detector and clock recovery.
+Roth et al., "An Optical Interconnect Transceiver at 1550 nm Using Low-Voltage Electroabsorption Modulators Directly Integrated to CMOS" (Table I of section IV, for the front end of section III-C), quote a sensitivity of -19.4 dBm of on-off power difference at 1.2 Gb/s for an estimated BER of 1e-10 and a bit timing margin of 0.63 UI at 1e-9. At an assumed photodiode responsivity of 1 A/W, which the reference does not give, -19.4 dBm is about 11.5 uA of swing, against 12.5 uA for this channel at tt without mismatch. The timing margin compares with the model's 0.56 UI at 1e-9 and tt without mismatch. Both of this channel's figures are without mismatch, while the reference's are measured on one chip with its own detector and clock recovery.
 
 ![BER against swing at ss_hot](ber_swing.png)
 
@@ -209,6 +209,7 @@ Every segment is simulated extracted (hg_core for segment 0, hg_segment for segm
 
 | figure with mismatch (link, 10 samples each at ss_cold and ss_hot; offset, 30 samples at tt) | value |
 |---|---|
+| offset sigma by device group, tt and ss_hot, 30 samples each (make offset-split on commit b3fdd39, doc/offset_split.md) | pair 3.76 and 3.89 mV, samplers 0.95 and 0.85 mV, dummies 0.94 and 0.95 mV, latch 0.93 and 0.72 mV, the rest of the segment 0.99 and 1.09 mV, all on 4.02 and 4.18 mV |
 | offset sigma of one segment | 4.88 mV (3.51 mV on the draws before the wake's acquisition) |
 | samples with bit errors | 5 of 20 (ss_cold samples 1, 4, 6 and 9; ss_hot sample 1), 1 or 2 bits each |
 | largest distance of the node's mean from VREF | 24.2 mV |

@@ -18,7 +18,7 @@ Each entry is a failure met while the channel was designed, with its cause and i
 
 **Offset sigma twice the limit.** The offset bench read 8.3 mV over 30 mismatch samples at tt against 4 mV, and 6 of 10 mismatch samples of the link bench made errors at ss_cold and ss_hot. Shifting one device at a time by the kit's own mismatch term, and running the kit's mismatch on one group at a time, split it into the pair (5.5 mV), the dummies (4.7 mV), the samplers (2.9 mV) and the latch's cross-coupled nfets (1.7 mV); the rest added under 1 mV. The dummies and samplers were lvt devices, whose threshold slope (13.9 mV um) is more than twice that of pfet_01v8 (5.9 mV um). Fix, in part: samplers and dummies in pfet_01v8 at L = 0.15 um, which cuts the injected-charge mismatch to about a quarter. The pair's own threshold mismatch is left, and the records below show why a larger pair does not help here.
 
-**Run-end bits decided on a fraction of their signal.** On the link bench at ss_hot the held gate difference of the last bit of a run was 0.25 to 0.3 of its node step, and the smallest latch-input difference was 6.8 mV against 30 to 40 mV for a lone bit. Two causes were found. First, the light's edges sat 0.1 ns after the phase crossings while GA crosses half supply 0.33 to 0.44 ns after them, so about 0.3 of each bit's charge fell into the window of the bit before, which costs a bit that ends a run 0.6 of its step. Second, each re-track at (k + 3.5)T handed C_x times about six bits of history back to the node, inside another bit's window, against the run. A static check shows that the tail's headroom is not a cause: the segment's gain at 0.9 V and 1.1 V of node is within 4 to 7% of its gain at 1.0 V at ss_hot (range bench). Fix: the link bench measures when GA of segment 0 crosses half supply and moves the light's edges there (the wake bench, whose co-simulated sequencer cannot run a second transient, puts them at 0.27 ns, the middle of the corners' delays), and both samplers re-track at (k + 2.5)T when PHA falls, which leaves about four bits of history. The latch fires at (k + 2)T as before and resolves 0.16 to 0.24 ns before the samples are released at ss_cold.
+**Run-end bits decided on a fraction of their signal.** On the link bench at ss_hot the held gate difference of the last bit of a run was 0.25 to 0.3 of its node step, and the smallest latch-input difference was 6.8 mV against 30 to 40 mV for a lone bit. Two causes were found. First, the light's edges sat 0.1 ns after the phase crossings while GA crosses half supply 0.33 to 0.44 ns after them, so about 0.3 of each bit's charge fell into the window of the bit before, which costs a bit that ends a run 0.6 of its step. Second, each re-track at (k + 3.5)T handed C_x times about six bits of history back to the node, inside another bit's window, against the run. A static check shows that the tail's headroom is not a cause: the segment's gain at 0.9 V and 1.1 V of node is within 4 to 7% of its gain at 1.0 V at ss_hot (range bench). Fix: the link bench measures when GA of segment 0 crosses half supply and moves the light's edges there (the wake bench, whose co-simulated sequencer cannot run a second transient, puts them 0.375 ns after the phase crossings, the middle of the extracted corners' delays), and both samplers re-track at (k + 2.5)T when PHA falls, which leaves about four bits of history. The latch fires at (k + 2)T as before and resolves 0.16 to 0.24 ns before the samples are released at ss_cold.
 
 **Budget of the changed segment.** The table is the basis on which the change was chosen and reviewed; every figure is from the schematic, from design runs of the project's benches with the light aligned as above, at ss_hot unless the row names another corner. The first column is the first cut with the light aligned, the second the reviewed segment with the review's first fixes (dummies back in their own well, tail at 68 uA; samplers 1.5/0.15, pair 4/0.5), the third the segment as built (samplers 3.0/0.15, pair 8/0.5), whose figures are from the clean-clone CI run at commit a29f0e4 where that run has them.
 
@@ -45,10 +45,47 @@ Referred to the node, the worst bit's margin is the smallest latch-input differe
 | 3 | as 2, with the dummies in their own well on VDD and the tail at 68 uA | 4.55 mV | 1 sample fails at ss_cold (2 bits); the gain at 0.9 V of node falls by 27 % at ss_cold |
 | 4 | as 3, with samplers 3.0/0.15, dummies 1.5/0.15 and the pair 8/0.5 | 3.24 mV | 3 samples fail (1, 2 and 1 bits) |
 | 4, drawn | segment of attempt 4 drawn and extracted in all five positions, with the wider clock chains and the gate-line trim (notes on the extracted core) | 3.51 mV | 8 samples fail (1 or 2 bits); CI run at de4f26a |
+| 5 | attempt 4 with the pair's offset stored in every frame on a correction pair (entry below), drawn and extracted | 2.34 mV (schematic) | schematic: none of 10 at ss_hot or ss_cold; extracted: 5 of 9 fail at ss_cold |
 
 Side runs that were not kept: lvt samplers with the dummies off gave 5.6 mV with a systematic offset of +7.6 mV, and standard-Vt samplers with the dummies off 5.05 mV with +5.6 mV. Attempt 4 meets the offset row, drawn and extracted too; the mismatch row is missed because the worst bit keeps only about 0.45 of a lone bit's latch input, so a segment offset of 2.5 to 3 sigma, which 50 segment draws reach, or the latch's own offset takes the rest. Each re-track still hands C_x times about four bits of history back to the node inside another bit's window, and C_x is mostly the pair's gate. The next step is an offset that does not pass through the pair's threshold, so that the pair's gate and C_x can shrink: storing the pair's output offset while both samplers track, on series capacitors or on current-storing loads. A first try of series capacitors showed the StrongArm's kickback moving the floating latch inputs and, through the capacitors, the pair outputs by up to 1 V at each clock edge, so that change needs its own design and review.
 
 **Offset sigma within the sampling error of its row.** With the wake's acquisition the replica, its feed and the PRE inverter left hg_bias, five transistors in all, and the offset bench, whose hg_bias comes before the core, read 4.88 mV over 30 samples at tt instead of 3.51 mV (CI run at 69b42a4). The segment did not change. The fixed-seed mismatch draws follow the order of the devices in the deck, so every sample of the core drew afresh, and with the old hg_bias the same bench read 3.51 mV again (design run). The two sets of 30 samples are independent estimates of one sigma and pool to 4.25 mV. A set of 30 has a standard error of about 13 %, so the segment of attempt 4 does not meet the specification's 4 mV with margin, and its 3.51 mV was a favourable set. The link bench's mismatch samples drew afresh too, and 5 rather than 8 of 20 make errors. Not fixed: the row stays open in signoff/pending with the attempts above, until the pair's offset no longer reaches the decision.
+
+**Split of the offset by device group.** With the kit's mismatch on one group of the extracted segment at a time (make offset-split on commit b3fdd39, doc/offset_split.md, 30 samples each at tt and ss_hot), the pair gives 3.76 and 3.89 mV of node-referred sigma, the samplers 0.95 and 0.85 mV, the dummies 0.94 and 0.95 mV, the latch 0.93 and 0.72 mV, the rest of the segment (clock gates, tail, cascodes, loads, common-source capacitor) 0.99 and 1.09 mV and the blocks outside the segment 0.09 and 0.16 mV. The groups add in quadrature to 4.22 and 4.30 mV against 4.02 and 4.18 mV with every group on and the same draws. The pair holds about 80 % of the variance, as the kit's threshold term predicts (about 2.7 mV at the gates, over a transfer of 0.78), so storing the pair's offset is the change the split supports. Storage leaves the other groups, about 1.9 mV together. The same split with the offset bench's earlier step at 4.55 to 4.65 ns gave 3.41 and 3.39 mV for the pair and 3.64 and 3.65 mV all on (design run), so the step midway between the holds reads every group about 10 % larger.
+
+**Budget of the swing row.** S_3sigma = K (V_sys + 3 sigma_os + Q sigma_n), with K = 2 C_in / (f_w T) and Q = 7.03 for 1e-12. With C_in 426 fF and f_w 0.63 at ss_hot, K is 1.69 uA per mV. Today's figures (sigma_os 3.95 mV, sigma_n 0.95 mV, V_sys +3.3 mV as the samples' mean) give 36.9 uA, as the model bench printed at 2906775 (make model), and 15.0 uA without mismatch (15.1 uA printed). The table is the budget of the stored offset as planned and as measured (design runs, schematic unless the row says otherwise, ss_hot unless it names a corner).
+
+| quantity | today | storage, planned | storage, measured | basis |
+|---|---|---|---|---|
+| C_x per side, C_in, f_w | 27 fF, 426 fF, 0.63 | unchanged | unchanged | the correction pair does not touch the hold nodes |
+| sigma_os, pair | 3.89 mV | 0.9 mV (residue 0.25) | 1.9 to 2.1 mV (residue 0.50 to 0.55) | offset split; residue from a 5 mV source in series with one pair gate, offset bench at tt and ss_cold |
+| sigma_os, correction pair and switches | | 0.75 and 0.7 mV | about 0.3 and 0.5 mV | kit's constants over the loop gain of 2.1 to 2.2 (.op of one sampling block), estimate |
+| sigma_os, samplers, dummies, latch, rest | 0.85, 0.95, 0.72, 1.09 mV | the same | the same | offset split |
+| sigma_os, total at tt | 5.41 and 4.02 mV extracted (two sets of draws), 2.79 mV schematic with the earlier step | 2.3 mV | 2.34 mV (schematic) | offset bench, 30 samples at tt |
+| sigma_n | 0.95 mV | 1.17 mV | not measured | model, .noise estimate |
+| history, offset after four ones less after four zeros | -2.0 to -4.5 mV over the five corners (extracted) | not budgeted | -2.75, +0.25 and +0.75 mV at tt, ss_cold and ss_hot | history deck below |
+| S_3sigma | 36.9 uA | 29.3 uA (review: 31.1 like for like) | not measured, the extracted channel failed first | equation above |
+| worst-bit margin over sigma_os | about 2.3 at ss_hot and 2.0 at ss_cold (estimate) | 3.9, 3.5 | schematic 3.7 and 3.2; extracted 0.05 at ss_cold | node-referred worst bit from the link bench (smallest latch-input difference over the lone bit's gain) over the 2.34 mV at tt |
+| active power at tt | 2.55 mW | 2.75 mW | not measured | the correction tail is taken from the pair's tail, so only the clock gates add |
+
+**Attempt 5: the pair's offset stored in every frame.** Each segment gained a correction pair (nfet_01v8_lvt 16/0.5 in weak inversion, drains on the cascode sources, 12 uA tail mirrored from VBN) whose gates sit on 5 x 5 um cap_mim_m3_1 capacitors. While PHA is low both samplers track the node, so both pair gates carry the same voltage, and a pfet_01v8_lvt 2/0.35 switch joins each correction gate to its own pair output. The loop then stores the current that nulls the pair's output offset, and the switches open two inverters after PHA rises, 0.14 ns before GA holds A at ss_cold. The pair's tail fell from 68 to 56 uA so that the loads carry 68 uA as before and the latch keeps its common mode, and the latch clock became LEN and PHL and PHB, so the latch precharges at (k + 3.5)T, 1.5 bits before the release. Frame of segment k, T = 0.8 ns:
+
+| event | time |
+|---|---|
+| A holds, B holds | kT, (k + 1)T |
+| latch fires | (k + 2)T |
+| both re-track, storage switches close | (k + 2.5)T, PHA falls |
+| latch precharges | (k + 3.5)T, PHB falls |
+| storage switches open | (k + 5)T plus two inverters, before A holds |
+| a parked re-track (later change) | (k + 2.5)T to about (k + 4)T; the storage can run while both gates are parked |
+
+The plan's first form, reviewed before it was built (Review of the stored offset in doc/design_review.rst), carried each decision into the next one. Its standard-Vt switch was in subthreshold at ss_cold, and the latch's precharge came 0.5T before the release, so the correction gates were released holding the decision's and the precharge's kicks. The offset after a one and after a zero differed by 4 to 7 mV against the repeat. The fixes above brought that difference to -2.75 mV at tt, +0.25 at ss_cold and +0.75 at ss_hot, against -2.5 to -4.5 mV for today's segment, using a deck that bisects the fifth frame's decision after four forced ones and after four forced zeros (design runs). On the schematic the storage left 0.50 to 0.55 of a pair offset, because the loop gain of the correction pair on the loads is only 2.1 to 2.2 at the tracking point (.op of one sampling block) and the latch's precharged inputs pull on the outputs while it settles. The offset bench read 2.34 mV over 30 samples at tt, and none of 10 mismatch samples of the link bench at ss_hot or ss_cold made an error. Their smallest latch-input differences were 26.1 and 15.6 mV, against one of 10 failing at ss_hot for today's segment on the schematic.
+
+Drawn and extracted (hg_core SIGNOFF PASS), the channel failed. At ss_cold without mismatch the smallest latch-input difference was 0.49 mV against 38.7 mV for today's extracted segment, and 5 of 9 mismatch samples made errors. At ss_hot none of 10 did, but the smallest differences were 7.1 to 15.7 mV. The correction gates were released 5.5 mV apart (sigma over the frames) on the pattern, because the extracted pair outputs, loaded by the wiring, the storage switch's reach across the cell and the latch's inputs, do not settle from the decision's kick within the 2 ns that both samplers track at ss_cold. Every decision therefore left part of itself in the next frame's correction. On edited copies of the extracted netlists at ss_cold, a 6 um switch gave 7.2 mV, an output equalizer from the re-track to the precharge 11.4 and 15.1 mV, and a storage window opened only after the re-track gave 2 errors. Other forms tried on the schematic: a precharge at (k + 2.5)T left the latch too little time and made 6 errors on the link bench; storing only for the last half bit after an equalizer left 0.65 of the offset, because the outputs had not left the equalized state when the switches opened; storing while the latch holds its decision left +7 mV of systematic offset. Not fixed: the segment of attempt 4 stays, errors_mismatch and offset_sigma stay in signoff/pending, and this is the fifth recorded attempt at swing_ber. Storing the offset at the pair outputs needs an output node that settles within a frame, a lower load resistance with more tail current or a buffer between the pair and the latch, and that is a change with its own budget and review.
+
+**Step of the offset bench and of the core deck.** Both decks stepped the node from 4.55 to 4.65 ns, which at the slow corners falls on the A hold of the second frame (GA crosses half supply at 4.59 ns at ss_cold). The offset bench now measures GA's and GB's crossings and centres its step between them, and reads the transfer as LCK crosses half supply rather than at 5.7 ns. On the extracted segment it reads 3.375, 4.625 and 3.625 mV with transfers of 0.784, 0.656 and 0.786 at tt, ss_cold and ss_hot (design runs at b3fdd39), against +2.4 to +3.1 mV and 0.81 to 0.84 with the old step. The lower transfer at ss_cold is the standard-Vt samplers' slow tracking, which a step closer to B's hold exposes. The range bench places its step the same way and reads its gain as the latch fires, and its spread at ss_cold is 33.3 % against 25.7 %. The model's core deck, whose step sets the model's gain, was tried midway too. The lone bit of the agree bench then fell 22 % short of the transistors at ss_cold (9.4 % at tt), and a ramp from A's crossing to B's fell 29.5 % short, because the pair output has less time to settle before the latch fires. The core deck therefore steps 0.2 ns after A's measured crossing, when A has held at every corner, and the agree bench reads 1.5, 6.6, 2.1, 0.5 and 7.6 % at tt, ss_cold, ss_hot, ff_cold and ff_hot (design runs at b3fdd39).
+
+**Noise of the poly resistors and of the sink's gate.** A res_high_po 0.69/30 on 10 fF gave onoise_total of 608 uV through signoff's models, against 643 uV for a linear 14.7 kOhm (probe deck at tt, design run). The models that signoff loads draw the resistor as linear rhead and rbody elements, which make noise, so the project's noise decks already carry the loads' noise. The behavioural resistor of the kit's own ngspice library is the noiseless one, and no deck here uses it. The sink's term of the model was 2 kT gamma g_ms T over C_in squared and left out the noise that reaches VG through Rz, Co, the filter and the OTA. The node deck now runs .noise on the node with the servo closed, and the model takes the difference of two samples a bit apart from that spectrum (4 sin^2(pi f T) weighting).
 
 **Light phase.** With the light's edges moved by -150 to +200 ps from the measured hold instant, the smallest latch-input difference at ss_hot was 9.6, 25.9, 41.7, 41.6, 40.9, 37.2, 30.5 and 19.1 mV for -150, -100, -50, 0, +50, +100, +150 and +200 ps of lead, so the hold instant at GA's half-supply crossing is within 50 ps of the best phase (link bench, schematic, segment of attempt 4).
 

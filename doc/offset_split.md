@@ -1,4 +1,4 @@
-Written by `make offset-split` from runs of the extracted segment on commit 79de783-dirty. Rerun it rather than editing this file.
+Written by `make offset-split` from runs of the extracted segment on commit b3fdd39. Rerun it rather than editing this file.
 
 # Offset sigma by device group
 
@@ -6,27 +6,27 @@ The offset bench (benches/offset.sp) runs through `signoff sim` with 30 fixed-se
 
 A copy of the deck divides the devices among subcircuits, one for each group, and each subcircuit sets the kit's mismatch_factor to 1 where its group is on and to 0 elsewhere. Every device still draws its random numbers and the division is the same in every copy, so each group has the draws of the all-on row. These are not the sign-off run's draws, since the division changes the order in which the devices draw. The undivided copy keeps that order, and it read the sign-off run sample by sample at tt. With every group off, each sample reads the nominal offset.
 
-The rest of the segment is its clock gates, tail, cascodes, loads and common-source capacitor, with the drawing's shorted dummies. Outside the segment are the input node, the bias, the clock inputs, the bench's reference mirror and the output buffer. Without mismatch the bench reads 3.125 mV at tt and 3.125 mV at ss_hot, and its search resolves the offset to 0.25 mV. The last row of each corner adds each sample's shift from the nominal offset over the six groups, which gives the all-on figures where the shifts add linearly. The runs took 1.3 CPU hours.
+The rest of the segment is its clock gates, tail, cascodes, loads and common-source capacitor, with the drawing's shorted dummies. Outside the segment are the input node, the bias, the clock inputs, the bench's reference mirror and the output buffer. Without mismatch the bench reads 3.375 mV at tt and 3.625 mV at ss_hot, and its search resolves the offset to 0.25 mV. The last row of each corner adds each sample's shift from the nominal offset over the six groups, which gives the all-on figures where the shifts add linearly. The runs took 1.2 CPU hours.
 
 | group | corner | sigma, mV | mean, mV | samples |
 |---|---|---|---|---|
-| pair MPA, MPB | tt | 3.41 | 2.62 | 30 |
-| samplers MSA, MSB | tt | 0.86 | 3.03 | 30 |
-| dummies MDA, MDB | tt | 0.81 | 2.99 | 30 |
-| latch (hg_latch) | tt | 0.86 | 2.92 | 30 |
-| rest of the segment | tt | 0.89 | 3.02 | 30 |
-| outside the segment | tt | 0.10 | 3.08 | 30 |
-| all on | tt | 3.64 | 2.46 | 30 |
-| all on, sign-off order | tt | 4.88 | 2.53 | 30 |
-| root-sum-square of the groups | tt | 3.82 | - | - |
-| groups' shifts summed by sample | tt | 3.75 | 2.03 | 30 |
-| pair MPA, MPB | ss_hot | 3.39 | 2.83 | 30 |
-| samplers MSA, MSB | ss_hot | 0.73 | 3.12 | 30 |
-| dummies MDA, MDB | ss_hot | 0.82 | 3.10 | 30 |
-| latch (hg_latch) | ss_hot | 0.65 | 3.02 | 30 |
-| rest of the segment | ss_hot | 0.92 | 3.17 | 30 |
-| outside the segment | ss_hot | 0.14 | 3.15 | 30 |
-| all on | ss_hot | 3.65 | 2.77 | 30 |
-| all on, sign-off order | ss_hot | 4.91 | 2.76 | 30 |
-| root-sum-square of the groups | ss_hot | 3.74 | - | - |
-| groups' shifts summed by sample | ss_hot | 3.65 | 2.76 | 30 |
+| pair MPA, MPB | tt | 3.76 | 2.89 | 30 |
+| samplers MSA, MSB | tt | 0.95 | 3.36 | 30 |
+| dummies MDA, MDB | tt | 0.94 | 3.32 | 30 |
+| latch (hg_latch) | tt | 0.93 | 3.22 | 30 |
+| rest of the segment | tt | 0.99 | 3.33 | 30 |
+| outside the segment | tt | 0.09 | 3.36 | 30 |
+| all on | tt | 4.02 | 2.72 | 30 |
+| all on, sign-off order | tt | 5.41 | 2.77 | 30 |
+| root-sum-square of the groups | tt | 4.22 | - | - |
+| groups' shifts summed by sample | tt | 4.05 | 2.60 | 30 |
+| pair MPA, MPB | ss_hot | 3.89 | 3.26 | 30 |
+| samplers MSA, MSB | ss_hot | 0.85 | 3.59 | 30 |
+| dummies MDA, MDB | ss_hot | 0.95 | 3.55 | 30 |
+| latch (hg_latch) | ss_hot | 0.72 | 3.48 | 30 |
+| rest of the segment | ss_hot | 1.09 | 3.70 | 30 |
+| outside the segment | ss_hot | 0.16 | 3.62 | 30 |
+| all on | ss_hot | 4.18 | 3.12 | 30 |
+| all on, sign-off order | ss_hot | 5.66 | 3.15 | 30 |
+| root-sum-square of the groups | ss_hot | 4.30 | - | - |
+| groups' shifts summed by sample | ss_hot | 4.20 | 3.08 | 30 |
