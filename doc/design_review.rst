@@ -263,7 +263,7 @@ The change that stores the pair's offset in every frame on a correction pair was
    * - S1
      - The stored correction remembers the previous decision. The latch's decision and precharge kicks on the pair outputs have not settled when the switches open, and the gates are released 5 to 8 mV apart after a one and after a zero. The offset after a one less the offset after a zero is +4.4 mV at tt and +6.7 mV at ss_hot, against -2.8 and -2.5 mV for today's segment, and at ss_cold it builds over several frames to +5.3 mV after four ones.
      - blocking
-     - The precharge moved to (k + 3.5)T (LCK = LEN and PHL and PHB), 1.5 bits before the release, with the switch of S2. On the schematic the difference was then -2.75, +0.25 and +0.75 mV at tt, ss_cold and ss_hot after four forced decisions. Extracted, the pair outputs do not settle from the decision's kick within the 2 ns that both samplers track at ss_cold, the gates were released 5.5 mV apart over the pattern, and the link bench's smallest latch-input difference was 0.49 mV (38.7 mV for today's segment) with 5 of 9 mismatch samples failing. An equalizer, a wider switch and a later storage window, tried on edited copies of the extracted netlists, gave at most 15.1 mV. Not fixed: the change was not kept.
+     - The precharge moved to (k + 3.5)T (LCK = LEN and PHL and PHB), 1.5 bits before the release, with the switch of S2. On the schematic the difference was then -2.75, +0.25 and +0.75 mV at tt, ss_cold and ss_hot after four forced decisions. Extracted, the pair outputs do not settle from the decision's kick within the 2 ns that both samplers track at ss_cold, the gates were released with a difference spread by 7.7 mV (sigma over the frames) on the pattern, and the link bench's smallest latch-input difference was 0.49 mV (38.7 mV for today's segment) with 6 of 10 mismatch samples failing. An equalizer, a wider switch and a later storage window, tried on edited copies of the extracted netlists, gave at most 15.1 mV. Not fixed: the change was not kept.
      - History deck (fifth frame bisected after four forced ones and four forced zeros) at tt, ss_cold and ss_hot; link bench at ss_cold and ss_hot, extracted, with 10 mismatch samples each.
    * - S2
      - The pfet_01v8 2/0.15 storage switch is in subthreshold at ss_cold: |V_th| is 1.00 V with its well on VDD against 0.87 V at its terminals, so it conducts 0.65 uS on average over the window, and the loop takes about 100 ns where the window is 2 ns.

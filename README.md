@@ -23,21 +23,21 @@ hourglass-receiver is an optical receiver front-end macro for SKY130, built from
 
 ## Results
 
-The figures below are from the run of .ci/run in a clean clone on 2026-12-21 at commit 69b42a4. Every segment is simulated extracted (hg_core for segment 0 with the input node, hg_segment for segments 1 to 4), and the other blocks are schematics with estimated wire loads; signoff labels such a run "on the schematic" because some cells have no layout. The worst corner is given; the datasheet has each corner. The wake's acquisition changed hg_bias, hg_comp and hg_filter, so every fixed-seed mismatch sample draws differently from the runs before it (design notes, offset sigma within the sampling error).
+The figures below are from the run of .ci/run in a clean clone on 2026-12-21 at commit 49f541e. Every segment is simulated extracted (hg_core for segment 0 with the input node, hg_segment for segments 1 to 4), and the other blocks are schematics with estimated wire loads; signoff labels such a run "on the schematic" because some cells have no layout. The worst corner is given; the datasheet has each corner. The wake's acquisition changed hg_bias, hg_comp and hg_filter, so every fixed-seed mismatch sample draws differently from the runs before it (design notes, offset sigma within the sampling error).
 
 | row of the specification | limit | figure | where | status |
 |---|---|---|---|---|
 | bit errors, 40-bit pattern, typical | 0 | 0 | tt | met |
 | bit errors, 40-bit pattern, every corner | 0 | 0 | all five corners | met |
 | bit errors, every mismatch sample at 1.62 V slow, 0 C and 100 C | 0 | 2 | ss_cold sample 1 (5 of 20 samples fail) | missed, pending |
-| offset sigma of one segment | 4 mV | 4.88 mV | tt, 30 samples, extracted segment (3.51 mV on the draws before the change, 4.25 mV pooled) | missed, pending |
+| offset sigma of one segment | 4 mV | 5.41 mV | tt, 30 samples, extracted segment, node step midway between the holds (4.88 mV with the earlier step) | missed, pending |
 | power-down release to the first correct bit with dvalid high | 1000 ns | 398.5 ns | all five corners (data correct from 230.5 to 232.9 ns) | met |
 | power-down current | 2 uA | 0.39 uA | ff_hot, with the routed sequencer and PH0 running | met |
 | active power | 3.5 mW | 2.55 mW | tt | met |
 | servo phase margin | 50 deg | 65.8 deg | ss_cold | met |
-| swing for BER 1e-12 with three sigmas of offset (model) | 18 uA | not measured | ss_hot sample 20 gives no value; the other 29 samples give 40.1 uA (15.1 uA without mismatch, make model at f88b8c8) | missed, pending |
+| swing for BER 1e-12 with three sigmas of offset (model) | 18 uA | not measured | ss_hot sample 20 gives no value; the other 29 samples give 38.6 uA (16.1 uA without mismatch, make model at b3fdd39) | missed, pending |
 | bathtub opening (model, stretch) | 0.25 UI | -0.31 UI | tt, mean less three sigmas of 12 samples | missed, gates nothing |
-| model agreement on the latch-input dv of a lone bit | 10 % | 7.8 % | ff_hot (0.02 to 7.8 % over the corners) | met |
+| model agreement on the latch-input dv of a lone bit | 10 % | 7.6 % | ff_hot (0.5 to 7.6 % over the corners) | met |
 | sequencer, failed checks against its model | 0 | 0 | RTL in Icarus | met |
 | sequencer, unknown outputs after reset | 0 | 0 | RTL in Icarus | met |
 | sequencer, routing DRC and antenna violations | 0 | 0 | stock flow, sky130hd | met |
@@ -46,11 +46,24 @@ The figures below are from the run of .ci/run in a clean clone on 2026-12-21 at 
 
 hg_segment (5463 um2) and hg_core (5556 um2) are drawn by layout/hg_segment.tcl and layout/hg_core.tcl, and `signoff run signoff/hg_core.toml` ends SIGNOFF PASS: no DRC error in either deck, a layout-versus-schematic match for both cells, its own row (no wrong decision on a 6 mV node step of either sign at tt, ss_cold and ff_hot, extracted layout) and the crossed-drains fault caught by LVS.
 
-The project's own rows: the smallest latch-input difference of any bit is 30.8 to 46.2 mV over the corners against 11 mV (met); the node's mean over the last pass stays within 24.2 mV of VREF in every mismatch sample against 50 mV (met); on waking the data is right 165.3 to 167.7 ns before dvalid rises at the five corners and at least 59.7 ns before it in five mismatch samples at ss_cold, against 40 ns, and with the light around 0.5 of I_nom at ff_hot and 1.5 of I_nom at ss_cold the wake reads 398.5 ns with the data right 166.9 ns before dvalid (all met); the segment's gain at 0.9 V of node falls by 25.7 % at ss_cold against 10 % (pending); the transfer is 0.81 to 0.84 against 0.9 to 1.1 and the systematic offset +0.6 to +3.6 mV against 1 mV (both pending).
+The project's own rows: the smallest latch-input difference of any bit is 30.8 to 46.2 mV over the corners against 11 mV (met); the node's mean over the last pass stays within 24.2 mV of VREF in every mismatch sample against 50 mV (met); on waking the data is right 165.3 to 167.7 ns before dvalid rises at the five corners and at least 59.7 ns before it in five mismatch samples at ss_cold, against 40 ns, and with the light around 0.5 of I_nom at ff_hot and 1.5 of I_nom at ss_cold the wake reads 398.5 ns with the data right 166.9 ns before dvalid (all met); the segment's gain at 0.9 V of node falls by 33.3 % at ss_cold against 10 % (pending); the transfer is 0.66 to 0.84 against 0.9 to 1.1 and the systematic offset +0.6 to +4.6 mV against 1 mV (both pending), all three with the node step midway between the holds.
 
 signoff/pending lists what is open, and CI prints it. The six rows of the specification and the project that are missed have their attempts recorded in doc/design_notes.md: errors_mismatch, offset_sigma, transfer, offset_systematic and gain_range rest on the five attempts at the offset and mismatch rows, the fifth being the pair's offset stored in every frame, which was drawn and failed extracted, and swing_ber rests on the same five attempts, because its figure is set by the segment's offset sigma (the budget of the swing row in the design notes, and the datasheet's model section).
 
-CPU time of the whole run at 69b42a4 was 93.5 CPU-minutes (user and system time of .ci/run) and 14.3 minutes on 8 cores, and the run at aa34520, whose figures are the same, took 93.0 CPU-minutes and 14.5 minutes; the runs at 2906775 and 78a18fb, before the wake's acquisition, took 180.8 and 179.1 CPU-minutes, with a link run at about 2.8 CPU-minutes against about 1 minute in this run. From the span of each run's files: wake 30.3 min for 10 runs (five corners and five mismatch samples at ss_cold, 2.6 to 4.1 min each), wake_low 3.1 min, wake_high 2.5 min, link 24.7 min for 25 runs, model 17.9 min for 42 samples, offset 5.2 min for 35 runs, agree 3.2 min for 5 runs, pd 1.3 min, seq_flow 1.2 min (the stock flow on two threads), and range, servo and seq_tb under 1 min together; the three faults took 98 s of wall time. On 2 cores the whole run would take about 50 minutes, an estimate from the CPU time.
+CPU time of the whole run at 49f541e was 75.9 CPU-minutes (user and system time of .ci/run) and 11.9 minutes on 8 cores; the runs at 69b42a4 and aa34520, before the offset and range benches measured their hold instants, took 93.5 and 93.0 CPU-minutes. On 2 cores the whole run would take about 40 minutes, an estimate from the CPU time. The time of each bench, from the span of its runs' files in the run at 49f541e:
+
+| bench | runs | minutes, all runs | minutes, one run |
+|---|---|---|---|
+| wake (five corners, five samples at ss_cold) | 10 | 23.5 | 2.1 to 3.1 |
+| link (five corners, ten samples each at ss_cold and ss_hot) | 25 | 20.8 | 0.8 to 0.9 |
+| model (tt, ss_hot, 30 samples at ss_hot, 12 at tt) | 42 | 15.1 | 0.3 to 0.4 |
+| wake_low and wake_high | 2 | 4.6 | 2.1 to 2.5 |
+| offset (five corners, 30 samples at tt) | 35 | 4.3 | 0.1 |
+| agree | 5 | 2.3 | 0.4 to 0.5 |
+| pd, seq_flow | 2 | 1.8 | 0.9 |
+| range, servo, seq_tb | 8 | under 0.3 | |
+
+The three faults of the channel took 86 s of wall time.
 
 ## Use
 

@@ -143,28 +143,28 @@ The tracking time constant sits at or near the fit's lower bound of 2 ps at ever
 
 The agree bench runs a short pattern on the whole channel (extracted segments) and in the model with the same corner's parameters, and compares the latch-input difference of a lone one taken by segment 0, whose parameters the model takes.
 
-| corner | lone one, model (mV) | lone one, transistors (mV) | error (%) | lone one in segment 2, error (%) | last bit of a 5-bit run, error (%) |
-|---|---|---|---|---|---|
-| tt | 76.5 | 77.1 | 0.77 | 0.27 | 5.3 |
-| ss_cold | 71.2 | 70.2 | 1.5 | 8.4 | 29.9 |
-| ss_hot | 70.6 | 67.5 | 4.7 | 2.1 | 9.8 |
-| ff_cold | 72.5 | 72.5 | 0.02 | 3.8 | 11.6 |
-| ff_hot | 61.8 | 67.0 | 7.8 | 1.9 | 8.1 |
+| corner | lone one, model (mV) | lone one, transistors (mV) | error (%) |
+|---|---|---|---|
+| tt | 75.9 | 77.1 | 1.5 |
+| ss_cold | 65.5 | 70.2 | 6.6 |
+| ss_hot | 66.1 | 67.5 | 2.1 |
+| ff_cold | 72.9 | 72.5 | 0.5 |
+| ff_hot | 61.9 | 67.0 | 7.6 |
 
-These are from the CI run described under Results. The lone bit agrees within the specification's 10 % at every corner. Bit by bit over the 40-bit pattern without mismatch the model and the link bench differ by 13.3 mV rms and at most 36.9 mV at ss_hot (11.4 and 32.2 mV at tt), and they do not find the same worst bit, but their smallest latch inputs agree: 45.9 mV in the model against 44.2 mV on the link bench at ss_hot, and 50.6 against 46.1 mV at tt (make model and the CI run).
+These are from the CI run described under Results, with the core deck's step 0.2 ns after A's measured crossing (design notes). The lone bit agrees within the specification's 10 % at every corner. Bit by bit over the 40-bit pattern without mismatch the model and the link bench differ by 13.3 mV rms and at most 36.9 mV at ss_hot (11.4 and 32.2 mV at tt), and they do not find the same worst bit, but their smallest latch inputs agree: 45.9 mV in the model against 44.2 mV on the link bench at ss_hot, and 50.6 against 46.1 mV at tt (make model and the CI run).
 
 | figure (model) | value | run |
 |---|---|---|
-| swing for BER 1e-12, mean plus three sigmas of 30 mismatch samples, ss_hot | not measured: sample 20 gives no value (window fit, design notes); the other 29 samples give 40.1 uA (limit 18 uA, missed) | CI |
-| swing for BER 1e-12 over those 29 samples | 4.5 to 33.1 uA, mean 17.1 uA, sigma 7.7 uA | CI |
-| signed offset over those 29 samples | mean +3.2 mV, sigma 4.5 mV | CI |
+| swing for BER 1e-12, mean plus three sigmas of 30 mismatch samples, ss_hot | not measured: sample 20 gives no value (window fit, design notes); the other 29 samples give 38.6 uA (limit 18 uA, missed) | CI |
+| swing for BER 1e-12 over those 29 samples, each in its own worse polarity | 12.8 to 35.1 uA, mean 19.5 uA, sigma 6.4 uA | CI |
+| signed offset over those 29 samples | mean +3.4 mV, sigma 4.7 mV | CI |
 | swing for BER 1e-12 over 30 samples of the draws before the wake's acquisition | 36.9 uA, with an offset sigma of 4.0 mV | CI at 2906775 |
 | swing for BER 1e-12 without mismatch, ss_hot and tt | 16.1 and 13.7 uA | make model at b3fdd39 |
 | swing for BER 1e-10 without mismatch, ss_hot and tt | 15.0 and 12.5 uA | make model at b3fdd39 |
 | bathtub opening at 1e-12, 20 uA, mean less three sigmas of 12 samples, tt (stretch) | -0.31 UI (goal 0.25 UI); the samples give 0 to 0.55 UI | CI |
 | bathtub opening without mismatch at 1e-12 and 1e-9, tt | 0.50 and 0.56 UI | make model at b3fdd39 |
 
-Each sample's offset is its own, from the bisection on the drawn core with mismatch, less the still node's step from the bank, and it spreads with a sigma of 4.5 mV at ss_hot in this run (4.0 mV on the earlier draws), against 4.9 mV on the offset bench at tt (3.5 mV on the earlier draws). At about 1.7 uA of swing for each mV of offset, three sigmas of offset take the swing from about 15 uA to 37 to 40 uA. The model's BER curves are steep, so the swing for 1e-10 lies only about 1 uA below the swing for 1e-12.
+Each sample's offset is its own, from the bisection on the drawn core with mismatch, less the still node's step from the bank, and it spreads with a sigma of 4.7 mV at ss_hot in this run, against 5.4 mV on the offset bench at tt. Each sample's swing is that of the polarity its own offset makes worse. At about 1.7 uA of swing for each mV of offset, three sigmas of offset take the swing from about 16 uA to 37 to 39 uA. The model's BER curves are steep, so the swing for 1e-10 lies only about 1 uA below the swing for 1e-12.
 
 Roth et al., "An Optical Interconnect Transceiver at 1550 nm Using Low-Voltage Electroabsorption Modulators Directly Integrated to CMOS" (Table I of section IV, for the front end of section III-C), quote a sensitivity of -19.4 dBm of on-off power difference at 1.2 Gb/s for an estimated BER of 1e-10 and a bit timing margin of 0.63 UI at 1e-9. At an assumed photodiode responsivity of 1 A/W, which the reference does not give, -19.4 dBm is about 11.5 uA of swing, against 12.5 uA for this channel at tt without mismatch. The timing margin compares with the model's 0.56 UI at 1e-9 and tt without mismatch. Both of this channel's figures are without mismatch, while the reference's are measured on one chip with its own detector and clock recovery.
 
@@ -176,7 +176,7 @@ Roth et al., "An Optical Interconnect Transceiver at 1550 nm Using Low-Voltage E
 
 ## Results
 
-Every segment is simulated extracted (hg_core for segment 0, hg_segment for segments 1 to 4), and the other blocks are schematics with the estimated wire loads of hg_rx. The figures are from the run of .ci/run in a clean clone on 2026-12-21 at commit 69b42a4, without mismatch unless a row says otherwise. The link bench judges the last of three passes of the 40-bit pattern.
+Every segment is simulated extracted (hg_core for segment 0, hg_segment for segments 1 to 4), and the other blocks are schematics with the estimated wire loads of hg_rx. The figures are from the run of .ci/run in a clean clone on 2026-12-21 at commit 49f541e, without mismatch unless a row says otherwise. The link bench judges the last of three passes of the 40-bit pattern.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -189,9 +189,9 @@ Every segment is simulated extracted (hg_core for segment 0, hg_segment for segm
 | latch input of a lone bit after a 5-bit run (link), mV | 73.5 | 68.4 | 64.5 | 67.6 | 62.8 |
 | worst bit's held gate difference over its node step (link) | 0.45 | 0.29 | 0.42 | 0.45 | 0.48 |
 | hold delay, phase crossing to GA at half supply (link), ps | 334 | 489 | 486 | 261 | 288 |
-| systematic input-referred offset (offset), mV | +3.1 | +3.6 | +3.1 | +1.1 | +0.6 |
-| node-to-pair transfer (offset) | 0.83 | 0.81 | 0.84 | 0.83 | 0.84 |
-| gain at 0.9 V of node against 1.0 V (range), % | | -25.7 | -5.9 | | |
+| systematic input-referred offset (offset, node step midway between the holds), mV | +3.4 | +4.6 | +3.6 | +1.1 | +0.6 |
+| node-to-pair transfer at the latch instant (offset) | 0.78 | 0.66 | 0.79 | 0.81 | 0.84 |
+| gain at 0.9 V of node against 1.0 V (range), % | | -33.3 | -11.2 | | |
 | wake time, release to the first correct bit with dvalid high (wake, release at 18 ns), ns | 398.5 | 398.5 | 398.5 | 398.5 | 398.5 |
 | data time, release to the first bit of the correct stretch (wake), ns | 230.5 | 232.9 | 232.9 | 230.5 | 230.5 |
 | data right before dvalid rises (wake), ns | 167.7 | 165.3 | 165.3 | 167.7 | 167.7 |
@@ -210,7 +210,7 @@ Every segment is simulated extracted (hg_core for segment 0, hg_segment for segm
 | figure with mismatch (link, 10 samples each at ss_cold and ss_hot; offset, 30 samples at tt) | value |
 |---|---|
 | offset sigma by device group, tt and ss_hot, 30 samples each (make offset-split on commit b3fdd39, doc/offset_split.md) | pair 3.76 and 3.89 mV, samplers 0.95 and 0.85 mV, dummies 0.94 and 0.95 mV, latch 0.93 and 0.72 mV, the rest of the segment 0.99 and 1.09 mV, all on 4.02 and 4.18 mV |
-| offset sigma of one segment | 4.88 mV (3.51 mV on the draws before the wake's acquisition) |
+| offset sigma of one segment | 5.41 mV (4.88 mV with the offset bench's earlier step at 4.55 to 4.65 ns) |
 | samples with bit errors | 5 of 20 (ss_cold samples 1, 4, 6 and 9; ss_hot sample 1), 1 or 2 bits each |
 | largest distance of the node's mean from VREF | 24.2 mV |
 

@@ -45,7 +45,7 @@ Referred to the node, the worst bit's margin is the smallest latch-input differe
 | 3 | as 2, with the dummies in their own well on VDD and the tail at 68 uA | 4.55 mV | 1 sample fails at ss_cold (2 bits); the gain at 0.9 V of node falls by 27 % at ss_cold |
 | 4 | as 3, with samplers 3.0/0.15, dummies 1.5/0.15 and the pair 8/0.5 | 3.24 mV | 3 samples fail (1, 2 and 1 bits) |
 | 4, drawn | segment of attempt 4 drawn and extracted in all five positions, with the wider clock chains and the gate-line trim (notes on the extracted core) | 3.51 mV | 8 samples fail (1 or 2 bits); CI run at de4f26a |
-| 5 | attempt 4 with the pair's offset stored in every frame on a correction pair (entry below), drawn and extracted | 2.34 mV (schematic) | schematic: none of 10 at ss_hot or ss_cold; extracted: 5 of 9 fail at ss_cold |
+| 5 | attempt 4 with the pair's offset stored in every frame on a correction pair (entry below), drawn and extracted | 2.34 mV (schematic) | schematic: none of 10 at ss_hot or ss_cold; extracted: 6 of 10 fail at ss_cold |
 
 Side runs that were not kept: lvt samplers with the dummies off gave 5.6 mV with a systematic offset of +7.6 mV, and standard-Vt samplers with the dummies off 5.05 mV with +5.6 mV. Attempt 4 meets the offset row, drawn and extracted too; the mismatch row is missed because the worst bit keeps only about 0.45 of a lone bit's latch input, so a segment offset of 2.5 to 3 sigma, which 50 segment draws reach, or the latch's own offset takes the rest. Each re-track still hands C_x times about four bits of history back to the node inside another bit's window, and C_x is mostly the pair's gate. The next step is an offset that does not pass through the pair's threshold, so that the pair's gate and C_x can shrink: storing the pair's output offset while both samplers track, on series capacitors or on current-storing loads. A first try of series capacitors showed the StrongArm's kickback moving the floating latch inputs and, through the capacitors, the pair outputs by up to 1 V at each clock edge, so that change needs its own design and review.
 
@@ -81,7 +81,7 @@ Side runs that were not kept: lvt samplers with the dummies off gave 5.6 mV with
 
 The plan's first form, reviewed before it was built (Review of the stored offset in doc/design_review.rst), carried each decision into the next one. Its standard-Vt switch was in subthreshold at ss_cold, and the latch's precharge came 0.5T before the release, so the correction gates were released holding the decision's and the precharge's kicks. The offset after a one and after a zero differed by 4 to 7 mV against the repeat. The fixes above brought that difference to -2.75 mV at tt, +0.25 at ss_cold and +0.75 at ss_hot, against -2.5 to -4.5 mV for today's segment, using a deck that bisects the fifth frame's decision after four forced ones and after four forced zeros (design runs). On the schematic the storage left 0.50 to 0.55 of a pair offset, because the loop gain of the correction pair on the loads is only 2.1 to 2.2 at the tracking point (.op of one sampling block) and the latch's precharged inputs pull on the outputs while it settles. The offset bench read 2.34 mV over 30 samples at tt, and none of 10 mismatch samples of the link bench at ss_hot or ss_cold made an error. Their smallest latch-input differences were 26.1 and 15.6 mV, against one of 10 failing at ss_hot for today's segment on the schematic.
 
-Drawn and extracted (hg_core SIGNOFF PASS), the channel failed. At ss_cold without mismatch the smallest latch-input difference was 0.49 mV against 38.7 mV for today's extracted segment, and 5 of 9 mismatch samples made errors. At ss_hot none of 10 did, but the smallest differences were 7.1 to 15.7 mV. The correction gates were released 5.5 mV apart (sigma over the frames) on the pattern, because the extracted pair outputs, loaded by the wiring, the storage switch's reach across the cell and the latch's inputs, do not settle from the decision's kick within the 2 ns that both samplers track at ss_cold. Every decision therefore left part of itself in the next frame's correction. On edited copies of the extracted netlists at ss_cold, a 6 um switch gave 7.2 mV, an output equalizer from the re-track to the precharge 11.4 and 15.1 mV, and a storage window opened only after the re-track gave 2 errors. Other forms tried on the schematic: a precharge at (k + 2.5)T left the latch too little time and made 6 errors on the link bench; storing only for the last half bit after an equalizer left 0.65 of the offset, because the outputs had not left the equalized state when the switches opened; storing while the latch holds its decision left +7 mV of systematic offset. Not fixed: the segment of attempt 4 stays, errors_mismatch and offset_sigma stay in signoff/pending, and this is the fifth recorded attempt at swing_ber. Storing the offset at the pair outputs needs an output node that settles within a frame, a lower load resistance with more tail current or a buffer between the pair and the latch, and that is a change with its own budget and review.
+Drawn and extracted (hg_core SIGNOFF PASS), the channel failed. At ss_cold without mismatch the smallest latch-input difference was 0.49 mV against 38.7 mV for today's extracted segment, and 6 of 10 mismatch samples made errors. At ss_hot none of 10 did, but the smallest differences were 7.1 to 15.7 mV. The correction gates were released with a difference that spread by 7.7 mV (sigma over the frames) on the pattern, because the extracted pair outputs, loaded by the wiring, the storage switch's reach across the cell and the latch's inputs, do not settle from the decision's kick within the 2 ns that both samplers track at ss_cold. Every decision therefore left part of itself in the next frame's correction. On edited copies of the extracted netlists at ss_cold, a 6 um switch gave 7.2 mV, an output equalizer from the re-track to the precharge 11.4 and 15.1 mV, and a storage window opened only after the re-track gave 2 errors. Other forms tried on the schematic: a precharge at (k + 2.5)T left the latch too little time and made 6 errors on the link bench; storing only for the last half bit after an equalizer left 0.65 of the offset, because the outputs had not left the equalized state when the switches opened; storing while the latch holds its decision left +7 mV of systematic offset. Not fixed: the segment of attempt 4 stays, errors_mismatch and offset_sigma stay in signoff/pending, and this is the fifth recorded attempt at swing_ber. Storing the offset at the pair outputs needs an output node that settles within a frame, a lower load resistance with more tail current or a buffer between the pair and the latch, and that is a change with its own budget and review.
 
 **Step of the offset bench and of the core deck.** Both decks stepped the node from 4.55 to 4.65 ns, which at the slow corners falls on the A hold of the second frame (GA crosses half supply at 4.59 ns at ss_cold). The offset bench now measures GA's and GB's crossings and centres its step between them, and reads the transfer as LCK crosses half supply rather than at 5.7 ns. On the extracted segment it reads 3.375, 4.625 and 3.625 mV with transfers of 0.784, 0.656 and 0.786 at tt, ss_cold and ss_hot (design runs at b3fdd39), against +2.4 to +3.1 mV and 0.81 to 0.84 with the old step. The lower transfer at ss_cold is the standard-Vt samplers' slow tracking, which a step closer to B's hold exposes. The range bench places its step the same way and reads its gain as the latch fires, and its spread at ss_cold is 33.3 % against 25.7 %. The model's core deck, whose step sets the model's gain, was tried midway too. The lone bit of the agree bench then fell 22 % short of the transistors at ss_cold (9.4 % at tt), and a ramp from A's crossing to B's fell 29.5 % short, because the pair output has less time to settle before the latch fires. The core deck therefore steps 0.2 ns after A's measured crossing, when A has held at every corner, and the agree bench reads 1.5, 6.6, 2.1, 0.5 and 7.6 % at tt, ss_cold, ss_hot, ff_cold and ff_hot (design runs at b3fdd39).
 
