@@ -58,7 +58,7 @@ def print_figures(figures):
         print(f"{name} = {value:.4g}")
 
 
-def model_figures(bits, params, sigma, worse):
+def model_figures(bits, params, sigma):
     """Swing for BER 1e-12 and 1e-10 at this sample's offset in its worse polarity, the
     bathtub's opening at 20 uA pp, at 1e-12 and 1e-9, and the smallest latch-input difference
     of the pattern, which the link bench also prints."""
@@ -108,7 +108,7 @@ def model_main():
     params, hold_delay, core, _, _, still = blocks.measure(env)
     worse = blocks.polarity(env, core["fire_ns"] * 1e-9, still)
     parts = noise(params)
-    figures = model_figures(bits, params, parts["total"], worse)
+    figures = model_figures(bits, params, parts["total"])
     figures["worse_polarity"] = worse
     figures.update(parameter_figures(params, hold_delay, parts))
     save_parameters(env.folder / PARAMETERS, params, worse)
