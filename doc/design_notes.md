@@ -51,7 +51,7 @@ Side runs that were not kept: lvt samplers with the dummies off gave 5.6 mV with
 
 **Offset sigma within the sampling error of its row.** With the wake's acquisition the replica, its feed and the PRE inverter left hg_bias, five transistors in all, and the offset bench, whose hg_bias comes before the core, read 4.88 mV over 30 samples at tt instead of 3.51 mV (CI run at 69b42a4). The segment did not change. The fixed-seed mismatch draws follow the order of the devices in the deck, so every sample of the core drew afresh, and with the old hg_bias the same bench read 3.51 mV again (design run). The two sets of 30 samples are independent estimates of one sigma and pool to 4.25 mV. A set of 30 has a standard error of about 13 %, so the segment of attempt 4 does not meet the specification's 4 mV with margin, and its 3.51 mV was a favourable set. The link bench's mismatch samples drew afresh too, and 5 rather than 8 of 20 make errors. Not fixed: the row stays open in signoff/pending with the attempts above, until the pair's offset no longer reaches the decision.
 
-**Split of the offset by device group.** With the kit's mismatch on one group of the extracted segment at a time (make offset-split on commit b3fdd39, doc/offset_split.md, 30 samples each at tt and ss_hot), the pair gives 3.76 and 3.89 mV of node-referred sigma, the samplers 0.95 and 0.85 mV, the dummies 0.94 and 0.95 mV, the latch 0.93 and 0.72 mV, the rest of the segment (clock gates, tail, cascodes, loads, common-source capacitor) 0.99 and 1.09 mV and the blocks outside the segment 0.09 and 0.16 mV. The groups add in quadrature to 4.22 and 4.30 mV against 4.02 and 4.18 mV with every group on and the same draws. The pair holds about 80 % of the variance, as the kit's threshold term predicts (about 2.7 mV at the gates, over a transfer of 0.78), so storing the pair's offset is the change the split supports. Storage leaves the other groups, about 1.9 mV together. The same split with the offset bench's earlier step at 4.55 to 4.65 ns gave 3.41 and 3.39 mV for the pair and 3.64 and 3.65 mV all on (design run), so the step midway between the holds reads every group about 10 % larger.
+**Split of the offset by device group.** With the kit's mismatch on one group of the extracted segment at a time (make offset-split on commit b3fdd39, doc/offset_split.md, 30 samples each at tt and ss_hot), the pair gives 3.76 and 3.89 mV of node-referred sigma, the samplers 0.95 and 0.85 mV, the dummies 0.94 and 0.95 mV, the latch 0.93 and 0.72 mV, the rest of the segment (clock gates, tail, cascodes, loads, common-source capacitor) 0.99 and 1.09 mV and the blocks outside the segment 0.09 and 0.16 mV. The groups add in quadrature to 4.22 and 4.30 mV against 4.02 and 4.18 mV with every group on and the same draws. The pair holds about 80 % of the variance, as the kit's threshold term predicts (about 2.7 mV at the gates, over a transfer of 0.78), so storing the pair's offset is the change the split supports. Storage leaves the other groups, about 1.9 mV together. The same split with the offset bench's earlier step at 4.55 to 4.65 ns gave 3.41 and 3.39 mV for the pair and 3.64 and 3.65 mV all on (design run on commit 79de783, extracted segment), so the step midway between the holds reads every group about 10 % larger.
 
 **Budget of the swing row.** S_3sigma = K (V_sys + 3 sigma_os + Q sigma_n), with K = 2 C_in / (f_w T) and Q = 7.03 for 1e-12. With C_in 426 fF and f_w 0.63 at ss_hot, K is 1.69 uA per mV. Today's figures (sigma_os 3.95 mV, sigma_n 0.95 mV, V_sys +3.3 mV as the samples' mean) give 36.9 uA, as the model bench printed at 2906775 (make model), and 15.0 uA without mismatch (15.1 uA printed). The table is the budget of the stored offset as planned and as measured (design runs, schematic unless the row says otherwise, ss_hot unless it names a corner).
 
