@@ -93,8 +93,8 @@ Second review
    * - S4
      - D0 to D4 change at (k + 2)T and hold for 5T, so no single PH0 edge captures one frame.
      - risk
-     - Each D_k is captured on the falling edge of its own latch clock PH[k + 2], at (k + 4.5)T, which is 2.5T from either change. The datasheet's port table gives it.
-     - ``link`` and ``wake`` benches decide each bit at that edge.
+     - Each D_k is read at the falling edge of its own latch clock PH[k + 2], which at the slow corners leaves little setup time (S16). The datasheet's Timing section gives it.
+     - ``link`` and ``wake`` benches read each bit at that edge with a level test and no setup time.
    * - S5
      - Mean plus three sigma of offset magnitudes is about 2.6 sigma of offset.
      - erodes
@@ -249,7 +249,7 @@ The review of the drawn channel found that the channel woke correctly only near 
 Review of the stored offset
 ---------------------------
 
-The change that stores the pair's offset in every frame on a correction pair was reviewed before it was built, from the specification, this document, the frame's timing and the change with its budget alone (S1 to S11). Its findings changed the switch, the currents and the latch clock (design notes, attempt 5), and the segment so changed was drawn and simulated extracted, where it failed (S1). The segment of attempt 4 stays. S12 to S15 are the review of the landed channel that came with the change. Figures are from design runs with ``signoff sim`` on one segment or the channel at the corner named, schematic unless the row says extracted.
+The change that stores the pair's offset in every frame on a correction pair was reviewed before it was built, from the specification, this document, the frame's timing and the change with its budget alone (S1 to S11). Its findings changed the switch, the currents and the latch clock (design notes, attempt 5), and the segment so changed was drawn and simulated extracted, where it failed (S1). The segment of attempt 4 stays. S12 to S15 are the review of the landed channel that came with the change, and S16 is a fault of the datasheet. Figures are from design runs with ``signoff sim`` on one segment or the channel at the corner named, schematic unless the row says extracted.
 
 .. list-table::
    :header-rows: 1
@@ -335,3 +335,8 @@ The change that stores the pair's offset in every frame on a correction pair was
      - risk
      - The sequencer's RTL at 79de783 no longer carries the comment (read); the design notes give 0.375 ns; the range bench reads at the measured latch instant.
      - Reading of rtl/hg_seq.sv and doc/design_notes.md; ``range`` at ss_cold.
+   * - S16
+     - The datasheet gave D_k 2.5T of margin at the falling edge of PH[k + 2], but D_k changes late in that phase at slow corners.
+     - risk
+     - Margin withdrawn, load given.
+     - None; the benches read D without setup time.

@@ -31,7 +31,7 @@ The photodiode current charges the input node VIN, and an NMOS sink removes the 
 | PRE | input | high: the Rz-Co node is preset to VREF |
 | ACQ | input | high: the sink is diode-connected through Co, and Rf is cut off the node |
 | LEN | input | low: latch clocks stopped, D0 to D4 forced low |
-| D0 to D4 | output | demultiplexed bits; D_k carries bit 5m + k of the stream |
+| D0 to D4 | output | demultiplexed bits; D_k carries bit 5m + k of the stream. Each drives one standard-cell input, and the timing below holds for that load (the link and wake benches load it with a sky130_fd_sc_hd__buf_2) |
 
 ## Timing
 
@@ -47,7 +47,7 @@ Segment k holds VIN on its A sampler at kT and on its B sampler at (k + 1)T, so 
 
 These delays are from the link bench in the run described under Results.
 
-D_k changes shortly after (k + 2)T, when its latch fires on the rising edge of PH[k + 2], and holds for 5T. It is captured on the falling edge of PH[k + 2] at (k + 4.5)T, which lies 2.5T from either change. No single edge captures all five outputs of one frame.
+D_k changes after (k + 2)T, when its latch fires on the rising edge of PH[k + 2], late in that phase at the slow corners, and holds for 5T. The latch clock lags the phase at the pin through hg_clkin and hg_segclk, and the StrongArm latch, the SR latch and the output gate add a delay that is longest for the smallest decisions. At the slow corners the falling edge of PH[k + 2] therefore comes only just after the change, and with a heavier load on D it comes before D has settled, so that edge leaves a capture register little or no setup time. No single edge captures all five outputs of one frame.
 
 ## Blocks
 
