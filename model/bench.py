@@ -23,6 +23,9 @@ AGREE_OTHER = 2
 AGREE_LONE = 5
 AGREE_RUN_END = 12
 AGREE_START_NS = 16.2
+# the channel's steps: at LCK's half-supply crossing the kickback pulls the pair outputs
+# together at about 1 mV per ps, which 20 ps steps read up to 13 % low
+AGREE_STEP_S = 5e-12
 
 
 def run_of_five_end(bits):
@@ -115,17 +118,22 @@ def model_main():
     return figures
 
 
-def transistor_latch(env, bits, stop_ns):
+def transistor_latch(env, bits, stop_ns, name="agree", step=AGREE_STEP_S):
     """Latch-input difference of each bit of the channel on the transistors, at its latch
-    instant, from the link bench's timing of segment 0."""
+    instant, from the link bench's timing of segment 0; bits after stop_ns give nan."""
     points = stimulus.pwl_points(bits, AGREE_START_NS, 40.0, 20.0)
     light = env.folder / "light_agree.spice"
     light.write_text(stimulus.subcircuit("hg_light", points, 150, "tlight") + "\n")
-    deck = blocks.write_deck(env, "agree", "agree.sp", {"vdd_value": env.vdd, "stop_ns": stop_ns},
+    settings = {"vdd_value": env.vdd, "stop_ns": stop_ns, "latch_step": step}
+    deck = blocks.write_deck(env, name, "agree.sp", settings,
                              includes=["spice/hg_rx.spice", "benches/fixture.spice", light])
+    written = env.folder / "channel.dat"
+    written.unlink(missing_ok=True)
     blocks.run_deck(env, deck, ["t_hold"])
+    data = env.folder / f"{name}.dat"
+    written.replace(data)
     columns = ["vin", "ga0", "lck0", "x0", "x1", "x2", "x3", "x4"]
-    time, waves = link_post.read_wrdata(env.folder / "agree.dat", columns)
+    time, waves = link_post.read_wrdata(data, columns)
     latch_delay = link_post.rising_delay(time, waves["lck0"], env.vdd, link_post.LCK_PHASE_NS)
     latch = []
     for index in range(len(bits)):
@@ -146,8 +154,14 @@ def agree_main():
     model = simulate(AGREE_BITS, params, periodic=False).latch
     last_fire_ns = link_post.bit_times(AGREE_RUN_END + 1)[2]
     transistors = transistor_latch(env, AGREE_BITS, last_fire_ns + 0.5)
+
+    # the lone one again with half the step, which must leave it where it was
+    lone_fire_ns = link_post.bit_times(AGREE_LONE)[2]
+    halved = transistor_latch(env, AGREE_BITS, lone_fire_ns + 0.5, "agree_halved", AGREE_STEP_S / 2)
     figures = {
         "dv_err_pct": error_pct(model[AGREE_LONE], transistors[AGREE_LONE]),
+        "lone_halved_pct": error_pct(transistors[AGREE_LONE], halved[AGREE_LONE]),
+        "lone_halved_mv": halved[AGREE_LONE] * 1e3,
         "run_end_err_pct": error_pct(model[AGREE_RUN_END], transistors[AGREE_RUN_END]),
         "lone_segment2_err_pct": error_pct(model[AGREE_OTHER], transistors[AGREE_OTHER]),
         "lone_model_mv": model[AGREE_LONE] * 1e3,

@@ -32,16 +32,16 @@ cd4 d4 0 2f
 
 .control
 set num_threads=1
-* the runner defines vdd_value and stop_ns after .control
+* the runner defines vdd_value, stop_ns and latch_step after .control
 let half = 0.5 * vdd_value
 let shift = 0
 let stop = stop_ns * 1e-9
-tran 20p 5.2n
+tran $&latch_step 5.2n
 meas tran t_hold when v(xrx.xcore.xseg_ga)=$&half rise=2
 let shift = t_hold - 4.1e-9 - 0.1e-9
 alterparam tlight = $&shift
 reset
-tran 20p $&stop
-wrdata agree.dat v(vin) v(xrx.xcore.xseg_ga) v(xrx.xcore.xseg_lck) v(xrx.xcore.xseg_outp)-v(xrx.xcore.xseg_outn) v(xrx.xseg1.outp)-v(xrx.xseg1.outn) v(xrx.xseg2.outp)-v(xrx.xseg2.outn) v(xrx.xseg3.outp)-v(xrx.xseg3.outn) v(xrx.xseg4.outp)-v(xrx.xseg4.outn)
+tran $&latch_step $&stop
+wrdata channel.dat v(vin) v(xrx.xcore.xseg_ga) v(xrx.xcore.xseg_lck) v(xrx.xcore.xseg_outp)-v(xrx.xcore.xseg_outn) v(xrx.xseg1.outp)-v(xrx.xseg1.outn) v(xrx.xseg2.outp)-v(xrx.xseg2.outn) v(xrx.xseg3.outp)-v(xrx.xseg3.outn) v(xrx.xseg4.outp)-v(xrx.xseg4.outn)
 .endc
 .end
