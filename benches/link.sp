@@ -56,7 +56,9 @@ let hold_delay_ps = (t_hold - 4.1e-9) * 1e12
 print hold_delay_ps
 alterparam tlight = $&shift
 reset
-tran 20p 116n
+* 10 ps steps, as in the model's decks: halved, they moved the smallest latch input by 0.5 mV
+* at ff_cold
+tran 10p 116n
 * third pass of the pattern: the first two let the servo settle from the start of the clocks,
 * which moves the node by about 40 mV, and from the pattern's first runs
 meas tran ivdd avg i(vdd) from=80.2n to=112.2n

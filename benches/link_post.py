@@ -17,7 +17,10 @@ MAX_RUN = 5
 COLUMNS = ["vin", "ga0", "lck0", "d0", "d1", "d2", "d3", "d4", "x0", "x1", "x2", "x3", "x4",
            "g0", "g1", "g2", "g3", "g4"]
 HOLD_DELAY_NS = SAMPLE_NS - PHASE_NS     # phase crossing to A's hold, where nothing is measured
-LCK_PHASE_NS = 2 * BIT_NS + PHASE_NS     # rising crossing of segment 0's latch clock in the first frame
+LCK_PHASE_NS = 2 * BIT_NS + PHASE_NS     # PH2's crossing in the first frame, which fires segment 0's latch
+# the latch instant is LCK's rise through a tenth of the supply, before the latch's tail conducts;
+# at LCK's half-supply crossing the kickback pulls the pair outputs together by about 1 mV per ps
+LATCH_LEVEL = 0.1
 
 
 class BenchError(Exception):
@@ -74,7 +77,7 @@ def run_lengths(bits):
 
 def bit_times(index, hold_delay=HOLD_DELAY_NS, latch_delay=0.0):
     """A and B hold instants, latch instant and capture instant of pattern bit index, in ns;
-    the delays run from the phase crossings to GA and to LCK crossing half supply."""
+    the delays run from the phase crossings to GA crossing half supply and to the latch instant."""
     segment = index % 5
     frame = START_FRAME + index // 5
     start = frame * FRAME_NS + segment * BIT_NS
@@ -85,16 +88,19 @@ def bit_times(index, hold_delay=HOLD_DELAY_NS, latch_delay=0.0):
     return sample_a, sample_a + BIT_NS, latch, capture
 
 
-def rising_delay(time, wave, vdd, phase_ns):
-    """Median delay of the rising half-supply crossings of a once-a-frame clock after its
-    phase crossing at phase_ns plus a whole number of frames; the first frame is skipped."""
-    above = wave > 0.5 * vdd
+def rising_delay(time, wave, vdd, phase_ns, level=0.5):
+    """Median delay of the rising crossings of level times vdd by a once-a-frame clock after
+    its phase crossing at phase_ns plus a whole number of frames; the first frame is skipped."""
+    if not 0 < level < 1:
+        raise BenchError(f"crossing level {level} is not inside the supply")
+    threshold = level * vdd
+    above = wave > threshold
     edges = np.nonzero(~above[:-1] & above[1:])[0]
     delays = []
     for edge in edges:
         t0, t1 = time[edge], time[edge + 1]
         v0, v1 = wave[edge], wave[edge + 1]
-        crossing = t0 + (0.5 * vdd - v0) * (t1 - t0) / (v1 - v0)
+        crossing = t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
         if crossing < FRAME_NS:
             continue
         delays.append((crossing - phase_ns) % FRAME_NS)
@@ -104,6 +110,11 @@ def rising_delay(time, wave, vdd, phase_ns):
     if np.ptp(delays) > BIT_NS:
         raise BenchError("clock edges do not repeat once a frame")
     return float(np.median(delays))
+
+
+def latch_delay(time, lck, vdd):
+    """Delay from PH2's crossing to segment 0's latch instant, once a frame."""
+    return rising_delay(time, lck, vdd, LCK_PHASE_NS, LATCH_LEVEL)
 
 
 def at(time, wave, instant):
@@ -182,8 +193,8 @@ def lone_bits(bits):
 def figures(time, waves, bits, vdd):
     """Errors and latch-input margins for any pattern; node-step figures where the pattern has the bits they need."""
     hold_delay = rising_delay(time, waves["ga0"], vdd, PHASE_NS)
-    latch_delay = rising_delay(time, waves["lck0"], vdd, LCK_PHASE_NS)
-    node, gate, latch = signed_steps(time, waves, bits, hold_delay, latch_delay)
+    fire_delay = latch_delay(time, waves["lck0"], vdd)
+    node, gate, latch = signed_steps(time, waves, bits, hold_delay, fire_delay)
     transfer, transfer_bit = worst_transfer(node, gate)
     ones = [latch[p] for p in latch if bits[p]]
     zeros = [latch[p] for p in latch if not bits[p]]
@@ -195,7 +206,7 @@ def figures(time, waves, bits, vdd):
         "transfer_worst": transfer,
         "transfer_worst_bit": transfer_bit,
         "hold_ps": hold_delay * 1e3,
-        "latch_ps": latch_delay * 1e3,
+        "latch_ps": fire_delay * 1e3,
     }
     lone = lone_bits(bits)
     if lone:

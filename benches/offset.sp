@@ -49,6 +49,7 @@ let hold_down = 0
 let hi = bound
 let step = 0
 let half = 0
+let fire_level = 0
 let middle = 0
 let fire_at = 0
 let step_ns = 0
@@ -57,9 +58,11 @@ let step_ns = 0
 * from 4.55 to 4.65 ns fell on the A hold
 tran 20p 6.2n
 let half = 0.5 * v(vbench)[0]
+* the latch instant, LCK's rise through a tenth of the supply, as LATCH_LEVEL in benches/link_post.py
+let fire_level = 0.1 * v(vbench)[0]
 meas tran t_hold_a when v(xcore.xseg.ga)=$&half rise=2
 meas tran t_hold_b when v(xcore.xseg.gb)=$&half rise=2
-meas tran t_fire when v(xcore.xseg.lck)=$&half rise=2
+meas tran t_fire when v(xcore.xseg.lck)=$&fire_level rise=2
 let middle = (t_hold_a + t_hold_b) / 2
 let fire_at = t_fire
 alterparam tstep = $&middle

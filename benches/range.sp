@@ -47,16 +47,19 @@ let level = 0
 let step = 0
 let diff_up = 0
 let half = 0
+let fire_level = 0
 let middle = 0
 let fire_at = 0
 let stop_at = 0
 
-* step midway between the second frame's hold instants, gain read as the latch fires
+* step midway between the second frame's hold instants, gain read at the latch instant, LCK's
+* rise through a tenth of the supply, as LATCH_LEVEL in benches/link_post.py
 tran 20p 6.2n
 let half = 0.5 * v(vdd)[0]
+let fire_level = 0.1 * v(vdd)[0]
 meas tran t_hold_a when v(xcore.xseg.ga)=$&half rise=2
 meas tran t_hold_b when v(xcore.xseg.gb)=$&half rise=2
-meas tran t_fire when v(xcore.xseg.lck)=$&half rise=2
+meas tran t_fire when v(xcore.xseg.lck)=$&fire_level rise=2
 let middle = (t_hold_a + t_hold_b) / 2
 let fire_at = t_fire
 let stop_at = t_fire + 20e-12

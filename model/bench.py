@@ -23,9 +23,6 @@ AGREE_OTHER = 2
 AGREE_LONE = 5
 AGREE_RUN_END = 12
 AGREE_START_NS = 16.2
-# the channel's steps: at LCK's half-supply crossing the kickback pulls the pair outputs
-# together at about 1 mV per ps, which 20 ps steps read up to 13 % low
-AGREE_STEP_S = 5e-12
 
 
 def run_of_five_end(bits):
@@ -118,7 +115,7 @@ def model_main():
     return figures
 
 
-def transistor_latch(env, bits, stop_ns, name="agree", step=AGREE_STEP_S):
+def transistor_latch(env, bits, stop_ns, name="agree", step=blocks.LATCH_STEP_S):
     """Latch-input difference of each bit of the channel on the transistors, at its latch
     instant, from the link bench's timing of segment 0; bits after stop_ns give nan."""
     points = stimulus.pwl_points(bits, AGREE_START_NS, 40.0, 20.0)
@@ -134,7 +131,7 @@ def transistor_latch(env, bits, stop_ns, name="agree", step=AGREE_STEP_S):
     written.replace(data)
     columns = ["vin", "ga0", "lck0", "x0", "x1", "x2", "x3", "x4"]
     time, waves = link_post.read_wrdata(data, columns)
-    latch_delay = link_post.rising_delay(time, waves["lck0"], env.vdd, link_post.LCK_PHASE_NS)
+    latch_delay = link_post.latch_delay(time, waves["lck0"], env.vdd)
     latch = []
     for index in range(len(bits)):
         fire = link_post.bit_times(index, latch_delay=latch_delay)[2]
@@ -157,7 +154,7 @@ def agree_main():
 
     # the lone one again with half the step, which must leave it where it was
     lone_fire_ns = link_post.bit_times(AGREE_LONE)[2]
-    halved = transistor_latch(env, AGREE_BITS, lone_fire_ns + 0.5, "agree_halved", AGREE_STEP_S / 2)
+    halved = transistor_latch(env, AGREE_BITS, lone_fire_ns + 0.5, "agree_halved", blocks.LATCH_STEP_S / 2)
     figures = {
         "dv_err_pct": error_pct(model[AGREE_LONE], transistors[AGREE_LONE]),
         "lone_halved_pct": error_pct(transistors[AGREE_LONE], halved[AGREE_LONE]),

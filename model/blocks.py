@@ -17,6 +17,9 @@ FIGURE = re.compile(r"^(?:[a-z]+[0-9]*\.)?([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)
 
 PHASE_S = 0.1e-9
 FRAME_S = 4e-9
+# transient steps of the runs read at the latch instant: halved, they move the channel's lone one
+# by 0.3 % or less, and 20 ps steps read it 1.2 % low at ff_cold
+LATCH_STEP_S = 10e-12
 
 
 @dataclass(frozen=True)
@@ -218,7 +221,7 @@ def bank_figures(time, waves, placed, vdd):
     hold = crossing(time, waves["ga0"], vdd / 2, placed - 0.3e-9)
     if abs(hold - placed) > 0.2e-9:
         raise ModelError(f"A holds {(hold - placed) * 1e12:.0f} ps from where the light was placed")
-    fire = crossing(time, waves["lck0"], vdd / 2, hold)
+    fire = crossing(time, waves["lck0"], link_post.LATCH_LEVEL * vdd, hold)
     figures = {"bank_hold_ns": hold * 1e9, "bank_late_ps": (hold - placed) * 1e12, "bank_fire_ns": fire * 1e9}
     for frame, name in enumerate(BANK_FRAMES):
         instant = fire + frame * FRAME_NS * 1e-9
@@ -344,8 +347,8 @@ def bank_run(env, core, header):
     placed = core["hold_a_ns"] * 1e-9
     light.write_text(bank_subcircuit(light_points(bank_light(b_after_a)), placed) + "\n")
     stop_ns = core["fire_ns"] + (len(BANK_FRAMES) - 1) * FRAME_NS + 0.3
-    deck = write_deck(env, "bank", "bank.sp", {"vdd_value": env.vdd, "stop_ns": stop_ns}, header=header,
-                      includes=["benches/fixture.spice", light])
+    settings = {"vdd_value": env.vdd, "stop_ns": stop_ns, "latch_step": LATCH_STEP_S}
+    deck = write_deck(env, "bank", "bank.sp", settings, header=header, includes=["benches/fixture.spice", light])
     _, time, waves = run_table(env, deck, [], "bank.dat", BANK_COLUMNS)
     return bank_figures(time, waves, placed, env.vdd)
 
@@ -357,7 +360,7 @@ def measure(env, bisection_steps=4):
     deck draws its own mismatch, so the bank runs without it, and the core's steps are run
     again without it for the bank's still node to be set against."""
     settings = {"vdd_value": env.vdd, "transfer_runs": 1, "bisection_steps": bisection_steps, "fire_given": 0,
-                "center_given": 0}
+                "center_given": 0, "latch_level": link_post.LATCH_LEVEL, "latch_step": LATCH_STEP_S}
     core_deck = write_deck(env, "core", "core.sp", settings, includes=["benches/fixture.spice"])
     core = run_deck(env, core_deck, CORE_FIGURES)
     node = node_run(env)
@@ -380,7 +383,7 @@ def polarity(env, fire, center):
     center that stands for a still node in the channel (the bank's latch input on a still
     node less the core's, over the gain)."""
     settings = {"vdd_value": env.vdd, "transfer_runs": 0, "bisection_steps": 1, "fire_given": fire,
-                "center_given": center}
+                "center_given": center, "latch_level": link_post.LATCH_LEVEL, "latch_step": LATCH_STEP_S}
     deck = write_deck(env, "polarity", "core.sp", settings, header=nominal_header(env),
                       includes=["benches/fixture.spice"])
     return worse_polarity(run_deck(env, deck, ["offset_lo_mv", "offset_hi_mv", "center_mv"]))

@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -10,15 +13,17 @@ VDD = 1.8
 
 
 def clock(time, first_ns, high_ns):
-    """A once-a-frame clock, rising at first_ns plus whole frames, 50 ps edges."""
-    phase = np.mod(time - first_ns, link_post.FRAME_NS)
+    """A once-a-frame clock crossing half supply upwards at first_ns plus whole frames, with
+    linear 50 ps edges, so that it crosses a tenth of the supply 20 ps earlier."""
+    frame = link_post.FRAME_NS
+    phase = np.mod(time - first_ns + frame / 2, frame) - frame / 2
     rise = np.clip(phase / 0.05 + 0.5, 0.0, 1.0)
     fall = np.clip((high_ns - phase) / 0.05 + 0.5, 0.0, 1.0)
     return VDD * np.minimum(rise, fall)
 
 
 def synthetic(bits, cin_ff=300.0, flip=(), shift_bits=0, end_ns=116.0, dvalid_ns=None, run_scale=None,
-              transfer=0.9, gate_scale=None, latch_scale=None, hold_delay=0.1, latch_delay=0.0):
+              transfer=0.9, gate_scale=None, latch_scale=None, hold_delay=0.1, latch_delay=0.2, kick=1.0):
     """Waveforms of an ideal channel: the node integrates the light, aligned to the hold instants,
     and D_k holds its bit from the latch instant."""
     time = np.arange(0.0, end_ns, 0.005)
@@ -54,6 +59,8 @@ def synthetic(bits, cin_ff=300.0, flip=(), shift_bits=0, end_ns=116.0, dvalid_ns
         if latch_scale and index % count in latch_scale:
             latch_value *= latch_scale[index % count]
         waves[f"x{segment}"][window] = latch_value
+        # the latch's kickback shrinks its input from the clock's half-supply crossing on
+        waves[f"x{segment}"][(time >= latch) & (time < latch + 3.2)] = kick * latch_value
         sample_a, sample_b, _, _ = link_post.bit_times(index, hold_delay, latch_delay)
         held = transfer * (np.interp(sample_b, time, vin) - np.interp(sample_a, time, vin))
         if gate_scale and index % count in gate_scale:
@@ -266,9 +273,27 @@ def test_hold_and_latch_delays_are_measured(bits, hold_delay, latch_delay):
     time, waves = synthetic(bits, hold_delay=hold_delay, latch_delay=latch_delay)
     result = link_post.figures(time, waves, bits, VDD)
     assert result["hold_ps"] == pytest.approx(hold_delay * 1e3, abs=3)
-    assert result["latch_ps"] == pytest.approx(latch_delay * 1e3, abs=3)
+    assert result["latch_ps"] == pytest.approx(latch_delay * 1e3 - 20, abs=3)
     assert result["cin_ff"] == pytest.approx(300.0, rel=0.02)
     assert result["transfer_worst"] == pytest.approx(0.9, rel=0.02)
+
+
+@pytest.mark.parametrize("kick", [0.3, 1.5])
+def test_latch_input_is_read_before_the_kickback(bits, kick):
+    # read at LCK's half-supply crossing, the latch margin would be 15 or 75 mV
+    time, waves = synthetic(bits, kick=kick)
+    result = link_post.figures(time, waves, bits, VDD)
+    assert result["dvlatch_min_mv"] == pytest.approx(50.0, rel=0.01)
+    assert result["latch_ps"] == pytest.approx(180.0, abs=3)
+
+
+@pytest.mark.parametrize("deck", ["benches/offset.sp", "benches/range.sp", "model/decks/core.sp"])
+def test_decks_read_at_the_same_latch_level(deck):
+    text = (Path(__file__).resolve().parents[1] / deck).read_text()
+    levels = re.findall(r"^let fire_level = ([0-9.]+|latch_level) \*", text, re.M)
+    assert levels
+    assert all(level == "latch_level" or float(level) == link_post.LATCH_LEVEL for level in levels)
+    assert re.search(r"lck\)=\$&fire_level rise", text) and not re.search(r"lck\)=\$&half", text)
 
 
 def test_light_read_at_the_wrong_instants_is_seen(bits):

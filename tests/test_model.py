@@ -274,7 +274,9 @@ def bank_waves(hold, fire, gates, latches, zeros):
     """Waveforms of a bank run that hold each frame's figures for 0.4 ns round its latch instant."""
     time = np.arange(0, 30e-9, 10e-12)
     waves = {name: np.zeros_like(time) for name in blocks.BANK_COLUMNS}
-    waves["lck0"] = np.where(np.mod(time - fire, 4e-9) < 1e-9, 1.8, 0.0)
+    # LCK crosses half supply at fire on a linear 50 ps edge, so a tenth of it 20 ps earlier
+    phase = np.mod(time - fire + 2e-9, 4e-9) - 2e-9
+    waves["lck0"] = 1.8 * np.clip(np.minimum(phase / 50e-12 + 0.5, (1e-9 - phase) / 50e-12 + 0.5), 0.0, 1.0)
     waves["lck0"][time < 1e-9] = 0.0
     waves["ga0"] = np.where(np.mod(time - hold, 4e-9) < 2e-9, 1.8, 0.0)
     waves["ga0"][time < 1e-9] = 0.0
@@ -295,7 +297,7 @@ def test_bank_figures_read_each_frame_at_its_latch_instant():
     time, waves = bank_waves(4.45e-9, 5.9e-9, gates, latches, zeros)
     figures = blocks.bank_figures(time, waves, 4.43e-9, 1.8)
     assert figures["bank_late_ps"] == pytest.approx(20, abs=6)
-    assert figures["bank_fire_ns"] == pytest.approx(5.9, abs=0.011)
+    assert figures["bank_fire_ns"] == pytest.approx(5.88, abs=0.002)
     assert [figures[f"{name}_gate_mv"] for name in blocks.BANK_FRAMES] == pytest.approx([1e3 * g for g in gates])
     assert [figures[f"{name}_latch_mv"] for name in blocks.BANK_FRAMES] == pytest.approx([1e3 * v for v in latches])
     assert [figures[f"zero{k}_mv"] for k in range(5)] == pytest.approx([1e3 * z for z in zeros])

@@ -46,10 +46,10 @@ vg vg 0 0
 
 .control
 set num_threads=1
-* the runner defines vdd_value and stop_ns after .control; the light's pieces sit at
+* the runner defines vdd_value, stop_ns and latch_step after .control; the light's pieces sit at
 * whole frames after segment 0's A hold of the second frame in the core deck
 let stop = stop_ns * 1e-9
-tran 20p $&stop
+tran $&latch_step $&stop
 wrdata bank.dat v(vin) v(xcore.xseg_ga) v(xcore.xseg_lck) v(xcore.xseg_xsample_hb)-v(xcore.xseg_xsample_ha) v(xcore.xseg_outp)-v(xcore.xseg_outn) v(xseg1.outp)-v(xseg1.outn) v(xseg2.outp)-v(xseg2.outn) v(xseg3.outp)-v(xseg3.outn) v(xseg4.outp)-v(xseg4.outn)
 .endc
 .end

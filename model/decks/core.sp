@@ -31,9 +31,10 @@ cload d 0 2f
 
 .control
 set num_threads=1
-* the runner defines vdd_value, transfer_runs, bisection_steps, fire_given and center_given
-* after .control
+* the runner defines vdd_value, transfer_runs, bisection_steps, fire_given, center_given,
+* latch_level and latch_step after .control
 let half = 0.5 * vdd_value
+let fire_level = latch_level * vdd_value
 let step_mv = 10
 let step_v = 10e-3
 let hold_a = 0
@@ -77,21 +78,21 @@ end
 * lone bit then falls 22 % short of the channel's at ss_cold
 alterparam dv = 0
 reset
-tran 20p 5.6n
+tran $&latch_step 5.6n
 meas tran t_place_a when v(xcore.xseg_ga)=$&half rise=2
 let placed = t_place_a + 0.2e-9
 let step_ns = placed * 1e9
 alterparam tstep = $&placed
 
-* steps of both signs well inside the bit: hold instants, transfer, gain and re-track charge
-* (a run without them takes fire from the runner)
+* steps of both signs well inside the bit: hold instants, transfer, gain at the latch instant
+* and re-track charge (a run without them takes fire from the runner)
 if transfer_runs > 0
   alterparam dv = $&step_v
   reset
-  tran 20p 7.3n
+  tran $&latch_step 7.3n
   meas tran t_hold_a when v(xcore.xseg_ga)=$&half rise=2
   meas tran t_hold_b when v(xcore.xseg_gb)=$&half rise=2
-  meas tran t_fire when v(xcore.xseg_lck)=$&half rise=2
+  meas tran t_fire when v(xcore.xseg_lck)=$&fire_level rise=2
   meas tran t_retrack when v(xcore.xseg_ga)=$&half fall=2
   let hold_a = t_hold_a
   let hold_b = t_hold_b
@@ -115,7 +116,7 @@ if transfer_runs > 0
   let step_v = -10e-3
   alterparam dv = $&step_v
   reset
-  tran 20p 7.3n
+  tran $&latch_step 7.3n
   meas tran gate_b find v(xcore.xseg_xsample_hb) at=$&fire
   meas tran gate_a find v(xcore.xseg_xsample_ha) at=$&fire
   meas tran latch_p find v(xcore.xseg_outp) at=$&fire
