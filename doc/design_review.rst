@@ -249,7 +249,7 @@ The review of the drawn channel found that the channel woke correctly only near 
 Review of the stored offset
 ---------------------------
 
-The change that stores the pair's offset in every frame on a correction pair was reviewed before it was built, from the specification, this document, the frame's timing and the change with its budget alone (S1 to S11). Its findings changed the switch, the currents and the latch clock (design notes, attempt 5), and the segment so changed was drawn and simulated extracted, where it failed (S1). The segment of attempt 4 stays. S12 to S15 are the review of the landed channel that came with the change, and S16 is a fault of the datasheet. Figures are from design runs with ``signoff sim`` on one segment or the channel at the corner named, schematic unless the row says extracted.
+The change that stores the pair's offset in every frame on a correction pair was reviewed before it was built, from the specification, this document, the frame's timing and the change with its budget alone (S1 to S11). Its findings changed the switch, the currents and the latch clock (design notes, attempt 5), and the segment so changed was drawn and simulated extracted, where it failed (S1). The segment of attempt 4 stays. S12 to S15 are the review of the landed channel that came with the change, S16 is a fault of the datasheet and S17 one of the latch instant. Figures are from design runs with ``signoff sim`` on one segment or the channel at the corner named, schematic unless the row says extracted.
 
 .. list-table::
    :header-rows: 1
@@ -318,8 +318,8 @@ The change that stores the pair's offset in every frame on a correction pair was
    * - S12
      - The offset bench and the model's core deck stepped the node from 4.55 to 4.65 ns, which at ss_cold and ss_hot falls on the A hold of the second frame (GA crosses half supply at 4.59 ns); held, HA followed 0.175 of the step.
      - risk
-     - The offset and range benches measure GA's and GB's crossings, step midway between them and read at LCK's crossing. The core deck, whose step sets the model's gain, steps 0.2 ns after A's crossing: stepped midway, the model's lone bit fell 22 % short of the transistors at ss_cold. How the figures moved is in the design notes.
-     - ``offset`` and ``range`` at tt, ss_cold and ss_hot; ``agree`` at the five corners (1.5 to 7.6 %).
+     - The offset and range benches measure GA's and GB's crossings, step midway between them and read at the latch instant (S17). The core deck, whose step sets the model's gain, steps 0.2 ns after A's crossing: stepped midway, the model's lone bit fell 22 % short of the transistors at ss_cold. How the figures moved is in the design notes.
+     - ``offset`` and ``range`` at tt, ss_cold and ss_hot; ``agree`` at the five corners.
    * - S13
      - Poly resistors were said to make no noise in .noise, so the pair's noise would leave out its loads and the sink's term Rz's noise on VG.
      - erodes
@@ -340,3 +340,8 @@ The change that stores the pair's offset in every frame on a correction pair was
      - risk
      - Margin withdrawn, load given.
      - None; the benches read D without setup time.
+   * - S17
+     - Channel and model read the latch input at LCK's half-supply crossing in 20 ps steps, on the kickback; resolved, the model missed 13 % at ff.
+     - blocking
+     - Latch instant before the tail conducts, 10 ps steps.
+     - ``model_agreement``, ``agree_step``.

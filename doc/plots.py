@@ -147,17 +147,19 @@ def last_pass(bits, params):
 
 def ber_plot(run, nominal, output):
     bits = link_post.read_pattern("tests/cases/pattern40.txt")
-    swings = np.linspace(4e-6, 30e-6, 200)
+    swings = np.linspace(4e-6, 40e-6, 200)
     figure, axes = plt.subplots(figsize=(6, 3.6))
     crossing = []
-    for index, (params, worse) in enumerate(model_runs(run, nominal, "ss_hot")):
+    for index, (params, _) in enumerate(model_runs(run, nominal, "ss_hot")):
         sigma = channel.noise(params)["total"]
         step = last_pass(bits, params)
+        # each sample in the polarity that its own offset makes worse, as the model bench takes it
+        worse = max((1, -1), key=lambda polarity: channel.swing_for(1e-12, step, bits, polarity, params.offset, sigma))
         rate = channel.worst_bit_rate(swings, step, bits, worse, params.offset, sigma)
         axes.semilogy(swings * 1e6, rate, color="black" if index == 0 else "grey",
                       linewidth=1.2 if index == 0 else 0.4)
         if index:
-            crossing.append(channel.swing_for(1e-12, step, bits, worse, params.offset, sigma))
+            crossing.append(channel.swing_either(1e-12, step, bits, params.offset, sigma))
     three_sigma = np.mean(crossing) + 3 * np.std(crossing, ddof=1)
     axes.axhline(1e-12, color="grey", linewidth=0.5)
     axes.axvline(18, color="red", linewidth=0.6)

@@ -23,7 +23,7 @@ hourglass-receiver is an optical receiver front-end macro for SKY130, built from
 
 ## Results
 
-The figures below are from the run of .ci/run in a clean clone on 2026-12-21 at commit 49f541e. Every segment is simulated extracted (hg_core for segment 0 with the input node, hg_segment for segments 1 to 4), and the other blocks are schematics with estimated wire loads; signoff labels such a run "on the schematic" because some cells have no layout. The worst corner is given; the datasheet has each corner. The wake's acquisition changed hg_bias, hg_comp and hg_filter, so every fixed-seed mismatch sample draws differently from the runs before it (design notes, offset sigma within the sampling error).
+The figures below are from the run of .ci/run in a clean clone on 2026-12-21 at commit 79d10b0. Every segment is simulated extracted (hg_core for segment 0 with the input node, hg_segment for segments 1 to 4), and the other blocks are schematics with estimated wire loads; signoff labels such a run "on the schematic" because some cells have no layout. The worst corner is given; the datasheet has each corner. The wake's acquisition changed hg_bias, hg_comp and hg_filter, so every fixed-seed mismatch sample draws differently from the runs before it (design notes, offset sigma within the sampling error).
 
 | row of the specification | limit | figure | where | status |
 |---|---|---|---|---|
@@ -35,9 +35,9 @@ The figures below are from the run of .ci/run in a clean clone on 2026-12-21 at 
 | power-down current | 2 uA | 0.39 uA | ff_hot, with the routed sequencer and PH0 running | met |
 | active power | 3.5 mW | 2.55 mW | tt | met |
 | servo phase margin | 50 deg | 65.8 deg | ss_cold | met |
-| swing for BER 1e-12 with three sigmas of offset (model) | 18 uA | not measured | ss_hot sample 20 gives no value; the other 29 samples give 38.6 uA (16.1 uA without mismatch, make model at b3fdd39) | missed, pending |
+| swing for BER 1e-12 with three sigmas of offset (model) | 18 uA | 37.9 uA | ss_hot, mean plus three sigmas of 30 samples (16.9 uA without mismatch, make model at 79d10b0) | missed, pending |
 | bathtub opening (model, stretch) | 0.25 UI | -0.31 UI | tt, mean less three sigmas of 12 samples | missed, gates nothing |
-| model agreement on the latch-input dv of a lone bit | 10 % | 7.6 % | ff_hot (0.5 to 7.6 % over the corners) | met |
+| model agreement on the latch-input dv of a lone bit | 10 % | 9.1 % | ss_cold (0.3 to 9.1 % over the corners, channel and model read at the latch instant in 10 ps steps) | met |
 | sequencer, failed checks against its model | 0 | 0 | RTL in Icarus | met |
 | sequencer, unknown outputs after reset | 0 | 0 | RTL in Icarus | met |
 | sequencer, routing DRC and antenna violations | 0 | 0 | stock flow, sky130hd | met |
@@ -46,32 +46,32 @@ The figures below are from the run of .ci/run in a clean clone on 2026-12-21 at 
 
 hg_segment (5463 um2) and hg_core (5556 um2) are drawn by layout/hg_segment.tcl and layout/hg_core.tcl, and `signoff run signoff/hg_core.toml` ends SIGNOFF PASS: no DRC error in either deck, a layout-versus-schematic match for both cells, its own row (no wrong decision on a 6 mV node step of either sign at tt, ss_cold and ff_hot, extracted layout) and the crossed-drains fault caught by LVS.
 
-The project's own rows: the smallest latch-input difference of any bit is 30.8 to 46.2 mV over the corners against 11 mV (met); the node's mean over the last pass stays within 24.2 mV of VREF in every mismatch sample against 50 mV (met); on waking the data is right 165.3 to 167.7 ns before dvalid rises at the five corners and at least 59.7 ns before it in five mismatch samples at ss_cold, against 40 ns, and with the light around 0.5 of I_nom at ff_hot and 1.5 of I_nom at ss_cold the wake reads 398.5 ns with the data right 166.9 ns before dvalid (all met); the segment's gain at 0.9 V of node falls by 33.3 % at ss_cold against 10 % (pending); the transfer is 0.66 to 0.84 against 0.9 to 1.1 and the systematic offset +0.6 to +4.6 mV against 1 mV (both pending), all three with the node step midway between the holds.
+The project's own rows: the smallest latch-input difference of any bit is 32.2 to 46.2 mV over the corners against 11 mV (met); halving the agree bench's step moves the channel's lone one by 0.08 to 0.26 % against 1 % (met); the node's mean over the last pass stays within 24.2 mV of VREF in every mismatch sample against 50 mV (met); on waking the data is right 165.3 to 167.7 ns before dvalid rises at the five corners and at least 59.7 ns before it in five mismatch samples at ss_cold, against 40 ns, and with the light around 0.5 of I_nom at ff_hot and 1.5 of I_nom at ss_cold the wake reads 398.5 ns with the data right 166.9 ns before dvalid (all met); the segment's gain at 0.9 V of node falls by 33.5 % at ss_cold against 10 % (pending); the transfer is 0.66 to 0.84 against 0.9 to 1.1 and the systematic offset +0.6 to +4.6 mV against 1 mV (both pending), all three with the node step midway between the holds.
 
 signoff/pending lists what is open, and CI prints it. The six rows of the specification and the project that are missed have their attempts recorded in doc/design_notes.md: errors_mismatch, offset_sigma, transfer, offset_systematic and gain_range rest on the five attempts at the offset and mismatch rows, the fifth being the pair's offset stored in every frame, which was drawn and failed extracted, and swing_ber rests on the same five attempts, because its figure is set by the segment's offset sigma (the budget of the swing row in the design notes, and the datasheet's model section).
 
-CPU time of the whole run at 49f541e was 75.9 CPU-minutes (user and system time of .ci/run) and 11.9 minutes on 8 cores; the runs at 69b42a4 and aa34520, before the offset and range benches measured their hold instants, took 93.5 and 93.0 CPU-minutes. On 2 cores the whole run would take about 40 minutes, an estimate from the CPU time. The time of each bench, from the span of its runs' files in the run at 49f541e:
+CPU time of the whole run at 79d10b0 was 398.6 CPU-minutes (user and system time of .ci/run) and 66.0 minutes on 8 cores, on a machine (2.0 GHz Xeon) that runs the benches about 4.1 times slower than the machine of the run at 49f541e, which took 75.9 CPU-minutes and 11.9 minutes. The link, model and agree benches of 49f541e, run at one corner each beside those of 79d10b0 on the same machine, took 184, 85 and 136 s against 264, 122 and 289 s, so the 10 ps steps at the latch instant and the agree bench's run at half the step add about 85 of the 398.6 CPU-minutes (the agree bench runs again in the clamp_wide fault). On the earlier machine the whole run would take about 96 CPU-minutes, or about 50 minutes on 2 cores. On 2 cores of the machine of this run it would take about 200 minutes, and with the benches before the change about 160 minutes. The time of each bench, from the span of its runs' files in the run at 79d10b0:
 
 | bench | runs | minutes, all runs | minutes, one run |
 |---|---|---|---|
-| wake (five corners, five samples at ss_cold) | 10 | 23.5 | 2.1 to 3.1 |
-| link (five corners, ten samples each at ss_cold and ss_hot) | 25 | 20.8 | 0.8 to 0.9 |
-| model (tt, ss_hot, 30 samples at ss_hot, 12 at tt) | 42 | 15.1 | 0.3 to 0.4 |
-| wake_low and wake_high | 2 | 4.6 | 2.1 to 2.5 |
-| offset (five corners, 30 samples at tt) | 35 | 4.3 | 0.1 |
-| agree | 5 | 2.3 | 0.4 to 0.5 |
-| pd, seq_flow | 2 | 1.8 | 0.9 |
-| range, servo, seq_tb | 8 | under 0.3 | |
+| wake (five corners, five samples at ss_cold) | 10 | 122.2 | 10.5 to 14.5 |
+| link (five corners, ten samples each at ss_cold and ss_hot) | 25 | 103.2 | 3.3 to 5.0 |
+| model (tt, ss_hot, 30 samples at ss_hot, 12 at tt) | 42 | 79.1 | 1.6 to 2.2 |
+| agree (the channel in 10 ps steps, and again in 5 ps steps up to the lone one) | 5 | 25.0 | 4.8 to 5.2 |
+| wake_low and wake_high | 2 | 24.9 | 11.3 to 13.6 |
+| offset (five corners, 30 samples at tt) | 35 | 12.9 | 0.3 to 0.4 |
+| pd, seq_flow | 2 | 7.6 | 2.7 to 4.9 |
+| range, servo, seq_tb | 8 | 1.0 | |
 
-The three faults of the channel took 86 s of wall time.
+The three faults of the channel took 768 s of wall time.
 
 ## Use
 
-`make` netlists the cells, draws the layouts and runs the link bench at tt on the extracted segments without mismatch samples, which took 3.1 minutes in a fresh clone on 2026-12-20 and prints the bit errors, the power, the smallest latch-input difference and the measured hold delay. `make test` runs what CI runs: it builds every netlist, the layouts of hg_segment and hg_core, the sequencer and the stimuli from source, runs the unit tests of the project's measurements, among them those of the sequencer's bench and flow scripts, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
+`make` netlists the cells, draws the layouts and runs the link bench at tt on the extracted segments without mismatch samples, which took 264 s on the machine of the run above (2026-12-21, the build not counted), and prints the bit errors, the power, the smallest latch-input difference and the measured hold delay. `make test` runs what CI runs: it builds every netlist, the layouts of hg_segment and hg_core, the sequencer and the stimuli from source, runs the unit tests of the project's measurements, among them those of the sequencer's bench and flow scripts, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
 Longer runs are make targets whose results are recorded in doc/: `make crossed` runs the short benches at the crossed corners of the specification's ranges (corners/crossed.toml, doc/crossed_corners.md), `make servo-step` applies a step of average photocurrent to the channel (doc/servo_step.md), `make wake-sweep` runs the wake bench at averages from 0.5 to 1.5 of the nominal photocurrent at the five corners and with five mismatch samples at ss_hot (doc/wake_sweep.md), `make acquire-sweep` runs the acquire bench, the servo's blocks through a wake with the segments as a capacitor, with the acquisition ending at eight places in the pattern (doc/acquire_sweep.md), and `make offset-split` runs the offset bench with the kit's mismatch on one device group of the extracted segment at a time, 30 samples each at tt and ss_hot (doc/offset_split.md, about 1.3 CPU-hours). `make model` runs the model bench at tt and ss_hot and the agree bench at the five corners without mismatch, as a quick look while designing; both benches run in CI with their samples. `make seq-netlist` reruns the stock flow and rewrites spice/hg_seq_routed.spice, which the seq_flow bench compares with its own run. `make layout` writes the layouts under build/layout/, and `make layout-png` the pictures in doc/.
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with the SKY130 kit under `$PDK_ROOT`, xschem, ngspice, Magic, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD and Yosys, and Python 3 with numpy, scipy and pytest. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not met yet and every part not built yet.
+The project needs `signoff`, the sign-off command installed on the design machines, together with the SKY130 kit under `$PDK_ROOT`, xschem, ngspice, Magic, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD and Yosys, and Python 3 with numpy, scipy and pytest (matplotlib for `make plots`). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not met yet and every part not built yet.
 
 ## Layout of the project
 

@@ -39,10 +39,10 @@ Segment k holds VIN on its A sampler at kT and on its B sampler at (k + 1)T, so 
 
 | corner | delay from the phase crossing to GA at half supply (link, extracted segments) |
 |---|---|
-| tt | 334 ps |
+| tt | 335 ps |
 | ss_cold | 489 ps |
 | ss_hot | 486 ps |
-| ff_cold | 261 ps |
+| ff_cold | 262 ps |
 | ff_hot | 288 ps |
 
 These delays are from the link bench in the run described under Results.
@@ -118,55 +118,57 @@ Every segment of the channel is simulated extracted: hg_core for segment 0 and h
 
 ## Model
 
-The Python model in model/ predicts every bit of a pattern from its history. The light less the sink's current integrates on C_in, and each sampler follows the node with its tracking time constant and holds an aperture before its gate crosses half supply. A segment that re-tracks hands back its hold capacitance times the lag of what it held, and that step lands in another segment's window. The held difference reaches the latch through the node-to-latch gain, on top of the latch input of a still node. The servo takes its share of the light through the loop of g_ms, g_ota, the filter, Rz, Co and C_eff, which gives the wander after long runs. Each decision sees kT/C of the hold capacitance, shot noise of the photocurrent, the node's noise (the sink, its gate through Rz, Co and the filter, and the OTA, from .noise of the node with the servo closed, weighted as the difference of two samples a bit apart) and the pair's and the latch's input-referred noise. The last two are estimates from .noise, because ngspice has no periodic noise analysis: the pair's at its tracking operating point, and the latch's for its input pair at the start of integration, weighted over the 42 ps that the pair integrates at tt (make model on commit f88b8c8, schematic latch). The BER of a bit is the Gaussian tail of its margin against the sample's signed offset, and each sample's swing for a BER is that of the worst bit of the polarity that its own offset makes worse.
+The Python model in model/ predicts every bit of a pattern from its history. The light less the sink's current integrates on C_in, and each sampler follows the node with its tracking time constant and holds an aperture before its gate crosses half supply. A segment that re-tracks hands back its hold capacitance times the lag of what it held, and that step lands in another segment's window. The held difference reaches the latch through the node-to-latch gain, on top of the latch input of a still node. The servo takes its share of the light through the loop of g_ms, g_ota, the filter, Rz, Co and C_eff, which gives the wander after long runs. Each decision sees kT/C of the hold capacitance, shot noise of the photocurrent, the node's noise (the sink, its gate through Rz, Co and the filter, and the OTA, from .noise of the node with the servo closed, weighted as the difference of two samples a bit apart) and the pair's and the latch's input-referred noise. The last two are estimates from .noise, because ngspice has no periodic noise analysis: the pair's at its tracking operating point, and the latch's for its input pair at the start of integration, weighted over the 41 ps that the pair integrates at tt (make model on commit 79d10b0, schematic latch). The BER of a bit is the Gaussian tail of its margin against the sample's signed offset, and each sample's swing for a BER is that of the worst bit of the polarity that its own offset makes worse.
 
 Every parameter comes from block runs at the corner and sample being judged (the model bench): the drawn core with its node held by a source gives the gain, the transfer, the hold and re-track charge and, in mismatch samples, the signed offset by bisection. The node with the servo closed gives C_eff, the loop and the node's noise. The five drawn segments on a node that light charges (the bank deck) give the latch input of a still node and the window's shares. The latch on its own gives its noise. The bank and the core's steps for the still node run without mismatch, because each deck draws its own.
 
-The parameters at tt and ss_hot without mismatch (model bench, the runs of `make model` on commit b3fdd39; the drawn core and segments extracted, the latch, the node and the servo's blocks as schematics):
+Every latch-input figure, of the model's decks and of the channel, is read at the latch instant, where segment 0's LCK rises through a tenth of the supply. The latch's tail does not conduct yet, so the pair's output difference is still free of the kickback, which at LCK's half-supply crossing already pulls it down by about 1 mV per ps at ff_cold. Every run read there takes steps of at most 10 ps.
+
+The parameters at tt and ss_hot without mismatch (model bench, the runs of `make model` on commit 79d10b0; the drawn core and segments extracted, the latch, the node and the servo's blocks as schematics):
 
 | parameter | tt | ss_hot |
 |---|---|---|
-| C_in, node less four re-tracking sides, fF | 427.1 | 434.3 |
+| C_in, node less four re-tracking sides, fF | 426.7 | 434.4 |
 | C_eff seen by the servo, fF | 469.3 | 493.7 |
-| hold capacitance seen at re-track, fF | 22.0 | 26.8 |
-| tracking time constant, ps | 3.6 | 2.0 |
-| A and B hold ahead of their gate crossings, ps | -22 and 84 | 30 and 82 |
-| node-to-pair transfer | 0.829 | 0.835 |
-| node-to-latch-input gain | 4.84 | 4.73 |
-| latch input on a still node (bank), mV | -7.6 | -13.5 |
-| offset, node-referred, mV | +1.07 | +2.36 |
-| noise of one decision, node-referred, uV rms | 985 | 1005 |
-| of which kT/C, shot, node (sink, its gate and the servo) | 740, 168, 245 | 743, 165, 248 |
-| of which pair and latch (estimates from .noise) | 526, 242 | 582, 177 |
+| hold capacitance seen at re-track, fF | 22.3 | 26.7 |
+| tracking time constant, ps | 2.0 | 2.4 |
+| A and B hold ahead of their gate crossings, ps | -13 and 80 | 29 and 81 |
+| node-to-pair transfer | 0.828 | 0.836 |
+| node-to-latch-input gain | 5.14 | 4.61 |
+| latch input on a still node (bank), mV | -5.0 | -10.3 |
+| offset, node-referred, mV | +1.48 | +2.74 |
+| noise of one decision, node-referred, uV rms | 968 | 1014 |
+| of which kT/C, shot, node (sink, its gate and the servo) | 737, 168, 245 | 743, 165, 248 |
+| of which pair and latch (estimates from .noise) | 495, 244 | 597, 178 |
 
-The tracking time constant sits at or near the fit's lower bound of 2 ps at every corner (2.0 to 4.1 ps, agree bench in the run described under Results), so the apertures carry the window (design notes).
+The tracking time constant sits at or near the fit's lower bound of 2 ps at every corner (2.0 to 3.5 ps, agree bench in the run described under Results), so the apertures carry the window (design notes).
 
 The agree bench runs a short pattern on the whole channel (extracted segments) and in the model with the same corner's parameters, and compares the latch-input difference of a lone one taken by segment 0, whose parameters the model takes.
 
-| corner | lone one, model (mV) | lone one, transistors (mV) | error (%) |
-|---|---|---|---|
-| tt | 75.9 | 77.1 | 1.5 |
-| ss_cold | 65.5 | 70.2 | 6.6 |
-| ss_hot | 66.1 | 67.5 | 2.1 |
-| ff_cold | 72.9 | 72.5 | 0.5 |
-| ff_hot | 61.9 | 67.0 | 7.6 |
+| corner | lone one, model (mV) | lone one, transistors (mV) | error (%) | transistors in 5 ps steps, change (%) |
+|---|---|---|---|---|
+| tt | 84.8 | 85.1 | 0.3 | 0.08 |
+| ss_cold | 64.1 | 70.5 | 9.1 | 0.17 |
+| ss_hot | 67.1 | 67.8 | 1.0 | 0.14 |
+| ff_cold | 91.1 | 93.4 | 2.4 | 0.21 |
+| ff_hot | 77.9 | 82.5 | 5.6 | 0.26 |
 
-These are from the CI run described under Results, with the core deck's step 0.2 ns after A's measured crossing (design notes). The lone bit agrees within the specification's 10 % at every corner. Bit by bit over the 40-bit pattern without mismatch the model and the link bench differ by 13.3 mV rms and at most 36.9 mV at ss_hot (11.4 and 32.2 mV at tt), and they do not find the same worst bit, but their smallest latch inputs agree: 45.9 mV in the model against 44.2 mV on the link bench at ss_hot, and 50.6 against 46.1 mV at tt (make model and the CI run).
+These are from the CI run described under Results. The channel and the model's decks run in 10 ps steps, and the last column compares the channel's lone one with a second run in 5 ps steps. The core deck steps its node 0.2 ns after A's measured crossing (design notes). The lone bit agrees within the specification's 10 % at every corner, most narrowly at ss_cold, where the window fit puts both holds about 110 ps ahead of their gate crossings. Bit by bit over the 40-bit pattern without mismatch the model and the link bench differ by 10.3 mV rms and at most 29.1 mV at ss_hot (11.4 and 32.4 mV at tt), and they do not find the same worst bit. Their smallest latch inputs agree at ss_hot, 43.7 mV in the model against 44.0 mV on the link bench, while at tt the model's is 56.8 mV against 46.2 mV (make model at 79d10b0 and the CI run).
 
 | figure (model) | value | run |
 |---|---|---|
-| swing for BER 1e-12, mean plus three sigmas of 30 mismatch samples, ss_hot | not measured: sample 20 gives no value (window fit, design notes); the other 29 samples give 38.6 uA (limit 18 uA, missed) | CI |
-| swing for BER 1e-12 over those 29 samples, each in its own worse polarity | 12.8 to 35.1 uA, mean 19.5 uA, sigma 6.4 uA | CI |
-| signed offset over those 29 samples | mean +3.4 mV, sigma 4.7 mV | CI |
+| swing for BER 1e-12, mean plus three sigmas of 30 mismatch samples, ss_hot | 37.9 uA (limit 18 uA, missed) | CI |
+| swing for BER 1e-12 over those 30 samples, each in its own worse polarity | 12.4 to 34.9 uA, mean 19.2 uA, sigma 6.2 uA | CI |
+| signed offset over those 30 samples | mean +3.1 mV, sigma 4.6 mV | CI |
 | swing for BER 1e-12 over 30 samples of the draws before the wake's acquisition | 36.9 uA, with an offset sigma of 4.0 mV | CI at 2906775 |
-| swing for BER 1e-12 without mismatch, ss_hot and tt | 16.1 and 13.7 uA | make model at b3fdd39 |
-| swing for BER 1e-10 without mismatch, ss_hot and tt | 15.0 and 12.5 uA | make model at b3fdd39 |
+| swing for BER 1e-12 without mismatch, ss_hot and tt | 16.9 and 13.8 uA | make model at 79d10b0 |
+| swing for BER 1e-10 without mismatch, ss_hot and tt | 15.7 and 12.7 uA | make model at 79d10b0 |
 | bathtub opening at 1e-12, 20 uA, mean less three sigmas of 12 samples, tt (stretch) | -0.31 UI (goal 0.25 UI); the samples give 0 to 0.55 UI | CI |
-| bathtub opening without mismatch at 1e-12 and 1e-9, tt | 0.50 and 0.56 UI | make model at b3fdd39 |
+| bathtub opening without mismatch at 1e-12 and 1e-9, tt | 0.48 and 0.54 UI | make model at 79d10b0 |
 
-Each sample's offset is its own, from the bisection on the drawn core with mismatch, less the still node's step from the bank, and it spreads with a sigma of 4.7 mV at ss_hot in this run, against 5.4 mV on the offset bench at tt. Each sample's swing is that of the polarity its own offset makes worse. At about 1.7 uA of swing for each mV of offset, three sigmas of offset take the swing from about 16 uA to 37 to 39 uA. The model's BER curves are steep, so the swing for 1e-10 lies only about 1 uA below the swing for 1e-12.
+Each sample's offset is its own, from the bisection on the drawn core with mismatch, less the still node's step from the bank, and it spreads with a sigma of 4.6 mV at ss_hot in this run, against 5.4 mV on the offset bench at tt. Each sample's swing is that of the polarity its own offset makes worse. At about 1.7 uA of swing for each mV of offset, three sigmas of offset take the swing from about 17 uA to about 38 uA. The model's BER curves are steep, so the swing for 1e-10 lies only about 1 uA below the swing for 1e-12.
 
-Roth et al., "An Optical Interconnect Transceiver at 1550 nm Using Low-Voltage Electroabsorption Modulators Directly Integrated to CMOS" (Table I of section IV, for the front end of section III-C), quote a sensitivity of -19.4 dBm of on-off power difference at 1.2 Gb/s for an estimated BER of 1e-10 and a bit timing margin of 0.63 UI at 1e-9. At an assumed photodiode responsivity of 1 A/W, which the reference does not give, -19.4 dBm is about 11.5 uA of swing, against 12.5 uA for this channel at tt without mismatch. The timing margin compares with the model's 0.56 UI at 1e-9 and tt without mismatch. Both of this channel's figures are without mismatch, while the reference's are measured on one chip with its own detector and clock recovery.
+Roth et al., "An Optical Interconnect Transceiver at 1550 nm Using Low-Voltage Electroabsorption Modulators Directly Integrated to CMOS" (Table I of section IV, for the front end of section III-C), quote a sensitivity of -19.4 dBm of on-off power difference at 1.2 Gb/s for an estimated BER of 1e-10 and a bit timing margin of 0.63 UI at 1e-9. At an assumed photodiode responsivity of 1 A/W, which the reference does not give, -19.4 dBm is about 11.5 uA of swing, against 12.7 uA for this channel at tt without mismatch. The timing margin compares with the model's 0.54 UI at 1e-9 and tt without mismatch. Both of this channel's figures are without mismatch, while the reference's are measured on one chip with its own detector and clock recovery.
 
 ![BER against swing at ss_hot](ber_swing.png)
 
@@ -176,22 +178,22 @@ Roth et al., "An Optical Interconnect Transceiver at 1550 nm Using Low-Voltage E
 
 ## Results
 
-Every segment is simulated extracted (hg_core for segment 0, hg_segment for segments 1 to 4), and the other blocks are schematics with the estimated wire loads of hg_rx. The figures are from the run of .ci/run in a clean clone on 2026-12-21 at commit 49f541e, without mismatch unless a row says otherwise. The link bench judges the last of three passes of the 40-bit pattern.
+Every segment is simulated extracted (hg_core for segment 0, hg_segment for segments 1 to 4), and the other blocks are schematics with the estimated wire loads of hg_rx. The figures are from the run of .ci/run in a clean clone on 2026-12-21 at commit 79d10b0, without mismatch unless a row says otherwise. The link bench judges the last of three passes of the 40-bit pattern in 10 ps steps, and reads the latch inputs at the latch instant defined under Model.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | bit errors, 40-bit pattern (link) | 0 | 0 | 0 | 0 | 0 |
-| active power (link), mW | 2.55 | 2.08 | 2.11 | 3.06 | 3.15 |
-| C_in from the lone bits (link), fF | 419 | 388 | 419 | 425 | 434 |
-| node step of a lone bit after a 5-bit run (link), mV | 16.9 | 18.2 | 17.2 | 16.7 | 16.4 |
-| smallest latch-input difference at the latch instant, ones (link), mV | 47.6 | 38.7 | 42.2 | 47.4 | 40.1 |
-| smallest latch-input difference at the latch instant, zeros (link), mV | 46.2 | 39.2 | 51.8 | 32.3 | 30.8 |
-| latch input of a lone bit after a 5-bit run (link), mV | 73.5 | 68.4 | 64.5 | 67.6 | 62.8 |
-| worst bit's held gate difference over its node step (link) | 0.45 | 0.29 | 0.42 | 0.45 | 0.48 |
-| hold delay, phase crossing to GA at half supply (link), ps | 334 | 489 | 486 | 261 | 288 |
+| active power (link), mW | 2.55 | 2.08 | 2.11 | 3.05 | 3.14 |
+| C_in from the lone bits (link), fF | 418 | 387 | 418 | 425 | 434 |
+| node step of a lone bit after a 5-bit run (link), mV | 17.0 | 18.2 | 17.2 | 16.7 | 16.4 |
+| smallest latch-input difference at the latch instant, ones (link), mV | 54.0 | 39.9 | 44.0 | 59.0 | 50.0 |
+| smallest latch-input difference at the latch instant, zeros (link), mV | 46.2 | 34.4 | 47.2 | 34.0 | 32.2 |
+| latch input of a lone bit after a 5-bit run (link), mV | 81.1 | 68.0 | 64.4 | 83.8 | 77.4 |
+| worst bit's held gate difference over its node step (link) | 0.43 | 0.29 | 0.40 | 0.48 | 0.51 |
+| hold delay, phase crossing to GA at half supply (link), ps | 335 | 489 | 486 | 262 | 288 |
 | systematic input-referred offset (offset, node step midway between the holds), mV | +3.4 | +4.6 | +3.6 | +1.1 | +0.6 |
-| node-to-pair transfer at the latch instant (offset) | 0.78 | 0.66 | 0.79 | 0.81 | 0.84 |
-| gain at 0.9 V of node against 1.0 V (range), % | | -33.3 | -11.2 | | |
+| node-to-pair transfer at the latch instant (offset) | 0.78 | 0.66 | 0.79 | 0.80 | 0.84 |
+| gain at 0.9 V of node against 1.0 V (range), % | | -33.5 | -11.4 | | |
 | wake time, release to the first correct bit with dvalid high (wake, release at 18 ns), ns | 398.5 | 398.5 | 398.5 | 398.5 | 398.5 |
 | data time, release to the first bit of the correct stretch (wake), ns | 230.5 | 232.9 | 232.9 | 230.5 | 230.5 |
 | data right before dvalid rises (wake), ns | 167.7 | 165.3 | 165.3 | 167.7 | 167.7 |
@@ -219,7 +221,7 @@ Every segment is simulated extracted (hg_core for segment 0, hg_segment for segm
 | current, VDD plus the IREF and VREF pins, with the routed hg_seq and its six output drivers on VDD | 0.39 uA |
 | sequencer outputs in power-down | pdb, pre, acq, len and dvalid below 0.1 mV, hold at VDD |
 
-The crossed corners of the supply and temperature ranges are in doc/crossed_corners.md (`make crossed`, runs on commit 2250d15): no bit error at any of ten crossings, the smallest latch-input difference at least 20.7 mV (sf_cold, where the slow pMOS samplers leave the lowest transfer), the servo's phase margin at least 59.0 degrees (ff_rchigh_cold), and at sf_cold, fs_cold and ss_hv_hot the wake bench reads 398.5 ns with the data right 123.7 ns or more before dvalid. The systematic offset and the transfer miss the project's rows there too.
+The crossed corners of the supply and temperature ranges are in doc/crossed_corners.md (`make crossed`, runs on commit 2250d15): no bit error at any of ten crossings, the smallest latch-input difference at least 20.7 mV (sf_cold, where the slow pMOS samplers leave the lowest transfer, read then at LCK's half-supply crossing in 20 ps steps), the servo's phase margin at least 59.0 degrees (ff_rchigh_cold), and at sf_cold, fs_cold and ss_hv_hot the wake bench reads 398.5 ns with the data right 123.7 ns or more before dvalid. The systematic offset and the transfer miss the project's rows there too.
 
 ![link bench at tt](link_tt.png)
 
@@ -231,4 +233,4 @@ The crossed corners of the supply and temperature ranges are in doc/crossed_corn
 
 ![wake time against the average photocurrent](wake_sweep.png)
 
-The plots are made by doc/plots.py (`make plots`) from the waveforms of the run above, of `make servo-step` and of `make wake-sweep`: the node and the decisions (filled: one, open: zero, red: error) on the last pass of the pattern at tt, the servo loop gain at the five corners, the wake transient at tt, the node's mean over a pass after a 2 uA step of average photocurrent at ff_cold and ss_hot (extracted segments, doc/servo_step.md), and the wake against the average photocurrent at the five corners. After the step the mean rises by 120 and 152 mV and is back within 10 mV of its earlier mean 373 and 591 ns after the step, both projected along the tail's time constant. The model's curves in the Model section come from the parameters that the model bench saves in the folder of each mismatch sample of the run above and of each run of `make model` without mismatch (commit f88b8c8), and the link bench's waveforms of the run above.
+The plots are made by doc/plots.py (`make plots`) from the waveforms of the run above, of `make servo-step` and of `make wake-sweep`: the node and the decisions (filled: one, open: zero, red: error) on the last pass of the pattern at tt, the servo loop gain at the five corners, the wake transient at tt, the node's mean over a pass after a 2 uA step of average photocurrent at ff_cold and ss_hot (extracted segments, doc/servo_step.md), and the wake against the average photocurrent at the five corners. After the step the mean rises by 120 and 152 mV and is back within 10 mV of its earlier mean 373 and 591 ns after the step, both projected along the tail's time constant. The model's curves in the Model section come from the parameters that the model bench saves in the folder of each mismatch sample of the run above and of each run of `make model` without mismatch (commit 79d10b0), and the link bench's waveforms of the run above.

@@ -83,7 +83,7 @@ The plan's first form, reviewed before it was built (Review of the stored offset
 
 Drawn and extracted (hg_core SIGNOFF PASS), the channel failed. At ss_cold without mismatch the smallest latch-input difference was 0.49 mV against 38.7 mV for today's extracted segment, and 6 of 10 mismatch samples made errors. At ss_hot none of 10 did, but the smallest differences were 7.1 to 15.7 mV. The correction gates were released with a difference that spread by 7.7 mV (sigma over the frames) on the pattern, because the extracted pair outputs, loaded by the wiring, the storage switch's reach across the cell and the latch's inputs, do not settle from the decision's kick within the 2 ns that both samplers track at ss_cold. Every decision therefore left part of itself in the next frame's correction. On edited copies of the extracted netlists at ss_cold, a 6 um switch gave 7.2 mV, an output equalizer from the re-track to the precharge 11.4 and 15.1 mV, and a storage window opened only after the re-track gave 2 errors. Other forms tried on the schematic: a precharge at (k + 2.5)T left the latch too little time and made 6 errors on the link bench; storing only for the last half bit after an equalizer left 0.65 of the offset, because the outputs had not left the equalized state when the switches opened; storing while the latch holds its decision left +7 mV of systematic offset. Not fixed: the segment of attempt 4 stays, errors_mismatch and offset_sigma stay in signoff/pending, and this is the fifth recorded attempt at swing_ber. Storing the offset at the pair outputs needs an output node that settles within a frame, a lower load resistance with more tail current or a buffer between the pair and the latch, and that is a change with its own budget and review.
 
-**Step of the offset bench and of the core deck.** Both decks stepped the node from 4.55 to 4.65 ns, which at the slow corners falls on the A hold of the second frame (GA crosses half supply at 4.59 ns at ss_cold). The offset bench now measures GA's and GB's crossings and centres its step between them, and reads the transfer as LCK crosses half supply rather than at 5.7 ns. On the extracted segment it reads 3.375, 4.625 and 3.625 mV with transfers of 0.784, 0.656 and 0.786 at tt, ss_cold and ss_hot (design runs at b3fdd39), against +2.4 to +3.1 mV and 0.81 to 0.84 with the old step. The lower transfer at ss_cold is the standard-Vt samplers' slow tracking, which a step closer to B's hold exposes. The range bench places its step the same way and reads its gain as the latch fires, and its spread at ss_cold is 33.3 % against 25.7 %. The model's core deck, whose step sets the model's gain, was tried midway too. The lone bit of the agree bench then fell 22 % short of the transistors at ss_cold (9.4 % at tt), and a ramp from A's crossing to B's fell 29.5 % short, because the pair output has less time to settle before the latch fires. The core deck therefore steps 0.2 ns after A's measured crossing, when A has held at every corner, and the agree bench reads 1.5, 6.6, 2.1, 0.5 and 7.6 % at tt, ss_cold, ss_hot, ff_cold and ff_hot (design runs at b3fdd39).
+**Step of the offset bench and of the core deck.** Both decks stepped the node from 4.55 to 4.65 ns, which at the slow corners falls on the A hold of the second frame (GA crosses half supply at 4.59 ns at ss_cold). The offset bench now measures GA's and GB's crossings and centres its step between them, and reads the transfer at the latch instant rather than at 5.7 ns (then LCK's half-supply crossing, since moved before the kickback, under Model). On the extracted segment it reads 3.375, 4.625 and 3.625 mV with transfers of 0.784, 0.656 and 0.786 at tt, ss_cold and ss_hot (design runs at b3fdd39), against +2.4 to +3.1 mV and 0.81 to 0.84 with the old step. The lower transfer at ss_cold is the standard-Vt samplers' slow tracking, which a step closer to B's hold exposes. The range bench places its step the same way and reads its gain as the latch fires, and its spread at ss_cold is 33.3 % against 25.7 %. The model's core deck, whose step sets the model's gain, was tried midway too. The lone bit of the agree bench then fell 22 % short of the transistors at ss_cold (9.4 % at tt), and a ramp from A's crossing to B's fell 29.5 % short, because the pair output has less time to settle before the latch fires. The core deck therefore steps 0.2 ns after A's measured crossing, when A has held at every corner, and the agree bench reads 1.5, 6.6, 2.1, 0.5 and 7.6 % at tt, ss_cold, ss_hot, ff_cold and ff_hot (design runs at b3fdd39).
 
 **Noise of the poly resistors and of the sink's gate.** A res_high_po 0.69/30 on 10 fF gave onoise_total of 608 uV through signoff's models, against 643 uV for a linear 14.7 kOhm (probe deck at tt, design run). The models that signoff loads draw the resistor as linear rhead and rbody elements, which make noise, so the project's noise decks already carry the loads' noise. The behavioural resistor of the kit's own ngspice library is the noiseless one, and no deck here uses it. The sink's term of the model was 2 kT gamma g_ms T over C_in squared and left out the noise that reaches VG through Rz, Co, the filter and the OTA. The node deck now runs .noise on the node with the servo closed, and the model takes the difference of two samples a bit apart from that spectrum (4 sin^2(pi f T) weighting).
 
@@ -149,9 +149,11 @@ The node then moves by about dI / (C_eff w_c) at its peak and comes back with Rz
 
 **Model's lone bit 30 to 55 % short of the transistors.** The model's first cut took the latch input at zero step from the core deck, whose node is held by a source, and read -15.9 mV at tt. Its sampling window came from segment 0 alone on a node where a capacitor stood in for the other four segments, and the fit gave a tracking time constant of 95 ps with A holding 77 ps before its gate crossing, so a lone one kept only 0.68 of its charge. A lone one then reached the latch with 37 to 59 mV in the model against 65 to 81 mV on the transistors (dv_err_pct 9.4 to 54.1 %, make model on commit 5d65663, extracted segments). In the channel the other segments' clock edges and re-tracks reach the node between a segment's two samples, and this step, the same in every bit, balances ones and zeros at the latch. Fix: the bank deck (model/decks/bank.sp) runs the five drawn segments, clocked as in the channel, on a node that light charges, with the servo left out, the sink off and 1 MOhm to 1.0 V. One frame without light gives every segment's latch input on a still node (-7.6 mV for segment 0 and -0.8 to -5.3 mV for the others at tt, agree bench in the CI run at 2906775, extracted segments), and four more frames give the window's shares. Each ngspice deck draws its own mismatch, so the bank runs without it, and the offset found on the core moves by the bank's still-node input less the core's, over the gain. The single-bit transition of the agree bench is now taken by segment 0, whose parameters the model takes. Segment 2's lone one is also compared and printed.
 
-**Window fit at its bound.** With the bank's shares the fit puts the tracking time constant at or near its lower bound of 2 ps (2.0 to 3.5 ps over the five corners), so the apertures alone carry the window. The last bit of a 5-bit run, which the tracking lag bears on most, then differs from the transistors by 4 to 28 % (ss_cold worst, the model above the transistors), while the lone bit agrees within 10 %. The fit is poorly conditioned at the bound: at ss_cold, reading the bank's waveforms through the link bench's reader, which rounds the time column differently, moved A's aperture from 85 to 94 ps and the lone bit's error from 6.4 to 4.4 % (CI runs at f88b8c8 and 2906775). The model's smallest latch-input difference on the pattern is therefore compared with the link bench's at the same corner in the datasheet. In the CI run at 69b42a4, whose mismatch samples drew afresh, ss_hot sample 20 measured shares of 0.494, 0.359 and 0.280, which the fit met within 0.051 at best from nine starting points, so the model bench gave no value for it and swing_ber was not measured (signoff/pending).
+**Window fit at its bound.** With the bank's shares the fit puts the tracking time constant at or near its lower bound of 2 ps (2.0 to 3.5 ps over the five corners), so the apertures alone carry the window. The last bit of a 5-bit run, which the tracking lag bears on most, then differs from the transistors by 4 to 28 % (ss_cold worst, the model above the transistors), while the lone bit agrees within 10 %. The fit is poorly conditioned at the bound: at ss_cold, reading the bank's waveforms through the link bench's reader, which rounds the time column differently, moved A's aperture from 85 to 94 ps and the lone bit's error from 6.4 to 4.4 % (CI runs at f88b8c8 and 2906775). The model's smallest latch-input difference on the pattern is therefore compared with the link bench's at the same corner in the datasheet. In the CI run at 69b42a4, whose mismatch samples drew afresh, ss_hot sample 20 measured shares of 0.494, 0.359 and 0.280, which the fit met within 0.051 at best from nine starting points, so the model bench gave no value for it and swing_ber was not measured. In the CI run at 79d10b0, with the latch instant moved before the kickback (below), the fit met every sample of the same draws, with tracking time constants of 2.0 to 31.3 ps at ss_hot.
 
-**Model and link bench bit by bit.** Over the 40-bit pattern without mismatch the model's latch input and the link bench's differ by 13.3 mV rms and at most 36.9 mV at ss_hot (11.4 and 32.2 mV at tt), and the two find different worst bits, although their smallest values agree within 1.7 mV at ss_hot and 4.5 mV at tt (make model at f88b8c8 and the CI runs at f88b8c8 and 2906775, doc/model_bits.png). The lone bit agrees within 7.2 % at every corner. With the tracking time constant at its bound, the model carries the history of a bit only through the apertures, the re-track steps and the servo, so it does not rank the bits as the transistors do. The swing row rests on the smallest value, which agrees, and on the offset, which the model takes from the drawn core. Fix: none yet.
+**Model and link bench bit by bit.** Over the 40-bit pattern without mismatch the model's latch input and the link bench's differ by 10.3 mV rms and at most 29.1 mV at ss_hot (11.4 and 32.4 mV at tt), and the two find different worst bits. Their smallest values agree within 0.3 mV at ss_hot, while at tt the model's lies 10.6 mV above the link bench's (make model and the CI run at 79d10b0, doc/model_bits.png). The lone bit agrees within 9.1 % at every corner. With the tracking time constant at its bound, the model carries the history of a bit only through the apertures, the re-track steps and the servo, so it does not rank the bits as the transistors do. The swing row rests on the smallest value at ss_hot, which agrees, and on the offset, which the model takes from the drawn core. Fix: none yet.
+
+**Latch instant on the kickback.** The agree bench, the link bench and the model's core and bank decks read the latch input where LCK crossed half supply, in 20 ps steps. By then the StrongArm's tail conducts and its kickback pulls the pair outputs together: at ff_cold the lone one's input was 93.5 mV 50 ps before that crossing, 83.6 mV at it and 33 mV 50 ps after it (agree deck in 5 ps steps, design run), and the channel read 72.5, 80.3, 83.6 and 83.7 mV there in 20, 10, 5 and 2.5 ps steps. The model's gain and still-node input were read the same coarse way, so the agree row passed with both sides low (0.5 to 7.6 % in the CI run at 49f541e). With the channel in 5 ps steps and the model unchanged it read 7.96, 9.22, 3.06, 13.25 and 13.52 % at tt, ss_cold, ss_hot, ff_cold and ff_hot, and the row agree_step held the channel within 0.46 % of a second run in 2.5 ps steps (signoff sim on commit 4ab41ba). Every deck in 5 ps steps at the half-supply crossing mended the row (2.5 % at ff_cold, 5.8 % at ff_hot, design runs), but its reading moves by about 1 mV for each ps of instant. Fix: the latch instant is LCK's rise through a tenth of the supply, before the tail conducts, for the channel and every deck of the model alike (LATCH_LEVEL in benches/link_post.py, which the offset and range decks repeat and a unit test compares), and every run read there takes 10 ps steps. There the input is flat, 91.9, 93.0, 93.1 and 93.2 mV at ff_cold in 20, 10, 5 and 2.5 ps steps. The agree bench now reads 0.3 to 9.1 % with ss_cold closest, and agree_step 0.08 to 0.26 % against a run in 5 ps steps (CI run at 79d10b0). With the model's decks also in 5 ps steps ss_cold read 9.8 % (design run). The link bench's smallest latch input moved by 0.5 mV at ff_cold from 10 to 5 ps steps (design run). The steps and the halved run take about 85 CPU-minutes more on the machine of that run (README).
 
 **Bank runs packed into fewer frames.** To save a third of the bank deck's time, its four window runs were put into two frames, on segment 0 and on segment 2 or segment 4, with each frame's charge taken back in an unread bit. The shares then moved from 0.47, 0.37 and 0.28 to 0.62, 0.44 and 0.29 at tt, and the fit gave tracking time constants of 55 to 240 ps with apertures at their bounds, so the lone bit missed by 9 to 48 % (design runs of the agree bench with signoff sim on the uncommitted change, extracted segments). A segment re-tracks in the middle of the bit two after its own and hands back charge from what it held, so a run's charge and its return reach the other runs of the frame. Fix: none; the bank keeps one frame for each run, with each run's charge taken back two bits later.
 
@@ -187,7 +189,7 @@ Fix: the chains of GA and GB are wider (final stage pfet_01v8_hvt 3.5 um and nfe
 
 **Node's mean still settling in the second pass.** With the segments extracted, one of ten mismatch samples of the link bench at ss_hot put the node's mean over the second pass 60.1 mV from VREF, against 50 mV. The node was still settling: in the nominal run at ss_hot its mean over successive 16 ns windows was +44 mV before the pattern (the start of the clocks moves the node about 40 mV), +84 and +62 mV over the first pass (the pattern starts with its longest runs) and +40 and +16 mV over the second, and sample 3 sat a steady 31 to 32 mV above the nominal run in every window. Fix: the link bench runs three passes and judges the bits and the node's mean over the last; the ten samples at ss_hot then read 0.2 to 29.3 mV (extracted segments, before the gate-line trim above). Each run is 38 % longer.
 
-**Wake bench time.** The wake bench took 17 to 20 CPU-minutes a run, and its five runs, which start after the link and offset runs, set the end of the whole run. When a circuit holds XSPICE devices (here the bridges and the co-simulated sequencer), ngspice lowers the truncation tolerance trtol from 7 to 1 for the whole circuit, so the wake run at tt took 57 000 time points, 10 400 of them rejected, and 202 600 Newton iterations. Fix: the deck sets xtrtol=7, the tolerance of every other bench, lets its steps reach 100 ps, and releases pd at 18 ns instead of 50 ns, one pattern length earlier, so that the light and PH0 meet the release as before. The iterations fell to 108 700 at tt and from 179 100 to 85 700 at ss_cold, and wake_ns (398.5 ns at the five corners), data_ns (236.1, 245.7, 240.9, 236.1 and 236.1 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot) and V(VC) - VREP at the end of PRE (within 0.03 mV) did not move (signoff sim on commits 96d5aa6 and 299d891, extracted segments). The link bench keeps its 20 ps steps, because its latch-input differences move by 2.8 mV between 20 and 10 ps and by 8 mV between 20 and 50 ps at tt.
+**Wake bench time.** The wake bench took 17 to 20 CPU-minutes a run, and its five runs, which start after the link and offset runs, set the end of the whole run. When a circuit holds XSPICE devices (here the bridges and the co-simulated sequencer), ngspice lowers the truncation tolerance trtol from 7 to 1 for the whole circuit, so the wake run at tt took 57 000 time points, 10 400 of them rejected, and 202 600 Newton iterations. Fix: the deck sets xtrtol=7, the tolerance of every other bench, lets its steps reach 100 ps, and releases pd at 18 ns instead of 50 ns, one pattern length earlier, so that the light and PH0 meet the release as before. The iterations fell to 108 700 at tt and from 179 100 to 85 700 at ss_cold, and wake_ns (398.5 ns at the five corners), data_ns (236.1, 245.7, 240.9, 236.1 and 236.1 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot) and V(VC) - VREP at the end of PRE (within 0.03 mV) did not move (signoff sim on commits 96d5aa6 and 299d891, extracted segments). The link bench takes 10 ps steps for its latch-input differences (latch instant on the kickback, under Model).
 
 **Offset bench time.** The offset bench ran twelve transients with 5 ps steps, about a minute a run, and takes 35 runs in the sign-off. With 20 ps steps the figures at tt, ss_hot and ff_hot moved by at most one step of the search (0.25 mV), the transfer by under 0.001 and the gate offset by under 0.13 mV, at a third of the time; the bench now uses 20 ps.
 
