@@ -50,7 +50,7 @@ The project's own rows: the smallest latch-input difference of any bit is 32.2 t
 
 signoff/pending lists what is open, and CI prints it. The six rows of the specification and the project that are missed have their attempts recorded in doc/design_notes.md: errors_mismatch, offset_sigma, transfer, offset_systematic and gain_range rest on the five attempts at the offset and mismatch rows, the fifth being the pair's offset stored in every frame, which was drawn and failed extracted, and swing_ber rests on the same five attempts, because its figure is set by the segment's offset sigma (the budget of the swing row in the design notes, and the datasheet's model section).
 
-CPU time of the whole run at 79d10b0 was 398.6 CPU-minutes (user and system time of .ci/run) and 66.0 minutes on 8 cores, on a machine (2.0 GHz Xeon) that runs the benches about 4.1 times slower than the machine of the run at 49f541e, which took 75.9 CPU-minutes and 11.9 minutes. The link, model and agree benches of 49f541e, run at one corner each beside those of 79d10b0 on the same machine, took 184, 85 and 136 s against 264, 122 and 289 s, so the 10 ps steps at the latch instant and the agree bench's run at half the step add about 85 of the 398.6 CPU-minutes (the agree bench runs again in the clamp_wide fault). On the earlier machine the whole run would take about 96 CPU-minutes, or about 50 minutes on 2 cores. On 2 cores of the machine of this run it would take about 200 minutes, and with the benches before the change about 160 minutes. The time of each bench, from the span of its runs' files in the run at 79d10b0:
+CPU time of the whole run at 79d10b0 was 398.6 CPU-minutes (user and system time of .ci/run) and 66.0 minutes on 8 cores, on a machine (2.0 GHz Xeon) that runs the benches about 4.1 times slower than the machine of the run at 49f541e, which took 75.9 CPU-minutes and 11.9 minutes. The link, model and agree benches as they were before the change (commit 051bd47), run at one corner each beside those of 79d10b0 on the same machine, took 184, 85 and 136 s against 264, 122 and 289 s, so the 10 ps steps at the latch instant and the agree bench's run at half the step add about 85 of the 398.6 CPU-minutes (the agree bench runs again in the clamp_wide fault). On the earlier machine the whole run would take about 96 CPU-minutes, or about 50 minutes on 2 cores. On 2 cores of the machine of this run it would take about 200 minutes, and with the benches before the change about 160 minutes. The time of each bench, from the span of its runs' files in the run at 79d10b0:
 
 | bench | runs | minutes, all runs | minutes, one run |
 |---|---|---|---|
