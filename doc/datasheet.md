@@ -153,7 +153,7 @@ The agree bench runs a short pattern on the whole channel (extracted segments) a
 | ff_cold | 91.1 | 93.4 | 2.4 | 0.21 |
 | ff_hot | 77.9 | 82.5 | 5.6 | 0.26 |
 
-These are from the CI run described under Results. The channel and the model's decks run in 10 ps steps, and the last column compares the channel's lone one with a second run in 5 ps steps. The core deck steps its node 0.2 ns after A's measured crossing (design notes). The lone bit agrees within the specification's 10 % at every corner, most narrowly at ss_cold, where the window fit puts both holds about 110 ps ahead of their gate crossings. Bit by bit over the 40-bit pattern without mismatch the model and the link bench differ by 10.3 mV rms and at most 29.1 mV at ss_hot (11.4 and 32.4 mV at tt), and they do not find the same worst bit. Their smallest latch inputs agree at ss_hot, 43.7 mV in the model against 44.0 mV on the link bench, while at tt the model's is 56.8 mV against 46.2 mV (make model at 79d10b0 and the CI run).
+These are from the CI run described under Results. The channel and the model's decks run in 10 ps steps, and the last column compares the channel's lone one with a second run in 5 ps steps. The core deck steps its node 0.2 ns after A's measured crossing (design notes). The lone bit agrees within the specification's 10 % at every corner, most narrowly at ss_cold, where the window fit puts both holds about 110 ps ahead of their gate crossings. The row judges that lone one alone, and the other bits of the agree pattern are further off at ss_cold: the last bit of its 5-bit run by 18.8 %, segment 2's lone one by 18.3 % and the lone zero after the run by 24.8 %, against at most 12.7, 4.1 and 8.7 % at the other corners. Bit by bit over the 40-bit pattern without mismatch the model and the link bench differ by 10.3 mV rms and at most 29.1 mV at ss_hot (11.4 and 32.4 mV at tt), and they do not find the same worst bit. Their smallest latch inputs agree at ss_hot, 43.7 mV in the model against 44.0 mV on the link bench, while at tt the model's is 56.8 mV against 46.2 mV (make model at 79d10b0 and the CI run).
 
 | figure (model) | value | run |
 |---|---|---|
