@@ -310,6 +310,15 @@ def test_a_clock_that_never_runs_fails(bits):
     waves["ga0"] = np.zeros_like(time)
     with pytest.raises(BenchError):
         link_post.figures(time, waves, bits, VDD)
+
+
+@pytest.mark.parametrize("level", [0.0, 1.0, -0.1, 1.5])
+def test_a_crossing_level_outside_the_supply_fails(bits, level):
+    time, waves = synthetic(bits)
+    with pytest.raises(BenchError):
+        link_post.rising_delay(time, waves["lck0"], VDD, link_post.LCK_PHASE_NS, level)
+
+
 def capture_after_release(index):
     return link_post.bit_times(index)[3] - wake_post.RELEASE_NS
 
