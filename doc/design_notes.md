@@ -153,7 +153,7 @@ The node then moves by about dI / (C_eff w_c) at its peak and comes back with Rz
 
 **Model and link bench bit by bit.** Over the 40-bit pattern without mismatch the model's latch input and the link bench's differ by 10.3 mV rms and at most 29.1 mV at ss_hot (11.4 and 32.4 mV at tt), and the two find different worst bits. Their smallest values agree within 0.3 mV at ss_hot, while at tt the model's lies 10.6 mV above the link bench's (make model and the CI run at 79d10b0, doc/model_bits.png). The lone bit agrees within 9.1 % at every corner. With the tracking time constant at its bound, the model carries the history of a bit only through the apertures, the re-track steps and the servo, so it does not rank the bits as the transistors do. The swing row rests on the smallest value at ss_hot, which agrees, and on the offset, which the model takes from the drawn core. Fix: none yet.
 
-**Latch instant on the kickback.** The agree bench, the link bench and the model's core and bank decks read the latch input where LCK crossed half supply, in 20 ps steps. By then the StrongArm's tail conducts and its kickback pulls the pair outputs together: at ff_cold the lone one's input was 93.5 mV 50 ps before that crossing, 83.6 mV at it and 33 mV 50 ps after it (agree deck in 5 ps steps, design run), and the channel read 72.5, 80.3, 83.6 and 83.7 mV there in 20, 10, 5 and 2.5 ps steps. The model's gain and still-node input were read the same coarse way, so the agree row passed with both sides low (0.5 to 7.6 % in the CI run at 49f541e). With the channel in 5 ps steps and the model unchanged it read 7.96, 9.22, 3.06, 13.25 and 13.52 % at tt, ss_cold, ss_hot, ff_cold and ff_hot, and the row agree_step held the channel within 0.46 % of a second run in 2.5 ps steps (signoff sim on commit 4ab41ba). Every deck in 5 ps steps at the half-supply crossing mended the row (2.5 % at ff_cold, 5.8 % at ff_hot, design runs), but its reading moves by about 1 mV for each ps of instant. Fix: the latch instant is LCK's rise through a tenth of the supply, before the tail conducts, for the channel and every deck of the model alike (LATCH_LEVEL in benches/link_post.py, which the offset and range decks repeat and a unit test compares), and every run read there takes 10 ps steps. There the input is flat, 91.9, 93.0, 93.1 and 93.2 mV at ff_cold in 20, 10, 5 and 2.5 ps steps. The agree bench now reads 0.3 to 9.1 % with ss_cold closest, and agree_step 0.08 to 0.26 % against a run in 5 ps steps (CI run at 79d10b0). With the model's decks also in 5 ps steps ss_cold read 9.8 % (design run). The link bench's smallest latch input moved by 0.5 mV at ff_cold from 10 to 5 ps steps (design run). The steps and the halved run take about 85 CPU-minutes more on the machine of that run (README).
+**Latch instant on the kickback.** The agree bench, the link bench and the model's core and bank decks read the latch input where LCK crossed half supply, in 20 ps steps. By then the StrongArm's tail conducts and its kickback pulls the pair outputs together: at ff_cold the lone one's input was 93.5 mV 50 ps before that crossing, 83.6 mV at it and 33 mV 50 ps after it (agree deck in 5 ps steps, design run, extracted segments), and the channel read 72.5, 80.3, 83.6 and 83.7 mV there in 20, 10, 5 and 2.5 ps steps. The model's gain and still-node input were read the same coarse way, so the agree row passed with both sides low (0.5 to 7.6 % in the CI run at 49f541e). With the channel in 5 ps steps and the model unchanged it read 7.96, 9.22, 3.06, 13.25 and 13.52 % at tt, ss_cold, ss_hot, ff_cold and ff_hot, and the row agree_step held the channel within 0.46 % of a second run in 2.5 ps steps (signoff sim on commit 4ab41ba, extracted segments). Every deck in 5 ps steps at the half-supply crossing mended the row (2.5 % at ff_cold, 5.8 % at ff_hot, design runs), but its reading moves by about 1 mV for each ps of instant. Fix: the latch instant is LCK's rise through a tenth of the supply, before the tail conducts, for the channel and every deck of the model alike (LATCH_LEVEL in benches/link_post.py, which the offset and range decks repeat and a unit test compares), and every run read there takes 10 ps steps. There the input is flat, 91.9, 93.0, 93.1 and 93.2 mV at ff_cold in 20, 10, 5 and 2.5 ps steps. The agree bench now reads 0.3 to 9.1 % with ss_cold closest, and agree_step 0.08 to 0.26 % against a run in 5 ps steps (CI run at 79d10b0). With the model's decks also in 5 ps steps ss_cold read 9.8 % (design run). The link bench's smallest latch input moved by 0.5 mV at ff_cold from 10 to 5 ps steps (design run). The steps and the halved run take about 85 CPU-minutes more on the machine of that run (README).
 
 **Bank runs packed into fewer frames.** To save a third of the bank deck's time, its four window runs were put into two frames, on segment 0 and on segment 2 or segment 4, with each frame's charge taken back in an unread bit. The shares then moved from 0.47, 0.37 and 0.28 to 0.62, 0.44 and 0.29 at tt, and the fit gave tracking time constants of 55 to 240 ps with apertures at their bounds, so the lone bit missed by 9 to 48 % (design runs of the agree bench with signoff sim on the uncommitted change, extracted segments). A segment re-tracks in the middle of the bit two after its own and hands back charge from what it held, so a run's charge and its return reach the other runs of the frame. Fix: none; the bank keeps one frame for each run, with each run's charge taken back two bits later.
 
@@ -199,6 +199,8 @@ Fix: the chains of GA and GB are wider (final stage pfet_01v8_hvt 3.5 um and nfe
 
 **Extracted names in the link bench.** The extracted netlists are flat, and signoff translates inner probes only under an instance of the listed cell at the top of the deck, while the channel holds hg_core and hg_segment inside hg_rx. The link bench therefore probes the segments' inner nets under the extracted names (xseg_ga of hg_core, xsample_ha of hg_segment) and runs on the extracted cells only; the step bench, which reads the sink's current from its device, runs on the schematic.
 
+
+**BER plot in the nominal polarity.** doc/plots.py drew every mismatch sample's BER curve and the three-sigma line in the polarity of the core without mismatch, after the model bench had moved to each sample's own worse polarity, so the plot read 40.8 uA where the bench gives 37.9 uA (model, CI run at 79d10b0). Fix: the plot takes each sample's own worse polarity, as the bench does.
 
 **Light shorter than the run.** The stimuli of the wake bench's two light levels were first written with 13 passes of the pattern, which end at 432 ns, while the run ends at 452 ns. The last bits saw the average light with no pattern, wake_high at ss_cold found no correct stretch reaching the end of the run, and its rows were not measured (design run). Fix: every wake stimulus has 14 passes, which end at 464 ns.
 
